@@ -1,0 +1,36 @@
+# Falran: set-up, the project's own tests, and the sign-off run.
+#   make signoff   set up, then run the whole sign-off (prints its wall time and the pending list)
+#   make test      the project's own tests (measurement code)
+
+SHELL := bash
+PYTHON ?= /usr/bin/python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
+
+.PHONY: setup test signoff sim clean
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done
+
+test: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+# The sign-off: only a last line of SIGNOFF PASS is signed off; OPEN means every miss is on signoff/pending.
+signoff: setup
+	@start=$$(date +%s); \
+	signoff run signoff/falran.toml; status=$$?; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "--- signoff/pending ---"; cat signoff/pending; \
+	exit $$status
+
+# One bench at one corner while designing: make sim BENCH=cycles CORNER=tt
+sim: setup
+	signoff sim signoff/falran.toml $(BENCH) --corner $(or $(CORNER),tt)
+
+clean:
+	rm -rf build

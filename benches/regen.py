@@ -1,0 +1,336 @@
+"""regen: the latch regeneration time constant tau of the eight positions of falran_tile (D10).
+
+The tile is driven by leaf ck0 of falran_clktree, whose input gclk comes from a 50 ohm source with
+200 ps edges. Nominal devices. Each unit gets a differential current x between its cross-coupled
+nodes (a top-level source from xt.xu<k>.n2 into xt.xu<k>.n1, so x > 0 favours n1 high, q = 1).
+
+1. Conversion (DC): with ck high and each unit's n1 and n2 held at a common voltage, find the trip
+   point vm (NAND output current zero) and the NAND's transconductance gm from its cross-coupled
+   input: a differential current x worth a differential gate offset of 2 x / gm (uv_per_na_dc).
+2. Balance: all eight units are bisected together for their balance point b (24 steps, one short
+   transient a step, decided by the sign of v(n1) - v(n2) at the end of the window). Each injection
+   is switched on over 50 ps from its unit's ck crossing vdd/2. Leaf ck1 carries a calibration pair
+   bisected in the same steps: a plain falran_unit and a copy whose NAND A sees n2 + 2 mV at its
+   cross-coupled gates; 2 mV over the shift of their balance points is the conversion used
+   (uv_per_na_cal; it needs the schematic falran_unit in the netlist, else the DC one is used).
+3. Slopes: inject b + s d, s = +1 and -1, d from 10 uV to 1 mV equivalent (5 values, log spaced),
+   measure the resolution time (unit's ck crossing vdd/2 to |v(n1) - v(n2)| crossing vdd/2), and
+   fit it against ln(d) for each sign: tau = -slope.
+
+With --plant K, the bench's copy of the tile has position K replaced by a unit with a planted 2 mV
+input offset (a copy; the product is untouched). tau is referred to each position's own balance
+point, so it must not move: tau_shift_pct compares the planted position with the others (D10).
+
+Prints every figure as 'name = number'; tau_ps is the worst position and sign. Exits non-zero when
+a simulation fails or a measure is missing.
+"""
+
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from falran_meas import MeasureError, bisect_all, run_ngspice, values  # noqa: E402
+import halfnoise  # noqa: E402
+
+UNITS = 8
+STEPS = 24                         # bisection steps (a count)
+D_VOLTS = [10e-6, 31.6e-6, 100e-6, 316e-6, 1e-3]   # differential offset equivalents, log spaced
+BOUND_VOLTS = 20e-3                # starting bracket: +-20 mV equivalent around zero
+T_EDGE = 0.5e-9                    # gclk starts rising
+T_STOP = 5.0e-9                    # window: tree delay, a full decision at 2 nV, and margin
+T_MAX = 2e-12                      # largest time step (ps resolution of the resolution time)
+AGREE_PCT = 10.0                   # both signs' slopes agree within this
+GATE_RAMP = 50e-12                 # the injection turns on over 50 ps from the unit's ck crossing vdd/2
+
+HEADER = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+NETLIST = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+WORK = Path(os.environ["SIGNOFF_DIR"]).resolve()
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+
+CAL_OFFSET = 2e-3                  # planted gate offset of the calibration copy (V)
+PLANT_OFFSET = 2e-3                # the asymmetry planted in one position with --plant (V)
+PLANT = int(sys.argv[sys.argv.index("--plant") + 1]) if "--plant" in sys.argv else None
+
+
+def calibration_cell():
+    """A copy of falran_unit whose NAND A sees n2 + CAL_OFFSET at its cross-coupled gates.
+
+    Returns the subcircuit text, or None when the netlist holds no falran_unit (an extracted tile).
+    """
+    try:
+        unit = halfnoise.subckt(NETLIST.read_text(), "falran_unit")
+    except MeasureError:
+        return None
+    return halfnoise.series_unit(unit, "falran_unit_cal", f"dc {CAL_OFFSET:g}")
+
+
+def planted_tile(position):
+    """falran_tile_plant: the tile with unit `position` replaced by a copy that has PLANT_OFFSET of
+    input offset (design-review D10: a planted asymmetry must leave tau unchanged)."""
+    text = NETLIST.read_text()
+    unit = halfnoise.series_unit(halfnoise.subckt(text, "falran_unit"), "falran_unit_plant", f"dc {PLANT_OFFSET:g}")
+    lines, moved = [], 0
+    for line in halfnoise.subckt(text, "falran_tile"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = " ".join([".subckt", "falran_tile_plant", *words[2:]])
+        elif words and words[0] == f"xu{position}" and words[-1] == "falran_unit":
+            line, moved = " ".join(words[:-1] + ["falran_unit_plant"]), moved + 1
+        lines.append(line)
+    if moved != 1:
+        raise MeasureError(f"falran_tile has no unit xu{position} to plant")
+    return unit + "\n" + "\n".join(lines)
+
+
+CAL = [None]
+
+
+def fixture(ck_source):
+    """Supply, clock tree or static clock, the tile under test and the loads it sees in falran_core."""
+    lines = [
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        "vdd vdds 0 {vdd}",
+        ck_source,
+        *([planted_tile(PLANT)] if PLANT is not None else []),
+        "xt ck0 q0 q1 q2 q3 q4 q5 q6 q7 vdds 0 " + ("falran_tile" if PLANT is None else "falran_tile_plant"),
+        "cwck0 ck0 0 6f  $ core wire from the tree to the tile (as in falran_core)",
+    ]
+    for k in range(UNITS):
+        # each output sees one XOR input (drawn as the unit's own dummy) and the core's wire
+        lines += [*halfnoise.xor_input_load(f"q{k}", f"lq{k}"), f"cwq{k} q{k} 0 4f"]
+    return lines
+
+
+TREE = "\n".join([
+    f"vg gsrc 0 pulse(0 {{vdd}} {T_EDGE:g} 200p 200p 100n 200n)",
+    "rg gsrc gclk 50",
+    "cwg gclk 0 10f  $ gclk wire in falran_core",
+    "xck gclk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 cks vdds 0 falran_clktree",
+    # the other leaves: one tile's clock input (50 fF, measured as charge over swing) plus 6 fF of core wire
+    *[f"cl{k} ck{k} 0 56f" for k in range(2, 8)],
+    "cls cks 0 10f  $ the flop's clock input (about 4 fF) and 6 fF of wire",
+])
+# leaf ck1 carries the calibration pair (a plain unit xc0 and the planted copy xc1) with the loads a
+# tile gives its units; the rest of a tile's clock load as a capacitor
+CAL_PAIR = "\n".join([
+    "xc0 ck1 qc0 vdds 0 falran_unit",
+    "xc1 ck1 qc1 vdds 0 falran_unit_cal",
+    "cl1 ck1 0 36f  $ with the pair, ck1 crosses vdd/2 within about 1 ps of ck0 (45 fF: 9 ps late)",
+    *[x for k in range(2) for x in (*halfnoise.xor_input_load(f"qc{k}", f"lc{k}"), f"cwqc{k} qc{k} 0 6f")],
+])
+
+
+def conversion():
+    """Trip point and NAND transconductance per position, from DC with the loop held open."""
+    step = 1e-3
+
+    def deck(name, title, vms, control):
+        lines = [f"* regen: {title}"]
+        lines += fixture("vck ck0 0 {vdd}")
+        for k in range(UNITS):
+            # n1 follows m<k>, n2 follows m<k> + del<k>: NAND A's output current against its
+            # cross-coupled input, with the loop open
+            lines += [f"vm{k} m{k} 0 dc {vms[k]:.6f}", f"vdel{k} m2{k} m{k} dc 0",
+                      f"e1_{k} xt.xu{k}.n1 0 m{k} 0 1", f"e2_{k} xt.xu{k}.n2 0 m2{k} 0 1"]
+        lines += [".control", "set num_threads=1", "option reltol=1e-4"] + control + [".endc", ".end"]
+        path = WORK / name
+        path.write_text("\n".join(lines) + "\n")
+        return run_ngspice(path)
+
+    # trip point: where the current NAND A sources into n1 crosses zero, n1 = n2
+    sweeps = []
+    for k in range(UNITS):
+        sweeps += [f"dc vm{k} 0.05 {VDD - 0.05:.3f} 0.002",
+                   f"meas dc trip{k} when e1_{k}#branch=0 cross=1"]
+    text = deck("regen_trip.sp", "trip point of each position (DC, ck high)", [VDD / 2] * UNITS, sweeps)
+    got = values(text, [f"trip{k}" for k in range(UNITS)])
+    vm = [got[f"trip{k}"] for k in range(UNITS)]
+    # transconductance: NAND A's output current for n2 = vm +- step, n1 = vm
+    ops = []
+    for sign, tag in ((1, "p"), (-1, "n")):
+        ops += [f"alter vdel{k} dc = {sign * step:g}" for k in range(UNITS)]
+        ops += ["op"]
+        ops += [x for k in range(UNITS) for x in (f"let i{tag}{k} = e1_{k}#branch", f"print i{tag}{k}")]
+    text = deck("regen_gm.sp", "transconductance at the trip point (DC, ck high)", vm, ops)
+    got = values(text, [f"i{t}{k}" for t in "pn" for k in range(UNITS)])
+    return vm, [abs(got[f"ip{k}"] - got[f"in{k}"]) / (2 * step) for k in range(UNITS)]
+
+
+RUNS = [0]
+T_CK = [None, None]   # when ck0 and ck1 cross vdd/2 rising, from a first transient with no injection
+NODES = [f"xt.xu{k}" for k in range(UNITS)] + ["xc0", "xc1"]
+
+
+def transient(x, timing):
+    """One transient of the tree and tile with injections x[k] (A). Returns the printed values."""
+    RUNS[0] += 1
+    name = f"regen_{RUNS[0]:03d}"
+    lines = [f"* regen: step {RUNS[0]}, injections " + " ".join(f"{v:.6e}" for v in x)]
+    lines += fixture(TREE)
+    if CAL[0]:
+        lines += [CAL[0], CAL_PAIR]
+    else:
+        lines.append("cl1 ck1 0 56f")
+    for k, v in enumerate(x):
+        # switched on as the unit's clock crosses vdd/2: a current flowing in the precharge phase
+        # leaves an initial difference through the precharge devices' on-resistance, and its
+        # strength against a gate offset then hangs on that phase (see F2 in the notes)
+        node, t0 = NODES[k], T_CK[0] if k < UNITS else T_CK[1]
+        lines.append(f"ii{k} {node}.n2 {node}.n1 pwl(0 0 {t0:.6e} 0 {t0 + GATE_RAMP:.6e} {v:.9e})")
+    lines += [".control", "set num_threads=1", "option reltol=1e-4"]
+    # draw fingerprint: the operating point (clock low, injections still off); the stack nodes sit
+    # a threshold below the rail, so their sum moves with any device draw, and must not move here
+    lines += ["op", "let fpv = " + " + ".join(f"v(xt.xu{k}.na) + v(xt.xu{k}.nb)" for k in range(UNITS)),
+              "print fpv"]
+    lines += [f"save v(ck0) v(ck1) v(gclk) " + " ".join(f"v({NODES[k]}.n1) v({NODES[k]}.n2)" for k in range(len(x))),
+              f"tran {T_MAX:g} {T_STOP:g} 0 {T_MAX:g}",
+              "meas tran tree_rise trig v(gclk) val={} rise=1 targ v(ck0) val={} rise=1".format(VDD / 2, VDD / 2),
+              f"meas tran tck0 when v(ck0)={VDD / 2} rise=1",
+              f"meas tran tck1 when v(ck1)={VDD / 2} rise=1"]
+    for k in range(len(x)):
+        lines += [f"let dd{k} = v({NODES[k]}.n1) - v({NODES[k]}.n2)",
+                  f"meas tran end{k} find dd{k} at={T_STOP * 0.999:g}"]
+        if timing and k < UNITS:
+            lines += [f"let ad{k} = abs(dd{k})",
+                      f"meas tran tr{k} trig v(ck0) val={VDD / 2} rise=1 targ ad{k} val={VDD / 2} rise=1"]
+    lines += [".endc", ".end"]
+    deck = WORK / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    text = run_ngspice(deck)
+    wanted = ["fpv", "tree_rise", "tck0", "tck1"] + [f"end{k}" for k in range(len(x))]
+    if timing:
+        wanted += [f"tr{k}" for k in range(UNITS)]
+    got = values(text, wanted)
+    print(f"step {RUNS[0]}: fingerprint = {got['fpv']:.12e}", flush=True)
+    FINGERPRINTS.add(f"{got['fpv']:.12e}")
+    return got
+
+
+FINGERPRINTS = set()
+
+
+def fit(xs, ys):
+    """Least-squares slope and rms residual of ys against xs."""
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    rms = math.sqrt(sum((y - my - slope * (x - mx)) ** 2 for x, y in zip(xs, ys)) / n)
+    return slope, rms
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not (WORK / ".spiceinit").exists():
+        shutil.copy(init, WORK / ".spiceinit")  # loads the kit's PSP model (OSDI)
+    os.environ.setdefault("PDK", "ihp-sg13g2")
+
+    vm, gm = conversion()
+    v_per_a = [2.0 / g for g in gm]        # differential offset (V) per ampere of injection
+    for k in range(UNITS):
+        print(f"pos{k}_trip_v = {vm[k]:.5f}")
+        print(f"pos{k}_gm_us = {gm[k] * 1e6:.3f}")
+        print(f"pos{k}_uv_per_na_dc = {v_per_a[k] * 1e-3:.4f}")
+    print(f"uv_per_na_dc = {max(v_per_a) * 1e-3:.4f}")
+
+    cal = calibration_cell()
+    n_all = UNITS
+    if cal:
+        CAL[0] = cal
+        n_all = UNITS + 2
+    print(f"calibrated = {1 if cal else 0}")
+
+    # when the units' clocks cross vdd/2 (injections are switched on from there)
+    T_CK[0] = T_CK[1] = T_STOP
+    got = transient([0.0] * n_all, timing=False)
+    T_CK[0], T_CK[1] = got["tck0"], got["tck1"]
+    print(f"ck_cross_ns = {T_CK[0] * 1e9:.4f}")
+    print(f"ck1_minus_ck0_ps = {(T_CK[1] - T_CK[0]) * 1e12:.3f}")
+
+    def decide(x):
+        got = transient(x, timing=False)
+        return [got[f"end{k}"] > 0 for k in range(len(x))]
+
+    gm_cal = gm[0]
+    lo = [-BOUND_VOLTS / r for r in v_per_a] + [-BOUND_VOLTS * gm_cal / 2] * (n_all - UNITS)
+    hi = [BOUND_VOLTS / r for r in v_per_a] + [BOUND_VOLTS * gm_cal / 2] * (n_all - UNITS)
+    lo, hi = bisect_all(decide, lo, hi, STEPS)
+    b = [(a + c) / 2 for a, c in zip(lo, hi)]
+    if cal:
+        # the planted copy's balance moves by the current worth CAL_OFFSET of gate offset
+        shift = b[UNITS + 1] - b[UNITS]
+        if shift <= 0:
+            raise MeasureError("the planted calibration copy did not move its balance point the right way")
+        v_cal = CAL_OFFSET / shift
+        print(f"cal_shift_na = {shift * 1e9:.4f}")
+        print(f"uv_per_na_cal = {v_cal * 1e-3:.4f}")
+        print(f"cal_over_dc = {v_cal / v_per_a[0]:.4f}")
+        v_per_a = [v_cal] * UNITS
+    print(f"uv_per_na_used = {v_per_a[0] * 1e-3:.4f}")
+    b = b[:UNITS]
+    for k in range(UNITS):
+        print(f"pos{k}_balance_na = {b[k] * 1e9:.6f}")
+        print(f"pos{k}_balance_uv = {b[k] * v_per_a[k] * 1e6:.4f}")
+        print(f"pos{k}_bracket_na = {(hi[k] - lo[k]) * 1e9:.3e}")
+
+    for dv in D_VOLTS:
+        print(f"inj_na_{dv * 1e6:.0f}uv = {dv / v_per_a[0] * 1e9:.4f}")
+    tres = {}
+    for sign in (1, -1):
+        for dv in D_VOLTS:
+            x = [b[k] + sign * dv / v_per_a[k] for k in range(UNITS)] + [0.0] * (n_all - UNITS)
+            got = transient(x, timing=True)
+            for k in range(UNITS):
+                if (got[f"end{k}"] > 0) != (sign > 0):
+                    raise MeasureError(f"position {k} resolved the wrong way at {sign * dv:g} V")
+                tres[(k, sign, dv)] = got[f"tr{k}"]
+            print(f"tree_rise_ps = {got['tree_rise'] * 1e12:.3f}")
+
+    worst = 0.0
+    worst_mismatch = 0.0
+    pos_taus = []
+    for k in range(UNITS):
+        taus = {}
+        for sign, tag in ((1, "pos"), (-1, "neg")):
+            lnd = [math.log(dv) for dv in D_VOLTS]
+            ts = [tres[(k, sign, dv)] for dv in D_VOLTS]
+            slope, rms = fit(lnd, ts)
+            taus[tag] = -slope
+            for dv in D_VOLTS:
+                print(f"pos{k}_{tag}_tres_ps_{dv * 1e6:.0f}uv = {tres[(k, sign, dv)] * 1e12:.3f}")
+            print(f"pos{k}_slope_{tag}_ps = {slope * 1e12:.3f}")
+            print(f"pos{k}_fit_rms_{tag}_ps = {rms * 1e12:.3f}")
+        pos_taus.append((taus["pos"], taus["neg"]))
+        mismatch = 100 * abs(taus["pos"] - taus["neg"]) / (0.5 * (taus["pos"] + taus["neg"]))
+        print(f"pos{k}_slope_mismatch_pct = {mismatch:.3f}")
+        worst = max(worst, taus["pos"], taus["neg"])
+        worst_mismatch = max(worst_mismatch, mismatch)
+    print(f"fingerprints_distinct = {len(FINGERPRINTS)}")
+    if len(FINGERPRINTS) != 1:
+        raise MeasureError("the device draw changed between steps (D11)")
+    print(f"slope_mismatch_pct = {worst_mismatch:.3f}")
+    print(f"slopes_agree = {1 if worst_mismatch <= AGREE_PCT else 0}")
+    print(f"steps = {RUNS[0]}")
+    print(f"tau_ps = {worst * 1e12:.3f}")
+    if PLANT is not None:
+        planted = max(pos_taus[PLANT])
+        others = max(t for k, pair in enumerate(pos_taus) if k != PLANT for t in pair)
+        print(f"plant_position = {PLANT}")
+        print(f"plant_balance_shift_uv = {(b[PLANT] - b[(PLANT + 1) % UNITS]) * v_per_a[PLANT] * 1e6:.4f}")
+        print(f"tau_planted_ps = {planted * 1e12:.3f}")
+        print(f"tau_others_ps = {others * 1e12:.3f}")
+        print(f"tau_shift_pct = {100 * abs(planted - others) / others:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, KeyError, ValueError, ZeroDivisionError) as error:
+        print(f"regen failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,69 @@
+* sleep: supply current of the whole macro in power-down (nominal), clock running or stopped
+*
+* The macro wakes (en rises at 30 ns), runs, and is powered down: en falls at 2270 ns, 70 ns into
+* a high phase. The current is the mean over 2 us that start 6 us after en falls, after the timer
+* (at most 3.8 us at the slowest corner) and the rail's discharge; it is taken from a transient,
+* never from an operating point.
+* clkmode 0: the clock keeps running (window A), then stops high 8.2 us after en falls (window B,
+*   9 to 11 us after en falls): aon_na is falran_aon's current in A, aon_stop_na in B, and
+*   aon_delta_na their difference (design-review D6: at most 1 nA).
+* clkmode 1 or -1: the clock stops high or low 100 ns before en falls, so that only the timer can
+*   clear the always-on state (design-review D3); window A as above.
+* idd_na: all of VDD in window A; aon_na through the core's 0 V tap on falran_aon; pwr_na through
+* the tap on falran_power (header leakage, its gates and the detector); rdy_end: rdy / vdd at the
+* end of window A (must be 0); tpd_us: the timer's delay T_pd, from en falling to its clear (the
+* architecture: at least 3 clock periods at the fastest corner, at most 10 us at the slowest).
+.include core_cells.inc
+
+.param vdd=1.2
+.param clkmode=0
+.param tenf=2270n
+* the clock is held from tclk on: before en falls for clkmode 1 or -1, after window A for 0
+.param tclk={clkmode == 0 ? tenf + 8.2u : tenf - 100n}
+.param clkheld={clkmode < 0 ? 0 : vdd}
+vsup vdd 0 {vdd}
+vclkp clkp 0 pulse(0 {vdd} 200n 200p 200p 199.8n 400n)
+bclk clks 0 v = (time < tclk) ? v(clkp) : clkheld
+rclk clks clk 50
+ven en 0 pwl(0 0 30n 0 30.2n {vdd} {tenf} {vdd} {tenf+0.2n} 0)
+vtf ptenf 0 {tenf}
+xcore clk en raw rdy vdd 0 falran_core
+craw raw 0 5f
+crdy rdy 0 5f
+.tran 1n 13.5u 0 5n
+
+.control
+set num_threads=1
+save v(vdd) v(ptenf) i(vsup) i(v.xcore.vtap_aon) i(v.xcore.vtap_pwr) v(rdy) v(xcore.vdds) v(xcore.xaon.clr)
+run
+let vd = v(vdd)[0]
+let ta0 = v(ptenf)[0] + 6e-6
+let ta1 = ta0 + 2e-6
+let tb0 = ta0 + 3e-6
+let tb1 = tb0 + 2e-6
+meas tran itot avg i(vsup) from=$&ta0 to=$&ta1
+meas tran iaon avg i(v.xcore.vtap_aon) from=$&ta0 to=$&ta1
+meas tran ipwr avg i(v.xcore.vtap_pwr) from=$&ta0 to=$&ta1
+meas tran iaonb avg i(v.xcore.vtap_aon) from=$&tb0 to=$&tb1
+meas tran vddsmax max v(xcore.vdds) from=$&ta0 to=$&ta1
+meas tran rdyend find v(rdy) at=$&ta1
+let vth = 0.5 * vd
+let toff = v(ptenf)[0]
+meas tran tclr when v(xcore.xaon.clr)=$&vth rise=1 td=$&toff
+let tpd_us = (tclr - toff) * 1e6
+let idd_na = - itot * 1e9
+let aon_na = iaon * 1e9
+let pwr_na = ipwr * 1e9
+let aon_stop_na = iaonb * 1e9
+let aon_delta_na = abs(aon_na - aon_stop_na)
+let vdds_mv = vddsmax * 1000
+let rdy_end = rdyend / vd
+echo "idd_na = $&idd_na"
+echo "aon_na = $&aon_na"
+echo "pwr_na = $&pwr_na"
+echo "aon_stop_na = $&aon_stop_na"
+echo "aon_delta_na = $&aon_delta_na"
+echo "vdds_sleep_mv = $&vdds_mv"
+echo "rdy_end = $&rdy_end"
+echo "tpd_us = $&tpd_us"
+.endc

@@ -1,0 +1,65 @@
+# Falran datasheet (preliminary: schematic, before layout)
+
+Falran is a metastability-based true random bit source for secure sensor-node chips: a hard macro
+on IHP SG13G2 that XORs 64 matched SR-latch units into one raw bit per cycle of a 2.5 MHz clock,
+with a power-down mode and a defined wake-up. This sheet describes the macro as simulated on
+transistors (schematic netlists, wire loads estimated); every figure names the run that made it.
+The results table in the README is the summary; signoff/pending lists what is not met or not
+built yet.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| clk | in | VDD | 2.5 MHz clock; enters only through the always-on NOR with asleep, so in power-down no always-on node moves with it |
+| en | in | VDD | enable; may change at any phase |
+| raw | out | VDD | the raw bit: at a rising clk edge where rdy is high, raw is the bit captured at the previous falling edge; clamped low while rdy is low |
+| rdy | out | VDD | raw is valid at this rising clk edge |
+| vdd, vss | supply | | 1.08 to 1.32 V, always on; the switched rail VDDS is inside the macro |
+
+## Operation
+
+- Clock low: every unit's two NAND outputs are forced high; all unit outputs q are 1 and their XOR
+  is 0. Rising edge: each unit resolves on its imbalance plus noise. High phase: the XOR tree
+  settles (2.25 ns at ss_cold: `signoff sim signoff/falran.toml xorsettle --corner ss_cold`).
+  Falling edge: the C2MOS flop captures the XOR while the units reset; the flop's clock leaf falls
+  before the tiles' clocks (38 to 52 ps over the corners, hand runs of the tree).
+- Interface (the health logic samples raw and rdy together on the rising clk edge, with no
+  synchroniser): at a rising edge where rdy is high, raw is the bit captured at the previous
+  falling edge. The sampling flop's power-up state is never shown.
+- Wake: en rises at any phase; the header turns on at once; the rail detector flags when VDDS has
+  started (it trips near half the supply); rail_ok passes two flops and sets rail_good; the clock
+  gate opens on the next low phase, so the first whole gclk pulse finds VDDS at 95% or more.
+- Power-down: en falls at any phase; the macro finishes the pulse it is in, hands over its last
+  bit, then opens the header (hdr_on = en OR run OR run_d) and, once the header gate is sensed off,
+  discharges VDDS. Re-enabling at any time after that starts from a cleared rail_ok.
+- Clock stopped, or VDD ramped with unknown latch states: en held low longer than T_pd (a timer
+  with no static current, 1.7 to 3.5 us over the corners) clears the always-on state and powers
+  the macro down.
+
+## Health tests (to come with the health logic)
+
+SP800-90B for a claimed 0.5 bit at a false-alarm rate of 2^-20: a repetition count test with
+cutoff 41 and an adaptive proportion test with window 1024 and cutoff 793 (the window's first bit
+counted). ready rises after the first passing window that follows a wake-up, where a passing window
+is one with no alarm from either test; any alarm clears ready and holds it low, with the alarm,
+until the next power-down or reset. A user may therefore gate on ready alone. The logic is not
+built yet (signoff/pending).
+
+## Sizes and reasons (summary; each cell file gives them beside the devices)
+
+- Latch unit: matched NMOS and PMOS 2 um by 0.13 um (tau falls only slowly with size at ss_cold;
+  2 um keeps the 64 units within their power); clock footers 1 um; precharge PMOS 0.3 um;
+  non-inverting buffers, first inverter at minimum width; the qb buffer drives a dummy equal to
+  one XOR input.
+- Clock tree: four inverters to every leaf; the flop's leaf is lighter and falls first.
+- XOR cell: an input inverter on each input (0.3/0.6 um), a transmission gate and a pass pair.
+- Sampling flop: static C2MOS with keepers.
+- Power: sg13_hv PMOS header 160 um by 0.45 um (306 uA at a 54 mV drop at ss_cold); 90 pF of
+  accumulated thin-oxide PMOS on VDDS; a 1 um discharge NMOS; a skewed-inverter detector.
+- Always-on control: PMOS at L = 0.26 um; NMOS at L = 0.13 um, where this kit's NMOS leaks least
+  (the architecture's L >= 0.26 um rule would have cost 64 nA at ff_hot against a 30 nA budget).
+
+## Figures
+
+See the README's results table; each figure there names its run and corner.

@@ -1,0 +1,157 @@
+# Design failures
+
+Each failure met while building Falran, with its cause and fix. Figures name the run that made
+them; "hand run" means a deck run outside the sign-off, in a run folder, at the corner named.
+
+## Latch unit, tile and clock tree
+
+### tau at ss_cold above the limit (open; attempts recorded below)
+- Failed: `signoff sim signoff/falran.toml regen --corner ss_cold`, first cut (matched devices
+  1 um): tau_ps = 140.5 against the locked 80 ps (the architecture's pre-layout budget is 50 ps).
+  tt: 34.0 ps.
+- Cause: with ck high the unit is two cross-coupled inverters, and tau = C / gm at their common trip
+  point. At ss, 1.08 V, -40 C that point (0.53 V) is near threshold: Vtn 0.49 V and |Vtp| 0.51 V
+  (at 385 nA/um), so Vtn + |Vtp| = 1.00 V of a 1.08 V supply; a 1 um NMOS at Vgs = Vds = 0.54 V
+  carries 1.5 uA with gm/Id = 24 /V. Width scales gm and C together, so size moves tau slowly.
+- Attempt 1 (matched width; regen at ss_cold): 1 um 140 ps, 2 um 113 ps, 3 um 102 ps, 4 um 92 ps;
+  2 um kept (64 units at 10.0 uW of their 11 uW budget at tt).
+- Attempt 2 (stack and ratio, hand runs of regen at ss_cold): footer on top of the stack 160 ps;
+  footer 1 um or 3 um: 3% change; PMOS/NMOS ratio 0.5 to 3: best near 1 to 1.5; 4 um with no
+  buffer, no wire and a minimum precharge PMOS (the floor of this unit before layout): 88 ps.
+- Attempt 3 (hand runs of regen at ss_cold, same run folder and header for both): the matched
+  devices drawn as two 1 um fingers with a shared drain, to halve the drain junction on n1 and n2:
+  115.0 ps against 113.6 ps for the single finger. No gain; single fingers kept.
+- Status: the row stays on signoff/pending with the best figure; the unit, with both inputs of each
+  NAND on one clock (the specification's topology), on sg13_lv at 1.08 V and -40 C does not reach
+  80 ps in any sizing tried.
+
+### Offset-to-noise ratio R above the entropy budget (open; the stretch row R <= 15)
+- Failed: `signoff sim signoff/falran.toml imbalance --corner tt` (falran_core, 64 units, two
+  seeds): sigma_offset 22.8 and 24.3 mV, sigma_noise 0.86 mV, R = 26.4 and 28.1. The entropy
+  budget asks R <= 15 (its table gives 76% yield at R = 30, below the 80% row).
+- Cause (hand runs, one nominal unit at tt, balance point bisected with a 10 mV gate shift on one
+  device at a time): the clock footers weigh 0.7 to 0.8 of their threshold mismatch (a 1 um by
+  0.13 um footer has sigma(Vt) = 10.8 mV), the first buffer inverter's minimum NMOS 0.13, the
+  precharge PMOS 0.1 to 0.12. At the clock edge the footers set which node starts to fall first,
+  so the clocked NAND latch carries the clock devices' mismatch, not only the matched pair's, while
+  its noise is that of the matched pair's node. Summed in quadrature the threshold terms give about
+  14 mV; the kit's absolute dl mismatch (2 nm on 0.13 um) adds to every device.
+- Next: larger footers (their clock load is within the 25 uW, now 9.5 uW), a longer or wider first
+  buffer inverter, then the imbalance bench again; not tried in this issue (the row is a stretch
+  row; the locked entropy row comes with the model).
+
+### A constant injection current is no fixed measure of a gate offset (bench; fixed)
+- Failed: a hand run with a planted 2 mV input offset on one tile unit moved its balance point by
+  79.5 nA at tt with a static injection, which the DC conversion (2 / gm) calls 0.31 mV, not 2 mV.
+- Cause: a current flowing in the precharge phase leaves an initial difference through the
+  precharge devices' on-resistance, so it acts 6.3 times (tt) and 2.7 times (ss_cold) more strongly
+  than the gate offset of equal DC effect.
+- Fix: regen switches each injection on over 50 ps from its unit's clock crossing vdd/2 and
+  calibrates the conversion in the same run with a plain and a 2 mV-planted unit (tau does not
+  depend on the conversion). imbalance and scurve use no current at all: their stimulus is a
+  voltage in series with NAND A's matched gates, which is the input-referred offset itself.
+
+### Draw fingerprint moved between bisection steps (bench; fixed)
+- Failed: regen's fingerprint (stack-node voltages at the first transient point) took 7 values in
+  36 steps of a nominal run.
+- Cause: it was read with the injections on; they shift the stack nodes.
+- Fix: read at the operating point with the injections off; the bench fails if it takes two values.
+
+### Dummy load on qb lighter than an XOR input (fixed)
+- Failed: falran_xor's input a or b is 1.79 fF at tt (charge over swing); the first-cut dummy (the
+  gates of an nmos 0.3u and a pmos 0.6u, tied off) was 1.36 fF, 24% light: a systematic offset.
+- Cause: the XOR's input inverter swings its output, so its Miller charge counts.
+- Fix: the dummy is the same inverter, loaded by the gates of a second pair: within 0.01% of the XOR
+  input at all four corners (hand runs of the charge over swing). qb also carries the 6 fF of wire
+  that q has in the tile and the core.
+
+## XOR tree and sampling flop
+
+### XOR tree slow with minimum cells (fixed)
+- Failed: `signoff sim ... xorsettle --corner tt`: settle_ns = 1.88 with 0.15u/0.30u inverters.
+- Cause: y is driven by a minimum inverter through one switch onto the level-5 and level-6 wires.
+- Fix: inverters 0.3u/0.6u, switches 0.3u n / 0.6u p: 1.31 ns at tt, 2.25 ns at ss_cold, 3.1 uW.
+
+### xorsettle took 8 minutes at tt (bench; fixed)
+- Cause: `.tran 10p 550n` capped the step at 10 ps over the idle phases (55,056 points).
+- Fix: `.tran 5p 550n 0 0.5n` (1,644 points); the edges are still refined by the error control.
+
+### sffhold's bisection lost its state; failed measures void a run (bench; fixed)
+- Cause: each `tran` in a .control loop opens a new plot, so vectors made with `let` vanish; a
+  `meas ... when` that finds nothing is an ngspice error, which voids the run.
+- Fix: loop state in `set` variables; pass/fail from `find ... at=` only.
+
+### Hold path measured from cks was 68 ps optimistic (bench; fixed)
+- Cause: the bench's tile clock fell 68 ps after cks at tt, which lengthened the path.
+- Fix: min_path_ps runs from the tile clock's edge; the skew is printed apart and not counted.
+
+## Power switch and always-on control
+
+### falran_aon over its power-down budget (fixed)
+- Failed: sleepblk at ff_hot: aon_na = 94 nA first, then 64 nA with stacked pull-downs (budget 30).
+- Cause: on this kit an off lv NMOS leaks more at L = 0.26 um than at 0.13 um (narrow-width and
+  reverse short-channel effects): at ff_hot, W = 0.15 um, 1.1 nA at L = 0.13 um, 5.5 nA at
+  0.26 um, 10.5 nA at 0.5 to 1 um. The architecture plans L >= 0.26 um for always-on devices,
+  for low leakage; on these NMOS it does the opposite.
+- Fix: every NMOS of falran_aon at L = 0.13 um, PMOS at 0.26 um; every node high in power-down
+  pulled down by a stack of two NMOS. `signoff sim signoff/falran.toml sleep --corner ff_hot`:
+  aon_na = 25.3 nA, idd_na = 39.9 nA.
+
+### Timestep too small at the timer's clear (fixed)
+- Failed: sleepblk at ff_hot stopped at the timer's clear event.
+- Cause: clr and clrb came from plain inverters on the slowly rising timer node; both sat near
+  0.6 V together while the flops' clear gates regenerated.
+- Fix: a half Schmitt trigger on the timer node and the drawn wire loads of the clear nets.
+
+### Timer left a subthreshold path (fixed)
+- Failed: aon current drifted by 14 nA over 9 to 10 us at ff_hot.
+- Cause: the timer node crept toward VDD through the long PMOS chain, leaving the Schmitt's pull-up
+  half on.
+- Fix: a weak PMOS, gated by clrb, pulls the timer node to VDD once it has tripped.
+
+### Header loses the edge charge (fixed)
+- Failed: wakeblk at tt: falran_power drew 0.225 uW with 60 pF (budget 0.2 uW).
+- Cause: each clock edge's charge is made up through the header from a dipped rail, which loses
+  Q^2 / 2C in the header.
+- Fix: decoupling 90 pF (9000 um2 of accumulated thin-oxide PMOS): 0.164 uW at tt.
+
+### Block-bench artefacts (benches; fixed)
+- An abs(ddt()) load model spiked 1.2 mA; replaced by two inverters on VDDS driven by ideal buffers
+  of gclk. The load proxy loaded gclk with 60 fF; ideal buffers in between. droop_pct was measured
+  on the ramp; its window now starts at the first gclk edge. Averaging over 2.5 clock periods
+  counted the clock's coupling into the n-well; four whole periods now. In `let`, '>' and '<' are
+  output redirects: use gt and lt.
+
+## Whole macro
+
+### Timestep too small on the whole macro at ss_cold (fixed)
+- Failed: `signoff sim signoff/falran.toml wake --corner ss_cold` stopped at 2.217 us ("trouble
+  with node clk"); cycles at ss_cold, sample 1, at 55 ns.
+- Cause: Newton did not converge on nodes of tiny capacitance (internal nodes of the kit's PSP
+  instances among them); ngspice names only the first unconverged node in its order, clk. 500 ps
+  clock edges, or no source resistance, hid it; method=trap, maxord=2, itl4=100, abstol, rshunt
+  and a 20 fF or 200 fF pin capacitor did not cure it.
+- First fix: `cshunt=1e-16` in the sign-off's spice options (0.1 fF from every node to ground,
+  against 10 to 14 fF on the cross-coupled nodes). cshunt=1e-17 cured the wake run but not the
+  cycles run; with 1e-16 the cycles run at ss_cold, sample 2, still stopped at 3.857 us.
+- Cause found (raw file of the failing run at 55 ns): the power-down timer's four series PMOS of
+  20 um length had inner nodes that float while en is high; en's rising step coupled their channel
+  charge up to 1.82 to 1.87 V, a forward-biased junction above VDD (1.08 V), which the Newton
+  iterations could not settle. In silicon it is a small forward current at each wake-up.
+- Fix: one PMOS of 80 um length in place of the stack (no inner nodes); the failing deck then ran
+  through even with the first options. cshunt=1e-16 stays for the wake run, which also stopped at
+  the first gclk edge without it.
+
+### cycles compared a constant bit (bench; fixed)
+- Failed: the first cycles runs at tt compared sq and raw with an XOR that was 0 in every cycle.
+- Cause: a transient has no noise, so every unit of a mismatch instance resolves the same way each
+  cycle; the XOR never changed, and a stuck-at-0 flop or clamp would have passed.
+- Fix: one unit gets a 20 uA differential current whose sign changes every period, so the
+  compared bit changes every cycle; the bench judges nothing unless both values were captured.
+
+### cycles ended before the bits after the wake-up (second review, case 2; fixed)
+- Failed (by reading): 12 cycles ended before the first gclk pulse after the wake-up, so nothing
+  was compared after it.
+- Fix: the run lasts until four bits have been handed over after the wake-up; bits_before and
+  bits_after are printed and are rows of their own; with fewer than four either side the bench
+  prints unsettled and xor_errors as nan, which fails their rows.
