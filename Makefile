@@ -8,11 +8,11 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: setup test signoff sim clean
+.PHONY: setup test signoff sim plots clean
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
 setup: $(VENV)/.done
@@ -31,6 +31,11 @@ signoff: setup
 # One bench at one corner while designing: make sim BENCH=cycles CORNER=tt
 sim: setup
 	signoff sim signoff/falran.toml $(BENCH) --corner $(or $(CORNER),tt)
+
+# The datasheet's plots (docs/*.png) from the last sign-off run's folders.
+plots: setup
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements-plots.txt
+	$(VENV)/bin/python tools/plots.py
 
 clean:
 	rm -rf build

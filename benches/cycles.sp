@@ -21,16 +21,21 @@
 * - vdds_min_pct: lowest VDDS in the 400 ns before each capture, in % of vdd.
 * A transient has no noise, so each unit of the mismatch instance resolves the same way every
 * cycle. To check both values of sq and raw, one unit (tile 7, unit 7) gets a differential current
-* of 20 uA (about 150 mV at its nodes, ten times the offset spread) whose sign changes every clock
-* period, in the low phase: the compared bit then changes every cycle. ones counts the captures of
-* a one; with none, or all, nothing is judged.
+* of 20 uA (about 150 mV at its nodes, six times the offset spread) whose sign changes every clock
+* period, in the low phase. It flows only while that tile's clock is high (it is scaled by
+* v(ck7) / vdd), so it never pushes a node past a rail in the precharge phase or while VDDS ramps.
+* The compared bit then changes every cycle. ones counts the captures of a one; with none, or all,
+* nothing is judged.
 * flopinit (0, 1 or -1) forces the sampling flop's power-up state (design-review D7): a current of
-* 20 uA into or out of its master node while VDDS ramps up, at each wake, released 300 ns after en
-* rises, long before the first capture. rdy must not show that state: every rising edge with rdy
+* 2 uA, scaled by VDDS / vdd, into or out of its master node while VDDS ramps up at each wake,
+* released 300 ns after en rises, long before the first capture. rdy must not show that state: every rising edge with rdy
 * high must still give the XOR of a capture in the cycle before.
 .include core_cells.inc
 
 .param vdd=1.2
+.param asymc=0
+* nominal runs: a fixed imbalance on every unit (asymc; see tools/gen_nominal_asym.py)
+.include nominal_asym.inc
 .param tenf=3070n
 .param tenr=4650n
 .param tstop=7850n
@@ -49,10 +54,12 @@ vts ptstop 0 {tstop}
 xcore clk en raw rdy vdd 0 falran_core
 * the forcing current that changes the compared bit every cycle (see above)
 * the flop's power-up state, forced where flopinit asks (see above)
-iinit 0 xcore.xff.mb pwl(0 0 30n 0 31n {20u*flopinit} 330n {20u*flopinit} 331n 0
-+ {tenr} 0 {tenr+1n} {20u*flopinit} {tenr+300n} {20u*flopinit} {tenr+301n} 0)
-iforce xcore.xt7.xu7.n2 xcore.xt7.xu7.n1 pulse(-20u 20u 100n 1n 1n 399n 800n)
-* the health logic's inputs and their wires
+vinit pinit 0 pwl(0 0 30n 0 31n {flopinit} 330n {flopinit} 331n 0
++ {tenr} 0 {tenr+1n} {flopinit} {tenr+300n} {flopinit} {tenr+301n} 0)
+binit 0 xcore.xff.mb i = 2u * v(pinit) * v(xcore.vdds) / {vdd}
+* the forcing current that changes the compared bit every cycle (see above)
+vsgn psgn 0 pulse(-1 1 100n 1n 1n 399n 800n)
+bforce xcore.xt7.xu7.n2 xcore.xt7.xu7.n1 i = 20u * v(psgn) * v(xcore.ck7) / {vdd}
 craw raw 0 5f
 crdy rdy 0 5f
 

@@ -17,7 +17,7 @@ when a simulation fails or a value is missing.
    the bench's copy of the netlist gives every unit and tile a subcircuit of its own; the instance
    names, and so the probes and the draws, are those of falran_core. A constant current between n1
    and n2 was tried first: it also acts in the precharge phase and weighs 3 to 6 times more than
-   its DC conversion says. v_k is bisected for every unit at once: 24 steps, one 15 ns transient a
+   its DC conversion says. v_k is bisected for every unit at once: 24 steps, one 5 ns transient a
    step, with the same netlist and seed each time (design-review D11); each step prints a draw
    fingerprint, the sum of the kit's threshold shifts drawn for the matched devices of all 64
    units, which must not change. The unit's offset is its balance point v_k.
@@ -40,8 +40,11 @@ UNITS = [(t, u) for t in range(8) for u in range(8)]
 STEPS = 24                  # bisection steps, a count
 SPAN_V = 0.1                # starting bracket: +-100 mV differential at the nodes (about 6 sigma)
 T_EDGE = 2e-9               # clk starts rising
-T_SAMPLE = 12e-9            # q sampled here, long after every unit has resolved
-T_STOP = 15e-9
+T_SAMPLE = 4.8e-9           # q sampled here: 2.5 ns after the units' clock edge, 80 tau at tt
+T_STOP = 5e-9
+T_MAX = 10e-12              # largest time step: a unit bisected close to its balance point sits
+                            # metastable for a while, and larger steps there stop ngspice's Newton
+                            # iterations ("timestep too small"; see the design failures)
 MATCHED = ["xmna_x", "xmnb_x", "xmpa_x", "xmpb_x"]
 
 # The always-on control in its running state with clk low: every flop holds 1 (en_s, rail_ok
@@ -102,7 +105,7 @@ def core_deck(header, netlist, vdd, offsets, name, copies):
              "vsup vdd 0 {vdd}", "ven en 0 {vdd}",
              f"vclk clks 0 pwl(0 0 {T_EDGE} 0 {T_EDGE + 200e-12} {{vdd}})", "rclk clks clk 50",
              "xcore clk en raw rdy vdd 0 falran_core", "craw raw 0 5f", "crdy rdy 0 5f",
-             running_ic(vdd), f".tran 10p {T_STOP} 0 50p"]
+             running_ic(vdd), f".tran 10p {T_STOP} 0 {T_MAX}"]
     saves = " ".join(f"v(xcore.q{k})" for k in range(64))
     prints = [f"meas tran q{k} find v(xcore.q{k}) at={T_SAMPLE}" for k in range(64)]
     fingerprint = [f"let fp = fp + @n.{node(t, u, dev)}.nsg13_lv_{'nmos' if dev[2] == 'n' else 'pmos'}[delvto] * 1e6"

@@ -10,14 +10,17 @@ Run by signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD); nomi
    series_unit; independent draws, gaussian, a new value every ts = 1/(2 f_hi)). Its standard
    deviation is set so that its in-band variance (the held samples' sinc-squared density
    integrated to f_hi) equals sigma_single squared: the pair then carries sigma_noise.
-3. Without noise, the units' balance offset b is bisected first (all five units alike). Then unit
-   j gets b + k_j sigma_noise in series with NAND A, k = -1.5, -0.75, 0, 0.75, 1.5; its decisions
-   give P(q = 1) at five imbalances.
+3. Without noise, the units' balance offset b is bisected first (all five units alike). With noise
+   the 50% point moves away from b (by about one sigma at tt), so a pilot run of 100 decisions at
+   b + k sigma_noise, k = -3, -1.5, 0, 1.5, 3, finds the noisy centre c where P crosses 1/2. Then
+   unit j gets c + k_j sigma_noise in series with NAND A, k = -1.5, -0.75, 0, 0.75, 1.5; its 500
+   decisions give P(q = 1) at five imbalances.
 4. A probit fit, Phi^-1(P) against the imbalance in volts, gives the transient sigma; printed with
    the .noise figure and their ratio, which should lie within 30% of 1.
 
-The clock of this check is 250 MHz (2 ns high, 0.1 ns edges) so that 500 decisions take 2 us: a
-decision depends only on the noise around its own rising edge, and the units are reset in 2 ns.
+The clock of this check is 125 MHz (2 ns high, 6 ns low, 0.1 ns edges) so that 500 decisions take
+4 us: a decision depends only on the noise around its own rising edge, and 6 ns of precharge leave
+no memory of the last decision in the stack nodes.
 """
 
 import math
@@ -31,7 +34,9 @@ import falran_meas as meas  # noqa: E402
 import halfnoise  # noqa: E402
 
 CYCLES = 500
-PERIOD = 4e-9
+PILOT_CYCLES = 100
+PILOT_K = [-3.0, -1.5, 0.0, 1.5, 3.0]
+PERIOD = 8e-9
 T_RISE = 0.5e-9           # ck starts rising; it falls 2 ns later
 T_SAMPLE = 2.4e-9         # within each period, just before the falling edge
 K = [-1.5, -0.75, 0.0, 0.75, 1.5]
@@ -57,8 +62,8 @@ def deck(header, netlist, vdd, offsets, noise_std, ts, cycles, name):
         if noise_std:
             a = f"dc 0 trrandom(2 {ts:.4e} 0 {noise_std:.6e} {offset:.9e})"
             b = f"dc 0 trrandom(2 {ts:.4e} 0 {noise_std:.6e} 0)"
-        else:
-            a, b = f"dc {offset:.9e}", None
+        else:   # the same two series sources as with noise: a 0 V source on one side alone moved the
+            a, b = f"dc {offset:.9e}", "dc 0"   # noiseless balance by millivolts in a hand run
         lines += [halfnoise.series_unit(unit, f"falran_unit_s{j}", a, b),
                   f"xu{j} ck q{j} vdds 0 falran_unit_s{j}",
                   # q loaded like qb: one XOR input (as the unit's own dummy) and 6 fF of wire
@@ -126,7 +131,19 @@ def main():
     balance = (lo[0] + hi[0]) / 2
     print(f"balance_mv = {balance * 1e3:.6f}")
 
-    offsets = [balance + k * sigma_v for k in K]
+    pilot = [balance + k * sigma_v for k in PILOT_K]
+    (work / "pilot.sp").write_text(deck(header, netlist, vdd, pilot, noise_std, ts, PILOT_CYCLES, "pilot"))
+    meas.run_ngspice(work / "pilot.sp")
+    shares = [sum(got) / len(got) for got in decisions(work / "pilot.txt", len(PILOT_K), PILOT_CYCLES, vdd)]
+    # P(q = 1) falls as the series offset rises: the centre is where it crosses 1/2
+    crossings = [a + (b - a) * (pa - 0.5) / (pa - pb) for (a, pa), (b, pb) in zip(zip(pilot, shares), zip(pilot[1:], shares[1:]))
+                 if pa >= 0.5 > pb]
+    if not crossings:
+        raise meas.MeasureError(f"the pilot run's P(q = 1) never crosses 1/2: {shares}")
+    centre = crossings[0]
+    print(f"centre_shift_mv = {(centre - balance) * 1e3:.6f}")
+
+    offsets = [centre + k * sigma_v for k in K]
     (work / "noisy.sp").write_text(deck(header, netlist, vdd, offsets, noise_std, ts, CYCLES, "noisy"))
     meas.run_ngspice(work / "noisy.sp")
     picks = decisions(work / "noisy.txt", len(K), CYCLES, vdd)
@@ -135,7 +152,7 @@ def main():
         p = sum(got) / len(got)     # P(q = 1) falls as the series offset rises
         print(f"p_one_at_{str(k).replace('-', 'm').replace('.', 'p')} = {p:.4f}")
         if 0 < p < 1:
-            xs.append(balance - offset)
+            xs.append(centre - offset)
             ys.append(probit(p))
     if len(xs) < 3:
         raise meas.MeasureError("fewer than three imbalances gave a probability strictly between 0 and 1")

@@ -16,6 +16,9 @@
 .include core_cells.inc
 
 .param vdd=1.2
+.param asymc=3f
+* nominal runs: a fixed imbalance on every unit (asymc; see tools/gen_nominal_asym.py)
+.include nominal_asym.inc
 .param clkmode=0
 .param tenf=2270n
 * the clock is held from tclk on: before en falls for clkmode 1 or -1, after window A for 0

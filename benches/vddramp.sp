@@ -10,6 +10,9 @@
 .include core_cells.inc
 
 .param vdd=1.2
+.param asymc=3f
+* nominal runs: a fixed imbalance on every unit (asymc; see tools/gen_nominal_asym.py)
+.include nominal_asym.inc
 .param state=1
 vsup vdd 0 {vdd}
 vclk clks 0 0

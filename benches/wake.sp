@@ -13,6 +13,9 @@
 .include core_cells.inc
 
 .param vdd=1.2
+.param asymc=3f
+* nominal runs: a fixed imbalance on every unit (asymc; see tools/gen_nominal_asym.py)
+.include nominal_asym.inc
 .param tenr=130n
 .param tenf=2670n
 .param tre=500n

@@ -1,6 +1,6 @@
 * falran_aon: always-on control of the Falran macro, on VDD (IHP SG13G2)
 * Clock entry, en and rail_ok synchronisers, rail_good, ICG latch (run), run_d, power-down
-* timer, header and discharge requests, output clamp. See architecture.md, Modes (D1 to D4, D6, D7).
+* timer, header and discharge requests, output clamp. See the Falran architecture, Modes (D1 to D4, D6, D7).
 *
 * Ports: en      in   macro enable, any phase
 *        clk     in   2.5 MHz clock (50 ohm, 200 ps edges)

@@ -138,9 +138,38 @@ them; "hand run" means a deck run outside the sign-off, in a run folder, at the 
   20 um length had inner nodes that float while en is high; en's rising step coupled their channel
   charge up to 1.82 to 1.87 V, a forward-biased junction above VDD (1.08 V), which the Newton
   iterations could not settle. In silicon it is a small forward current at each wake-up.
-- Fix: one PMOS of 80 um length in place of the stack (no inner nodes); the failing deck then ran
-  through even with the first options. cshunt=1e-16 stays for the wake run, which also stopped at
-  the first gclk edge without it.
+- Fix 2: one PMOS of 80 um length in place of the stack (no inner nodes); the failing deck then ran
+  through even with the first options.
+- Still failing in the first whole sign-off run (`make signoff`): cycles at ss_cold (both seeds,
+  88 and 90 ns) and at ff_cold and ff_hot (seed 1, 3.88 and 3.90 us), four nominal wake runs at
+  ss_cold, the sleep run at ss_cold, vddramp at ff_hot, and imbalance at tt (seed 2, bisection step
+  19). Raw files of the failing points, read one by one, showed two causes:
+  - the cycles bench's forcing current (20 uA, always on) pushed a cross-coupled node of its unit
+    above VDDS while the rail ramped up or down (n2 at 1.10 V with VDDS at 0.98 V). Fix: the current
+    is scaled by that tile's clock, v(ck7) / vdd, so it flows only in the evaluation phase; the
+    flop's power-up force is scaled by VDDS / vdd and cut to 2 uA. Both failing cycles runs then ran
+    through (hand runs of the sign-off's decks at ss_cold and ff_cold, seed 1): 11 captures, 0
+    unsettled, 0 XOR errors.
+  - units sitting at their metastable point: in a nominal run the 64 units are one circuit,
+    balanced to within their q and qb loads; in the imbalance bench the bisection brings every unit
+    close to its balance point on purpose. A unit that regenerates from microvolts while the time
+    step grows to tens of picoseconds stops Newton's iterations. A hand run with 3 fF added to n1 of
+    every unit ran through where the nominal wake deck stopped; so did the failing imbalance step
+    with the time step held to 10 ps (43 s) or with 10 ps breakpoints over the decision (69 s).
+    gmin = 1e-10, cshunt = 1e-15, an ideal 90 pF in place of the MOS decoupling, a 5 ohm clock
+    source or an ideal buffer after the 50 ohm one did not cure the nominal wake run.
+- Fix 3: the nominal decks (wake, sleep, vddramp, and the cycles deck's nominal variants) include
+  benches/nominal_asym.inc, one 3 fF capacitor on n1 or n2 of each unit, standing in for mismatch
+  (mismatch runs set it to 0); imbalance holds its time step to 10 ps in a 5 ns window.
+
+### S-curve centred away from the noiseless balance point (bench; fixed)
+- Failed: `make signoff`, scurve at tt: P(q = 1) was 1.00 at four of the five imbalances placed
+  around the noiseless balance point (-3.1 mV), so no probit fit was possible.
+- Cause: with noise the 50% point moves away from the noiseless balance (by about 0.7 sigma in an
+  earlier hand run, by more than 1.5 sigma here); the 250 MHz check clock also left only 2 ns to
+  precharge.
+- Fix: a pilot run of 100 decisions at +-3 and +-1.5 sigma finds where P crosses 1/2, the five
+  imbalances are placed around that point, and the check clock is 125 MHz (6 ns of precharge).
 
 ### cycles compared a constant bit (bench; fixed)
 - Failed: the first cycles runs at tt compared sq and raw with an XOR that was 0 in every cycle.
