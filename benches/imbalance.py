@@ -75,7 +75,8 @@ def hierarchy(netlist):
     text = Path(netlist).read_text()
     unit = halfnoise.subckt(text, "falran_unit")
     tile = halfnoise.subckt(text, "falran_tile")
-    parts = [halfnoise.series_unit(unit, f"falran_unit_{k}", f"dc {{vos_{k}}}") for k in range(64)]
+    # a 0 V source on NAND B too: every node the simulator adds (and its cshunt) comes in pairs
+    parts = [halfnoise.series_unit(unit, f"falran_unit_{k}", f"dc {{vos_{k}}}", "dc 0") for k in range(64)]
     for t in range(8):
         lines = []
         for line in tile:

@@ -26,7 +26,10 @@
 .param clkheld={clkmode < 0 ? 0 : vdd}
 vsup vdd 0 {vdd}
 vclkp clkp 0 pulse(0 {vdd} 200n 200p 200p 199.8n 400n)
-bclk clks 0 v = (time < tclk) ? v(clkp) : clkheld
+* the hold blends in over 1 ns from tclk, a PWL step whose corners are the simulator's breakpoints
+* (a switch on time inside the expression had none, and stopped ngspice's time steps)
+vstop pstop 0 pwl(0 0 {tclk} 0 {tclk+1n} 1)
+bclk clks 0 v = v(clkp) * (1 - v(pstop)) + clkheld * v(pstop)
 rclk clks clk 50
 ven en 0 pwl(0 0 30n 0 30.2n {vdd} {tenf} {vdd} {tenf+0.2n} 0)
 vtf ptenf 0 {tenf}

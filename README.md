@@ -26,7 +26,37 @@ raw, rdy, clk ─► falran_health (SystemVerilog, to come): RCT, APT, ready, al
 
 ## Results
 
-RESULTS_TABLE
+All figures are from one run of `make signoff` (`signoff run signoff/falran.toml`, 2,428 s on 8
+cores) on schematic netlists with estimated wire loads; "2 seeds" means the two fixed-seed
+mismatch instances. Open rows are on signoff/pending with their reasons.
+
+| Row (specification or project) | Limit | Result | Run and corner |
+|---|---|---|---|
+| Regeneration time constant tau, tile (locked) | <= 80 ps | **113.6 ps, missed**; 32.2, 19.6, 20.2 ps | regen: ss_cold; tt, ff_cold, ff_hot |
+| Units settled before sampling, 12+ cycles with power-down and wake-up (locked) | = 0 | 0 unit-cycles | cycles: all four corners, 2 seeds each |
+| Sampled bit equals the XOR of the 64 units (locked) | = 0 | 0 cycles, 11 captures a run, both bit values | cycles: all four corners, 2 seeds each |
+| Active power (locked) | <= 25 uW | 12.06 uW (4.8 pJ a bit) | power: tt, 2 seeds |
+| Power-down current (locked) | <= 100 nA | 40.0 nA (falran_aon 25.4, falran_power 14.6) | sleep: ff_hot |
+| Wake-up: rail within 5% and detector flagged (locked) | <= 1000 ns | 68.1 ns | wake: ss_cold |
+| Entropy yield, model agreement, median entropy (locked) | | not built (the model) | signoff/pending |
+| Health-test alarms (locked) | = 0 misses | not built (the health logic) | signoff/pending |
+| cycles at tt on its two seeds (project) | = 0, = 0 | unsettled 0, XOR errors 0 | cycles: tt, 2 seeds |
+| Bits compared before / after the power-down (second review, case 2) | >= 4 each | 4 / 4 | cycles: all four corners, 2 seeds each |
+| R = sigma_offset / sigma_noise (stretch) | <= 15 | **21.5 and 26.8, missed** (18.6 and 23.1 mV over 0.86 mV) | imbalance: tt, 2 seeds |
+| D1: XOR equal, en falling at 8 phases; rail >= 95% | = 0; >= 95% | 0; 98.5% | cycles: tt, nominal with fixed imbalance |
+| D1: 20 ns glitch on en | = 0 | 0 | cycles: tt |
+| D3: clock stopped high / low before en falls | <= 100 nA, rdy = 0 | 39.5 nA / 40.0 nA, rdy 0 | sleep: ff_hot |
+| D3: after a VDD ramp, latches cleared / set | <= 100 nA, rdy = 0 | cleared: 40.0 nA, rdy 0; set: see pending | vddramp: ff_hot |
+| D3: power-down timer T_pd | >= 1.2 us fast, <= 10 us slow | 1.98 (ff_cold), 2.55 (ff_hot), 3.99 us (ss_cold) | sleep: ff_cold, ff_hot, ss_cold |
+| D4: VDDS at the first gclk edge, en at 4 phases | >= 0.95 vdd | 1.000 at three phases; the fourth: see pending; detector trips at 0.547 to 0.551 V | wake: ss_cold |
+| D5: sampling flop hold margin | >= 100 ps | 836 ps; 924 ps | sffhold: ff_cold; ff_hot |
+| D6: falran_aon in power-down; clock running vs stopped | <= 30 nA; <= 1 nA | 25.4 nA; 0.46 nA | sleep: ff_hot |
+| D8: rail droop, active | <= 5% | 1.68% (tt); 4.95% after ready at ss_cold | power: tt, 2 seeds; wake: ss_cold |
+| D10: tau with 2 mV planted in one position | <= 10% shift | 0.33% | regen_planted: tt |
+| D11: draw fingerprint over 26 bisection steps | one value | one value in each seed | imbalance: tt, 2 seeds |
+| D12: S-curve sigma over the .noise sigma | 0.7 to 1.3 | **0.68, missed** (0.587 against 0.863 mV) | scurve: tt |
+| Second review, case 1: re-enable 0.5 us after the header opens | >= 0.95 vdd | 1.000; 0 runt gclk pulses | wake: ss_cold |
+| XOR tree settling | <= 5 ns | 2.28 ns | xorsettle: ss_cold |
 
 ## Commands
 

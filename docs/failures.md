@@ -162,6 +162,30 @@ them; "hand run" means a deck run outside the sign-off, in a run folder, at the 
   benches/nominal_asym.inc, one 3 fF capacitor on n1 or n2 of each unit, standing in for mismatch
   (mismatch runs set it to 0); imbalance holds its time step to 10 ps in a 5 ns window.
 
+### The sleep bench's clock stop stopped ngspice (bench; fixed)
+- Failed: `make signoff`, sleep with the clock stopped high (clkmode 1) at ff_hot and at ss_cold:
+  "timestep too small" 1 to 4 ns before the stop.
+- Cause: the clock was a B-source that switched on `time < tclk`, a kink with no breakpoint.
+- Fix: the held level blends in over 1 ns through a PWL step, whose corners are breakpoints.
+
+### A bench's extra node shifted the balance by millivolts (bench; fixed)
+- Failed: hand runs of scurve's decks at tt: with a series source on NAND A alone the noiseless
+  balance point was -4.06 mV; adding a 0 V source on NAND B moved every decision to q = 1, and the
+  noisy runs sat at P = 1 over +-3 noise sigmas.
+- Cause: the sign-off's cshunt puts 0.1 fF on every node, so the node that a series source adds
+  (n2s) loads n2 by 0.1 fF more than n1: a systematic offset of some millivolts, the same in every
+  unit (the spread of the offsets, and so R, does not see it).
+- Fix: imbalance and scurve put a series source on both NANDs (0 V on NAND B), so every added node
+  comes in pairs. regen's calibration copy still has one source; its conversion (not its tau)
+  carries this error.
+
+### A unit remembers its last decision with a short precharge (finding)
+- Hand runs at tt, nominal unit, balance point bisected after a first cycle forced to q = 1 or to
+  q = 0: with a 6 ns low phase the balance moved by 0.77 mV between the two (0.9 noise sigma); with
+  the macro's 198 ns low phase, by 0.02 mV. The stack nodes under the matched NMOS settle slowly
+  (subthreshold) after a decision. At 2.5 MHz the memory is negligible; a faster clock would
+  correlate successive bits.
+
 ### S-curve centred away from the noiseless balance point (bench; fixed)
 - Failed: `make signoff`, scurve at tt: P(q = 1) was 1.00 at four of the five imbalances placed
   around the noiseless balance point (-3.1 mV), so no probit fit was possible.
