@@ -58,12 +58,15 @@ mismatch instances. Open rows are on signoff/pending with their reasons.
 | Second review, case 1: re-enable 0.5 us after the header opens | >= 0.95 vdd | 1.000; 0 runt gclk pulses | wake: ss_cold |
 | XOR tree settling | <= 5 ns | 2.28 ns | xorsettle: ss_cold |
 
+The datasheet (docs/datasheet.md) describes pins, modes and sizes, with the main curves.
+
 ## Commands
 
     make signoff    # set up (Python packages into build/venv) and run the whole sign-off
     make test       # the project's own tests: the measurement code's known answers
 
-`make sim BENCH=cycles CORNER=tt` runs one bench at one corner while designing
+`make plots` writes the datasheet's plots from the last sign-off run's folders (it installs
+matplotlib into build/venv). `make sim BENCH=cycles CORNER=tt` runs one bench at one corner while designing
 (`signoff sim signoff/falran.toml BENCH --corner tt`). `.ci/run` installs what it uses, runs
 `make test`, then `make signoff`, which prints signoff/pending and its wall time.
 

@@ -62,4 +62,22 @@ built yet (signoff/pending).
 
 ## Figures
 
-See the README's results table; each figure there names its run and corner.
+The README's results table holds every figure with the run and corner that made it. The plots
+below are written by tools/plots.py (`make plots`) from the folders of that `make signoff` run.
+
+![Resolution time against imbalance](regen.png)
+
+Regeneration: resolution time of tile position 0 against the imbalance from its balance point, both
+signs, at each corner (regen); the slope is tau: 32.2 ps at tt, 113.6 ps at ss_cold (the limit is
+80 ps, not met), 19.6 and 20.2 ps at ff_cold and ff_hot.
+
+![Unit offsets against the noise](offsets.png)
+
+Offsets of the 64 units of falran_core at tt, seed 1 (imbalance), against the estimated noise sigma
+(0.86 mV): R = 21.5 (26.8 on seed 2). The entropy budget asks R <= 15; not met.
+
+![S-curve with seeded noise](scurve.png)
+
+One unit with seeded noise sources at tt (scurve): P(q = 1) of 500 decisions at five imbalances, the
+probit fit (sigma 0.59 mV) and the curve of the .noise estimate (0.86 mV). The ratio 0.68 is just
+outside the 30% that design-review D12 allows: the .noise estimate is high.
