@@ -58,7 +58,7 @@ mismatch instances. Open rows are on signoff/pending with their reasons.
 | Second review, case 1: re-enable 0.5 us after the header opens | >= 0.95 vdd | 1.000; 0 runt gclk pulses | wake: ss_cold |
 | XOR tree settling | <= 5 ns | 2.28 ns | xorsettle: ss_cold |
 
-The datasheet (docs/datasheet.md) describes pins, modes and sizes, with the main curves.
+The datasheet ("Falran datasheet") describes pins, modes and sizes, with the main curves.
 
 ## Commands
 
