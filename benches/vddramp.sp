@@ -62,7 +62,9 @@ crdy rdy 0 5f
 .ic v(xcore.xaon.xrund.xs)={vdd*(1-state)}
 .ic v(xcore.xaon.run_db)={vdd*(1-state)}
 .ic v(rdy)={vdd*state}
-.tran 2n 10u 0 20n
+* Steps of at most 2 ns: with 20 ns steps ngspice stopped ("timestep too small") at the timer's
+* clear with the latches set (ff_hot), as clrb snapped through the Schmitt trigger; 5, 2 and 1 ns ran through.
+.tran 2n 10u 0 2n
 
 .control
 set num_threads=1

@@ -34,8 +34,8 @@ built yet.
   bit, then opens the header (hdr_on = en OR run OR run_d) and, once the header gate is sensed off,
   discharges VDDS. Re-enabling at any time after that starts from a cleared rail_ok.
 - Clock stopped, or VDD ramped with unknown latch states: en held low longer than T_pd (a timer
-  with no static current, 1.7 to 3.5 us over the corners) clears the always-on state and powers
-  the macro down.
+  with no static current; 1.98 us at ff_cold to 3.99 us at ss_cold, sleep bench in `make signoff`)
+  clears the always-on state and powers the macro down.
 
 ## Health tests (to come with the health logic)
 

@@ -168,6 +168,32 @@ them; "hand run" means a deck run outside the sign-off, in a run folder, at the 
 - Cause: the clock was a B-source that switched on `time < tclk`, a kink with no breakpoint.
 - Fix: the held level blends in over 1 ns through a PWL step, whose corners are breakpoints.
 
+### Timestep too small in two nominal variants: the flop's power-up, the timer's clear (bench; fixed)
+- Failed: `make signoff` (second whole run): wake with en rising at 390 ns, ss_cold, stopped at
+  432 ns as VDDS ramped; vddramp with every always-on latch set, ff_hot, stopped at 2.16 us. Both
+  named xcore.xt0.xu0.n1, the first node in ngspice's order, which was settled in both.
+- Cause, wake (every node saved up to the stop, read at the last points): the sampling flop's
+  master latch. With ck low its keeper loop (mb, mf) is closed; in a nominal run, with no mismatch,
+  it powered up balanced, mf at 0.47 V and the slave node at 0.59 V with VDDS at 0.84 V, still
+  deciding. A 1 fF capacitor on mf ran the same deck through; 1 ns time steps were not needed.
+  The same run at sf and fs (1.08 V, -40 C) had gone through: the balance is a matter of chance.
+- Fix, wake: benches/nominal_asym.inc (tools/gen_nominal_asym.py) also puts asymc / 3 on the
+  flop's mf, standing in for mismatch as the units' 3 fF do; mismatch runs set it to 0.
+  `signoff sim signoff/falran.toml wake --corner ss_cold`: every en phase runs, VDDS at the first
+  gclk edge 1.000 vdd, ready 68.1 ns.
+- Cause, vddramp: the stop fell on the timer's clear, as clrb snapped through the Schmitt trigger
+  (clrb 1.02 V, then 0.91 V at the last point, 20 ns later), with VDDS still at 1.32 V. With steps
+  of at most 5, 2 or 1 ns the run went through (hand runs of the sign-off's deck).
+- Fix, vddramp: `.tran` with steps of at most 2 ns (was 20 ns). `signoff sim signoff/falran.toml
+  vddramp --corner ff_hot`: 40.0 nA and rdy 0 with the latches set and cleared.
+- Still open, outside the rows' corner: the sleep deck with the clock stopped (clkmode 1 and -1)
+  stops at the same clear at tt, ss_cold and ff_cold (`signoff sim signoff/falran.toml sleep
+  --corner tt,ss_cold,ff_cold,ff_hot`, 5 ns steps; it runs at ff_hot, the corner of the rows
+  d3_clock_stopped and d3_clock_stopped_rdy). A hand run at tt, clkmode 1, with 2 ns steps stopped
+  there too; with 1 ns steps it ran through (7 minutes; 1.54 nA, rdy 0, T_pd 3.25 us). The clear
+  of set latches is where ngspice is fragile on this macro; the cause in the circuit, if any, is
+  not found yet.
+
 ### A bench's extra node shifted the balance by millivolts (bench; fixed)
 - Failed: hand runs of scurve's decks at tt: with a series source on NAND A alone the noiseless
   balance point was -4.06 mV; adding a 0 V source on NAND B moved every decision to q = 1, and the

@@ -12,7 +12,7 @@ signoff/falran.toml. Rows not met, and parts not built yet, are on signoff/pendi
 | D2 | Health logic delays rdy but not raw | cocotb case replaying raw and rdy as the transistor run gives them | not built: the health logic and its cocotb bench come with the model (signoff/pending) |
 | D3 | No power-down with the clock stopped, or after VDD ramps | rows d3_clock_stopped and d3_clock_stopped_rdy (sleep deck, clock held high and low before en falls, ff_hot); rows d3_vdd_ramp and d3_vdd_ramp_rdy (vddramp deck, latches forced set and cleared, ff_hot) | see the README table |
 | D4 | The detector cannot mean 95%, and is read every low phase | wake deck prints trip_v and vdds_first_edge; row d4_first_edge over four en phases at ss_cold | see the README table |
-| D5 | The worst corner of three rows was not locked | ff_cold is a locked corner; row d5_hold_margin (sffhold at ff_cold and ff_hot); the sf and fs corners run once by hand on regen, cycles and wake | d5 rows: README table; sf and fs: the issue's closing note |
+| D5 | The worst corner of three rows was not locked | ff_cold is a locked corner; row d5_hold_margin (sffhold at ff_cold and ff_hot); the sf and fs corners run once by hand on regen, cycles and wake, and sffhold at the fast end | d5 rows: README table. sf and fs, run once by `signoff sim signoff/falran_skew.toml BENCH --corner ...` (sf and fs at 1.08 V, -40 C, wcs and at 1.32 V, -40 C, bcs; wake ran before the flop's stand-in capacitor of the nominal decks, see Design failures): regen tau 56.6 ps (sf_slow), 59.1 ps (fs_slow); cycles, 2 seeds at each of the four: 0 unsettled, 0 XOR errors, 4 bits before and 4 or 5 after; wake ready 45.4, 57.0, 33.5, 38.5 ns (sf_slow, fs_slow, sf_fast, fs_fast), VDDS at the first gclk edge 1.000 vdd at all four en phases, droop at most 4.92% (sf_fast); sffhold 1,056 ps (sf_fast), 999 ps (fs_fast). None is worse than the locked corners, so none joins the lock |
 | D6 | Always-on clock input eats the power-down budget | sleep deck prints aon_na (falran_aon through a 0 V tap in falran_core); rows d6_aon_current (<= 30 nA) and d6_clock_running_vs_stopped (<= 1 nA), ff_hot | see the README table |
 | D7 | rdy shows the flop's power-up state | row d7_flop_init: the cycles deck with the sampling flop's power-up state forced both ways at each wake; every cycles run also counts a rising edge with rdy high and no capture before it as an error | see the README table |
 | D8 | Clock-edge charge droops the rail | wake prints droop_pct and ready_ns with VDDS >= 0.95 vdd from ready on; row active_droop (power deck, two seeds, tt); 90 pF of decoupling | see the README table |
