@@ -7,9 +7,10 @@ holds its transistor-level design (hand-written ngspice netlists on sg13_lv devi
 sg13_hv header), its benches, the measurement code and the sign-off configuration.
 
 Status: the whole macro works on transistors at every corner (schematic netlists, wire loads
-estimated). Not met yet: the regeneration time constant at ss_cold, and the offset-to-noise ratio
-R of the entropy budget. Not built yet: the drawn tile, the entropy model, the health logic. The
-one list of both is signoff/pending.
+estimated). Not met yet: the regeneration time constant at ss_cold, the offset-to-noise ratio
+R of the entropy budget (a stretch row), and design-review D12's S-curve check of the noise
+estimate (0.68 against 0.7 to 1.3). Not built yet: the drawn tile, the entropy model, the
+health logic. The one list of both is signoff/pending.
 
 ## Block diagram
 
@@ -26,8 +27,8 @@ raw, rdy, clk ─► falran_health (SystemVerilog, to come): RCT, APT, ready, al
 
 ## Results
 
-All figures are from one run of `make signoff` (`signoff run signoff/falran.toml`, 2,428 s on 8
-cores) on schematic netlists with estimated wire loads; "2 seeds" means the two fixed-seed
+All figures are from one run of `make signoff` (`signoff run signoff/falran.toml`, called by `.ci/run`
+on a clean clone, 1,988 s on 8 cores) on schematic netlists with estimated wire loads; "2 seeds" means the two fixed-seed
 mismatch instances. Open rows are on signoff/pending with their reasons.
 
 | Row (specification or project) | Limit | Result | Run and corner |
@@ -46,12 +47,12 @@ mismatch instances. Open rows are on signoff/pending with their reasons.
 | D1: XOR equal, en falling at 8 phases; rail >= 95% | = 0; >= 95% | 0; 98.5% | cycles: tt, nominal with fixed imbalance |
 | D1: 20 ns glitch on en | = 0 | 0 | cycles: tt |
 | D3: clock stopped high / low before en falls | <= 100 nA, rdy = 0 | 39.5 nA / 40.0 nA, rdy 0 | sleep: ff_hot |
-| D3: after a VDD ramp, latches cleared / set | <= 100 nA, rdy = 0 | cleared: 40.0 nA, rdy 0; set: see pending | vddramp: ff_hot |
+| D3: after a VDD ramp, latches cleared / set | <= 100 nA, rdy = 0 | cleared: 40.0 nA, rdy 0; set: 40.0 nA, rdy 0 | vddramp: ff_hot |
 | D3: power-down timer T_pd | >= 1.2 us fast, <= 10 us slow | 1.98 (ff_cold), 2.55 (ff_hot), 3.99 us (ss_cold) | sleep: ff_cold, ff_hot, ss_cold |
-| D4: VDDS at the first gclk edge, en at 4 phases | >= 0.95 vdd | 1.000 at three phases; the fourth: see pending; detector trips at 0.547 to 0.551 V | wake: ss_cold |
+| D4: VDDS at the first gclk edge, en at 4 phases | >= 0.95 vdd | 1.000 at all four phases; detector trips at 0.548 to 0.551 V | wake: ss_cold |
 | D5: sampling flop hold margin | >= 100 ps | 836 ps; 924 ps | sffhold: ff_cold; ff_hot |
 | D6: falran_aon in power-down; clock running vs stopped | <= 30 nA; <= 1 nA | 25.4 nA; 0.46 nA | sleep: ff_hot |
-| D8: rail droop, active | <= 5% | 1.68% (tt); 4.95% after ready at ss_cold | power: tt, 2 seeds; wake: ss_cold |
+| D8: rail droop, active | <= 5% | 1.68% (tt); 4.64% after ready at ss_cold, worst of four en phases | power: tt, 2 seeds; wake: ss_cold |
 | D10: tau with 2 mV planted in one position | <= 10% shift | 0.33% | regen_planted: tt |
 | D11: draw fingerprint over 26 bisection steps | one value | one value in each seed | imbalance: tt, 2 seeds |
 | D12: S-curve sigma over the .noise sigma | 0.7 to 1.3 | **0.68, missed** (0.587 against 0.863 mV) | scurve: tt |
