@@ -52,7 +52,6 @@ vtr ptenr 0 {tenr}
 vts ptstop 0 {tstop}
 .tran 0.5n {tstop} 0 2n
 xcore clk en raw rdy vdd 0 falran_core
-* the forcing current that changes the compared bit every cycle (see above)
 * the flop's power-up state, forced where flopinit asks (see above)
 vinit pinit 0 pwl(0 0 30n 0 31n {flopinit} 330n {flopinit} 331n 0
 + {tenr} 0 {tenr+1n} {flopinit} {tenr+300n} {flopinit} {tenr+301n} 0)

@@ -44,6 +44,11 @@ STEPS = 20                # bisection steps for the balance point, a count
 SEED_NOTE = "trrandom draws follow the header's .option seed"
 
 
+def p_key(k):
+    """The printed name of P(q = 1) at k noise sigmas: p_one_at_m1p5 for k = -1.5."""
+    return f"p_one_at_{str(k).replace('-', 'm').replace('.', 'p')}"
+
+
 def in_band_share(steps=2000):
     """The share of a held random sequence's variance below f_hi = 1/(2 ts): integral of sinc^2."""
     total = 0.0
@@ -150,7 +155,7 @@ def main():
     xs, ys = [], []
     for k, offset, got in zip(K, offsets, picks):
         p = sum(got) / len(got)     # P(q = 1) falls as the series offset rises
-        print(f"p_one_at_{str(k).replace('-', 'm').replace('.', 'p')} = {p:.4f}")
+        print(f"{p_key(k)} = {p:.4f}")
         if 0 < p < 1:
             xs.append(centre - offset)
             ys.append(probit(p))

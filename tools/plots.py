@@ -21,23 +21,30 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import falran_meas as meas  # noqa: E402
+import scurve as scurve_bench  # noqa: E402
+
 SPEC = ROOT / "build/signoff/falran/spec"
 DOCS = ROOT / "docs"
 
 
-def values(path):
-    found = {}
-    for line in Path(path).read_text().split("\n"):
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+def values(log, wanted=()):
+    """The log's printed figures; a wanted one missing or not a number stops the script."""
+    try:
+        return meas.values(Path(log).read_text(), wanted)
+    except (OSError, meas.MeasureError) as error:
+        sys.exit(f"plots: {log}: {error}")
 
 
-def need(found, name, path):
-    if name not in found:
-        sys.exit(f"plots: {path} has no value {name}")
-    return found[name]
+def finish(fig, ax, xlabel, ylabel, title, name, legend=False):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    if legend:
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(DOCS / name)
 
 
 def offsets():
@@ -45,26 +52,22 @@ def offsets():
     log = SPEC / "imbalance/tt_sample_1/command.log"
     rows = list(csv.DictReader(open(path)))
     mv = [float(row["offset_v"]) * 1e3 for row in rows]
-    sigma_n = need(values(log), "sigma_noise_mv", log)
-    ratio = need(values(log), "ratio", log)
+    found = values(log, ["sigma_noise_mv", "ratio"])
+    sigma_n, ratio = found["sigma_noise_mv"], found["ratio"]
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=110)
     ax.hist(mv, bins=16, color="#4a78a8")
     for sign in (-1, 1):
         ax.axvline(sign * sigma_n, color="#c0392b", lw=1)
-    ax.set_xlabel("unit offset at the cross-coupled nodes (mV)")
-    ax.set_ylabel("units")
-    ax.set_title(f"64 units, tt, seed 1: R = {ratio:.1f} (noise sigma in red)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(DOCS / "offsets.png")
+    finish(fig, ax, "unit offset at the cross-coupled nodes (mV)", "units",
+           f"64 units, tt, seed 1: R = {ratio:.1f} (noise sigma in red)", "offsets.png")
 
 
 def scurve():
     log = SPEC / "scurve/tt/command.log"
-    found = values(log)
-    sigma_n = need(found, "sigma_noise_mv", log)
-    sigma_t = need(found, "sigma_transient_mv", log)
-    ks = [-1.5, -0.75, 0.0, 0.75, 1.5]
-    ps = [need(found, f"p_one_at_{str(k).replace('-', 'm').replace('.', 'p')}", log) for k in ks]
+    ks = scurve_bench.K
+    found = values(log, ["sigma_noise_mv", "sigma_transient_mv"] + [scurve_bench.p_key(k) for k in ks])
+    sigma_n, sigma_t = found["sigma_noise_mv"], found["sigma_transient_mv"]
+    ps = [found[scurve_bench.p_key(k)] for k in ks]
     xs = [-k * sigma_n for k in ks]   # imbalance favouring q = 1, in mV
     centre = sum(x for x, p in zip(xs, ps) if 0 < p < 1) / max(1, sum(0 < p < 1 for p in ps))
     grid = [min(xs) + (max(xs) - min(xs)) * i / 100 for i in range(101)]
@@ -78,20 +81,16 @@ def scurve():
             label=f"probit fit, sigma {sigma_t:.2f} mV")
     ax.plot(grid, [phi(x - centre, sigma_n) for x in grid], "--", color="#c0392b", lw=1,
             label=f".noise estimate, sigma {sigma_n:.2f} mV")
-    ax.set_xlabel("imbalance at the cross-coupled nodes (mV)")
-    ax.set_ylabel("P(q = 1)")
-    ax.set_title("S-curve of one unit with seeded noise, tt", fontsize=9)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(DOCS / "scurve.png")
+    finish(fig, ax, "imbalance at the cross-coupled nodes (mV)", "P(q = 1)",
+           "S-curve of one unit with seeded noise, tt", "scurve.png", legend=True)
 
 
 def regen():
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=110)
     for corner, colour in (("tt", "#4a78a8"), ("ss_cold", "#c0392b"), ("ff_cold", "#27ae60"), ("ff_hot", "#8e44ad")):
         log = SPEC / f"regen/{corner}/command.log"
-        found = values(log)
-        tau = need(found, "tau_ps", log)
+        found = values(log, ["tau_ps"])
+        tau = found["tau_ps"]
         for tag, mark in (("pos", "o"), ("neg", "s")):
             points = sorted((int(m[1]), v) for name, v in found.items()
                             if (m := re.fullmatch(rf"pos0_{tag}_tres_ps_(\d+)uv", name)))
@@ -99,12 +98,8 @@ def regen():
                 sys.exit(f"plots: {log} has fewer than four resolution times")
             ax.semilogx([p[0] for p in points], [p[1] for p in points], mark + "-", color=colour, ms=3, lw=1,
                         label=f"{corner}: tau {tau:.1f} ps" if tag == "pos" else None)
-    ax.set_xlabel("imbalance from the balance point (uV)")
-    ax.set_ylabel("resolution time (ps)")
-    ax.set_title("Tile position 0, both signs (regen)", fontsize=9)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(DOCS / "regen.png")
+    finish(fig, ax, "imbalance from the balance point (uV)", "resolution time (ps)",
+           "Tile position 0, both signs (regen)", "regen.png", legend=True)
 
 
 if __name__ == "__main__":
