@@ -1,4 +1,5 @@
 * The cells of falran_core, for the whole-macro decks (leaves first, then the levels above).
+.include ../cells/falran_nwbias.spice
 .include ../cells/falran_unit.spice
 .include ../cells/falran_tile.spice
 .include ../cells/falran_clktree.spice

@@ -45,14 +45,14 @@ def _is_matched(words, gate, drain):
 
 
 def open_loop(unit_lines):
-    """falran_half ck vin n1 vdds vss: falran_unit with NAND A's matched gates moved from n2 to vin."""
+    """falran_half ck vin n1 vdds vnw vss: falran_unit with NAND A's matched gates moved from n2 to vin."""
     out, moved = [], 0
     for line in unit_lines:
         words = line.split()
         if words and words[0].lower() == ".subckt":
-            if words[2:6] != ["ck", "q", "vdds", "vss"]:
-                raise meas.MeasureError(f"falran_unit has ports {words[2:]}, not ck q vdds vss")
-            out.append(".subckt falran_half ck vin n1 vdds vss")
+            if words[2:7] != ["ck", "q", "vdds", "vnw", "vss"]:
+                raise meas.MeasureError(f"falran_unit has ports {words[2:]}, not ck q vdds vnw vss")
+            out.append(".subckt falran_half ck vin n1 vdds vnw vss")
             continue
         if _is_matched(words, "n2", "n1"):
             words[2] = "vin"
@@ -111,11 +111,13 @@ def deck(header, netlist, vdd, folder):
     return f"""* falran half-circuit: trip point, gm, open-loop gain and input-referred noise
 .include {header}
 {NOMINAL}
+.include {netlist}
 {half}
 vsup vdds 0 {vdd}
+xnw vdds vnw 0 falran_nwbias
 vck ck 0 {vdd}
 vin vin 0 dc {vdd / 2} ac 1
-xh ck vin n1 vdds 0 falran_half
+xh ck vin n1 vdds vnw 0 falran_half
 .control
 set num_threads=1
 set wr_singlescale
@@ -143,15 +145,16 @@ def small_signal_deck(header, netlist, vdd, vm, folder):
 .include {netlist}
 {half}
 vsup vdds 0 {vdd}
+xnw vdds vnw 0 falran_nwbias
 vck ck 0 {vdd}
 vin vin 0 dc {vm} ac 1
 * free output, for the gain and the noise; output held at vm, for the transconductance
-xh ck vin n1 vdds 0 falran_half
-xg ck vin ng vdds 0 falran_half
+xh ck vin n1 vdds vnw 0 falran_half
+xg ck vin ng vdds vnw 0 falran_half
 vhold ng 0 dc {vm}
 * the whole unit, closed, at its metastable point: a differential AC current gives the regeneration
 * pole, since |1/(1 - s tau)| = |1/(1 + s tau)| (the .ac magnitude does not see the pole's side)
-xu ck qu vdds 0 falran_unit
+xu ck qu vdds vnw 0 falran_unit
 iacp 0 xu.n1 dc 0 ac 0.5
 iacn xu.n2 0 dc 0 ac 0.5
 .nodeset v(xu.n1)={vm} v(xu.n2)={vm}

@@ -95,9 +95,10 @@ def fixture(ck_source):
         f".include {HEADER}",
         f".include {NETLIST}",
         "vdd vdds 0 {vdd}",
+        "xnw vdds vnw 0 falran_nwbias  $ the units' n-well bias, from its generator on the same VDDS (D22)",
         ck_source,
         *([planted_tile(PLANT)] if PLANT is not None else []),
-        "xt ck0 q0 q1 q2 q3 q4 q5 q6 q7 vdds 0 " + ("falran_tile" if PLANT is None else "falran_tile_plant"),
+        "xt ck0 q0 q1 q2 q3 q4 q5 q6 q7 vdds vnw 0 " + ("falran_tile" if PLANT is None else "falran_tile_plant"),
         "cwck0 ck0 0 6f  $ core wire from the tree to the tile (as in falran_core)",
     ]
     for k in range(UNITS):
@@ -118,8 +119,8 @@ TREE = "\n".join([
 # leaf ck1 carries the calibration pair (a plain unit xc0 and the planted copy xc1) with the loads a
 # tile gives its units; the rest of a tile's clock load as a capacitor
 CAL_PAIR = "\n".join([
-    "xc0 ck1 qc0 vdds 0 falran_unit",
-    "xc1 ck1 qc1 vdds 0 falran_unit_cal",
+    "xc0 ck1 qc0 vdds vnw 0 falran_unit",
+    "xc1 ck1 qc1 vdds vnw 0 falran_unit_cal",
     "cl1 ck1 0 36f  $ with the pair, ck1 crosses vdd/2 within about 1 ps of ck0 (45 fF: 9 ps late)",
     *[x for k in range(2) for x in (*halfnoise.xor_input_load(f"qc{k}", f"lc{k}"), f"cwqc{k} qc{k} 0 6f")],
 ])

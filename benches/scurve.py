@@ -61,7 +61,7 @@ def in_band_share(steps=2000):
 def deck(header, netlist, vdd, offsets, noise_std, ts, cycles, name):
     unit = halfnoise.subckt(Path(netlist).read_text(), "falran_unit")
     lines = [f"* scurve {name}", f".include {header}", halfnoise.NOMINAL, f".include {netlist}",
-             "vsup vdds 0 {vdd}",
+             "vsup vdds 0 {vdd}", "xnw vdds vnw 0 falran_nwbias",
              f"vck ck 0 pulse(0 {{vdd}} {T_RISE} 0.1n 0.1n 1.9n {PERIOD})"]
     for j, offset in enumerate(offsets):
         if noise_std:
@@ -70,7 +70,7 @@ def deck(header, netlist, vdd, offsets, noise_std, ts, cycles, name):
         else:   # the same two series sources as with noise: a 0 V source on one side alone moved the
             a, b = f"dc {offset:.9e}", "dc 0"   # noiseless balance by millivolts in a hand run
         lines += [halfnoise.series_unit(unit, f"falran_unit_s{j}", a, b),
-                  f"xu{j} ck q{j} vdds 0 falran_unit_s{j}",
+                  f"xu{j} ck q{j} vdds vnw 0 falran_unit_s{j}",
                   # q loaded like qb: one XOR input (as the unit's own dummy) and 6 fF of wire
                   *halfnoise.xor_input_load(f"q{j}", f"lq{j}"), f"clq{j} q{j} 0 6f"]
     stop = cycles * PERIOD

@@ -13,16 +13,18 @@ vtap_pwr vdd vdd_pwr 0
 xaon en clk rail_ok sq gclk hdr_on dis_on raw rdy vdd_aon vss falran_aon
 * Header switch, VDDS decoupling, discharge and rail detector.
 xpw hdr_on dis_on rail_ok vdd_pwr vdds vss falran_power
+* Forward bias of the units' PMOS n-well, made on VDDS (D16).
+xnw vdds vnw vss falran_nwbias
 * Balanced clock tree on VDDS: one leaf a tile, one for the sampling flop.
 xck gclk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 cks vdds vss falran_clktree
-xt0 ck0 q0 q1 q2 q3 q4 q5 q6 q7 vdds vss falran_tile
-xt1 ck1 q8 q9 q10 q11 q12 q13 q14 q15 vdds vss falran_tile
-xt2 ck2 q16 q17 q18 q19 q20 q21 q22 q23 vdds vss falran_tile
-xt3 ck3 q24 q25 q26 q27 q28 q29 q30 q31 vdds vss falran_tile
-xt4 ck4 q32 q33 q34 q35 q36 q37 q38 q39 vdds vss falran_tile
-xt5 ck5 q40 q41 q42 q43 q44 q45 q46 q47 vdds vss falran_tile
-xt6 ck6 q48 q49 q50 q51 q52 q53 q54 q55 vdds vss falran_tile
-xt7 ck7 q56 q57 q58 q59 q60 q61 q62 q63 vdds vss falran_tile
+xt0 ck0 q0 q1 q2 q3 q4 q5 q6 q7 vdds vnw vss falran_tile
+xt1 ck1 q8 q9 q10 q11 q12 q13 q14 q15 vdds vnw vss falran_tile
+xt2 ck2 q16 q17 q18 q19 q20 q21 q22 q23 vdds vnw vss falran_tile
+xt3 ck3 q24 q25 q26 q27 q28 q29 q30 q31 vdds vnw vss falran_tile
+xt4 ck4 q32 q33 q34 q35 q36 q37 q38 q39 vdds vnw vss falran_tile
+xt5 ck5 q40 q41 q42 q43 q44 q45 q46 q47 vdds vnw vss falran_tile
+xt6 ck6 q48 q49 q50 q51 q52 q53 q54 q55 vdds vnw vss falran_tile
+xt7 ck7 q56 q57 q58 q59 q60 q61 q62 q63 vdds vnw vss falran_tile
 * 63 single-rail XOR cells in 6 levels.
 xx q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 x vdds vss falran_xortree
 * C2MOS sampling flop: captures x on the falling edge of cks.

@@ -14,36 +14,36 @@
 * within their 11 uW at tt (10.0 uW with the XOR loads).
 * Junctions: single diffusion ad = as = W*0.34u, pd = ps = 2*(W+0.34u); a diffusion shared by two
 * devices counts W*0.19u and W+0.38u for each.
-.subckt falran_unit ck q vdds vss
+.subckt falran_unit ck q vdds vnw vss
 * NAND A (output n1). Footer on ck at the rail, matched device on top: n1 sees only the matched
 * NMOS drain; the stack node na is shared diffusion.
-xmpa_k n1 ck vdds vdds sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u  $ precharge only, 200 ns to do it: small; drain shared with xmpa_x
-xmpa_x n1 n2 vdds vdds sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.38p as=0.68p pd=2.38u ps=4.68u  $ matched pull-up; 2 um (not 1) so fixed loads weigh less: tau 140 -> 113 ps at ss_cold
+xmpa_k n1 ck vdds vnw sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u  $ precharge only, 200 ns to do it: small; drain shared with xmpa_x
+xmpa_x n1 n2 vdds vnw sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.38p as=0.68p pd=2.38u ps=4.68u  $ matched pull-up; 2 um (not 1) so fixed loads weigh less: tau 140 -> 113 ps at ss_cold
 xmna_x n1 n2 na vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.38p pd=4.68u ps=2.38u  $ matched pull-down, as wide as xmpa_x; drain alone on n1; 3 um would give ~102 ps for ~25% more unit power
 xmna_k na ck vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u  $ footer in triode (gate at vdd): 1 um costs 3% of tau against 2 um and 40% less clock load
 * NAND B (output n2), the mirror image of NAND A.
-xmpb_k n2 ck vdds vdds sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u  $ mirror of xmpa_k
-xmpb_x n2 n1 vdds vdds sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.38p as=0.68p pd=2.38u ps=4.68u  $ mirror of xmpa_x
+xmpb_k n2 ck vdds vnw sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u  $ mirror of xmpa_k
+xmpb_x n2 n1 vdds vnw sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.38p as=0.68p pd=2.38u ps=4.68u  $ mirror of xmpa_x
 xmnb_x n2 n1 nb vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.38p pd=4.68u ps=2.38u  $ mirror of xmna_x
 xmnb_k nb ck vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u  $ mirror of xmna_k
 * q buffer (n1 -> qi -> q): two inverters, the first at minimum width to keep n1 light.
 xmqi_n qi n1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum: load on n1 is parasitic for R
-xmqi_p qi n1 vdds vdds sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ 2x nmos for a mid-rail trip
+xmqi_p qi n1 vdds vnw sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ 2x nmos for a mid-rail trip
 xmq_n q qi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ drives one XOR input plus about 5 fF of wire
-xmq_p q qi vdds vdds sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ 2x nmos
+xmq_p q qi vdds vnw sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ 2x nmos
 * qb buffer (n2 -> qbi -> qb): identical, so both cross-coupled nodes carry the same load.
 xmqbi_n qbi n2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ matched to xmqi_n
-xmqbi_p qbi n2 vdds vdds sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ matched to xmqi_p
+xmqbi_p qbi n2 vdds vnw sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ matched to xmqi_p
 xmqb_n qb qbi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ matched to xmq_n
-xmqb_p qb qbi vdds vdds sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ matched to xmq_p
+xmqb_p qb qbi vdds vnw sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ matched to xmq_p
 * Dummy load on qb equal to one XOR input: falran_xor's input stage is an inverter, nmos 0.3u /
 * pmos 0.6u, whose output swings, so its Miller charge counts. The same inverter with 1.5 fF on its
 * output matches one XOR input within 0.01% at all four corners (1.79 fF at tt); gates alone were
 * 24% light. The 1.5 fF is drawn as the gates of a second such pair (about 1.4 fF) and its wire.
 xmqd_n qbd qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as falran_xor's input nmos
-xmqd_p qbd qb vdds vdds sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ as falran_xor's input pmos
+xmqd_p qbd qb vdds vnw sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ as falran_xor's input pmos
 xmqe_n vss qbd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ load of the dummy: stands for the XOR's inner gates
-xmqe_p vdds qbd vdds vdds sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ load of the dummy
+xmqe_p vdds qbd vdds vnw sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ load of the dummy
 cwqbd qbd vss 0.1f  $ wire load, removed when drawn
 * Local wires inside the mirror-symmetric unit.
 cwn1 n1 vss 0.5f  $ wire load, removed when drawn: n1 crossing to NAND B and to its buffer
