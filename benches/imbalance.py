@@ -17,8 +17,8 @@ when a simulation fails or a value is missing.
    the bench's copy of the netlist gives every unit and tile a subcircuit of its own; the instance
    names, and so the probes and the draws, are those of falran_core. A constant current between n1
    and n2 was tried first: it also acts in the precharge phase and weighs 3 to 6 times more than
-   its DC conversion says. v_k is bisected for every unit at once: 24 steps, one 5 ns transient a
-   step, with the same netlist and seed each time (design-review D11); each step prints a draw
+   its DC conversion says. v_k is bisected for every unit at once, from +-100 mV to sigma_noise / 10
+   (a step count: 12 at sigma_noise = 0.8 mV; D26), one 5 ns transient a step, with the same netlist and seed each time (design-review D11); each step prints a draw
    fingerprint, the sum of the kit's threshold shifts drawn for the matched devices of all 64
    units, which must not change. The unit's offset is its balance point v_k.
 3. sigma_offset_mv is the standard deviation of the 64 offsets, sigma_noise_mv the noise, and
@@ -37,7 +37,8 @@ import halfnoise  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 UNITS = [(t, u) for t in range(8) for u in range(8)]
-STEPS = 24                  # bisection steps, a count
+RESOLUTION = 10             # offsets resolved to sigma_noise / 10, which the model and the 3-sigma
+                            # agreement need; the step count follows from it (D26)
 SPAN_V = 0.1                # starting bracket: +-100 mV differential at the nodes (about 6 sigma)
 T_EDGE = 2e-9               # clk starts rising
 T_SAMPLE = 4.8e-9           # q sampled here: 2.5 ns after the units' clock edge, 80 tau at tt
@@ -147,7 +148,9 @@ def main():
             raise meas.MeasureError(f"units {undecided} had not resolved {T_SAMPLE * 1e9:g} ns after the edge")
         return [level < vdd / 2 for level in levels]   # True where the offset won: q = 0
 
-    lo, hi = meas.bisect_all(decide, [-SPAN_V] * 64, [SPAN_V] * 64, STEPS)
+    steps = math.ceil(math.log2(2 * SPAN_V / (noise["sigma_noise"] / RESOLUTION)))
+    print(f"bisection_steps = {steps}")
+    lo, hi = meas.bisect_all(decide, [-SPAN_V] * 64, [SPAN_V] * 64, steps)
     if len(set(fingerprints)) != 1:
         raise meas.MeasureError(f"the mismatch draw changed between steps: {sorted(set(fingerprints))}")
     # the unit's own offset is minus the series voltage that balances it
@@ -156,6 +159,8 @@ def main():
         table.write("tile,unit,offset_v\n")
         for (t, u), v in zip(UNITS, offsets):
             table.write(f"{t},{u},{v:.6e}\n")
+    for k, v in enumerate(offsets):
+        print(f"unit{k}_offset_mv = {v * 1e3:.4f}")
     sigma_offset = statistics.stdev(offsets)
     print(f"mean_offset_mv = {statistics.fmean(offsets) * 1e3:.5f}")
     print(f"sigma_offset_mv = {sigma_offset * 1e3:.5f}")

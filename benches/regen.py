@@ -36,7 +36,7 @@ from falran_meas import MeasureError, bisect_all, run_ngspice, values  # noqa: E
 import halfnoise  # noqa: E402
 
 UNITS = 8
-STEPS = 24                         # bisection steps (a count)
+RESOLUTION = 100                   # balance points to sigma_noise / 100, which D10's 10 uV injections need (D26)
 D_VOLTS = [10e-6, 31.6e-6, 100e-6, 316e-6, 1e-3]   # differential offset equivalents, log spaced
 BOUND_VOLTS = 20e-3                # starting bracket: +-20 mV equivalent around zero
 T_EDGE = 0.5e-9                    # gclk starts rising
@@ -49,6 +49,10 @@ HEADER = Path(os.environ["SIGNOFF_HEADER"]).resolve()
 NETLIST = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
 WORK = Path(os.environ["SIGNOFF_DIR"]).resolve()
 VDD = float(os.environ["SIGNOFF_VDD"])
+# --droop-pct P: VDDS (tile, clock tree, n-well generator) P % below vdd, as at the rail's droop after a
+# clock edge in the macro, while gclk (from the always-on block) still swings the full vdd (D22)
+DROOP_PCT = float(sys.argv[sys.argv.index("--droop-pct") + 1]) if "--droop-pct" in sys.argv else 0.0
+RAIL = VDD * (1 - DROOP_PCT / 100)
 
 
 CAL_OFFSET = 2e-3                  # planted gate offset of the calibration copy (V)
@@ -94,7 +98,7 @@ def fixture(ck_source):
     lines = [
         f".include {HEADER}",
         f".include {NETLIST}",
-        "vdd vdds 0 {vdd}",
+        f"vdd vdds 0 {RAIL:.6f}",
         "xnw vdds vnw 0 falran_nwbias  $ the units' n-well bias, from its generator on the same VDDS (D22)",
         ck_source,
         *([planted_tile(PLANT)] if PLANT is not None else []),
@@ -112,8 +116,8 @@ TREE = "\n".join([
     "rg gsrc gclk 50",
     "cwg gclk 0 10f  $ gclk wire in falran_core",
     "xck gclk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 cks vdds 0 falran_clktree",
-    # the other leaves: one tile's clock input (50 fF, measured as charge over swing) plus 6 fF of core wire
-    *[f"cl{k} ck{k} 0 56f" for k in range(2, 8)],
+    # the other leaves: one tile's clock input (195 fF at tt, measured as charge over swing) plus 6 fF of core wire
+    *[f"cl{k} ck{k} 0 201f" for k in range(2, 8)],
     "cls cks 0 10f  $ the flop's clock input (about 4 fF) and 6 fF of wire",
 ])
 # leaf ck1 carries the calibration pair (a plain unit xc0 and the planted copy xc1) with the loads a
@@ -121,7 +125,7 @@ TREE = "\n".join([
 CAL_PAIR = "\n".join([
     "xc0 ck1 qc0 vdds vnw 0 falran_unit",
     "xc1 ck1 qc1 vdds vnw 0 falran_unit_cal",
-    "cl1 ck1 0 36f  $ with the pair, ck1 crosses vdd/2 within about 1 ps of ck0 (45 fF: 9 ps late)",
+    "cl1 ck1 0 150f  $ the rest of a tile (195 fF less two units of 24 fF) and 6 fF of wire; ck1_minus_ck0_ps shows the match",
     *[x for k in range(2) for x in (*halfnoise.xor_input_load(f"qc{k}", f"lc{k}"), f"cwqc{k} qc{k} 0 6f")],
 ])
 
@@ -132,7 +136,7 @@ def conversion():
 
     def deck(name, title, vms, control):
         lines = [f"* regen: {title}"]
-        lines += fixture("vck ck0 0 {vdd}")
+        lines += fixture(f"vck ck0 0 {RAIL:.6f}")
         for k in range(UNITS):
             # n1 follows m<k>, n2 follows m<k> + del<k>: NAND A's output current against its
             # cross-coupled input, with the loop open
@@ -146,9 +150,9 @@ def conversion():
     # trip point: where the current NAND A sources into n1 crosses zero, n1 = n2
     sweeps = []
     for k in range(UNITS):
-        sweeps += [f"dc vm{k} 0.05 {VDD - 0.05:.3f} 0.002",
+        sweeps += [f"dc vm{k} 0.05 {RAIL - 0.05:.3f} 0.002",
                    f"meas dc trip{k} when e1_{k}#branch=0 cross=1"]
-    text = deck("regen_trip.sp", "trip point of each position (DC, ck high)", [VDD / 2] * UNITS, sweeps)
+    text = deck("regen_trip.sp", "trip point of each position (DC, ck high)", [RAIL / 2] * UNITS, sweeps)
     got = values(text, [f"trip{k}" for k in range(UNITS)])
     vm = [got[f"trip{k}"] for k in range(UNITS)]
     # transconductance: NAND A's output current for n2 = vm +- step, n1 = vm
@@ -176,7 +180,7 @@ def transient(x, timing):
     if CAL[0]:
         lines += [CAL[0], CAL_PAIR]
     else:
-        lines.append("cl1 ck1 0 56f")
+        lines.append("cl1 ck1 0 201f")
     for k, v in enumerate(x):
         # switched on as the unit's clock crosses vdd/2: a current flowing in the precharge phase
         # leaves an initial difference through the precharge devices' on-resistance, and its
@@ -190,15 +194,15 @@ def transient(x, timing):
               "print fpv"]
     lines += [f"save v(ck0) v(ck1) v(gclk) " + " ".join(f"v({NODES[k]}.n1) v({NODES[k]}.n2)" for k in range(len(x))),
               f"tran {T_MAX:g} {T_STOP:g} 0 {T_MAX:g}",
-              "meas tran tree_rise trig v(gclk) val={} rise=1 targ v(ck0) val={} rise=1".format(VDD / 2, VDD / 2),
-              f"meas tran tck0 when v(ck0)={VDD / 2} rise=1",
-              f"meas tran tck1 when v(ck1)={VDD / 2} rise=1"]
+              "meas tran tree_rise trig v(gclk) val={} rise=1 targ v(ck0) val={} rise=1".format(VDD / 2, RAIL / 2),
+              f"meas tran tck0 when v(ck0)={RAIL / 2} rise=1",
+              f"meas tran tck1 when v(ck1)={RAIL / 2} rise=1"]
     for k in range(len(x)):
         lines += [f"let dd{k} = v({NODES[k]}.n1) - v({NODES[k]}.n2)",
                   f"meas tran end{k} find dd{k} at={T_STOP * 0.999:g}"]
         if timing and k < UNITS:
             lines += [f"let ad{k} = abs(dd{k})",
-                      f"meas tran tr{k} trig v(ck0) val={VDD / 2} rise=1 targ ad{k} val={VDD / 2} rise=1"]
+                      f"meas tran tr{k} trig v(ck0) val={RAIL / 2} rise=1 targ ad{k} val={RAIL / 2} rise=1"]
     lines += [".endc", ".end"]
     deck = WORK / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -232,6 +236,14 @@ def main():
         shutil.copy(init, WORK / ".spiceinit")  # loads the kit's PSP model (OSDI)
     os.environ.setdefault("PDK", "ihp-sg13g2")
 
+    # the noise at the cross-coupled nodes (halfnoise.py, the same estimate as imbalance): it sets the
+    # bisection's step count and is the unit in which the positions' balance points are printed
+    noise = halfnoise.measure(HEADER, NETLIST, RAIL, WORK)
+    print(f"vdds_v = {RAIL:.5f}")
+    sigma_n = noise["sigma_noise"]
+    steps = math.ceil(math.log2(2 * BOUND_VOLTS / (sigma_n / RESOLUTION)))
+    print(f"sigma_noise_mv = {sigma_n * 1e3:.5f}")
+    print(f"bisection_steps = {steps}")
     vm, gm = conversion()
     v_per_a = [2.0 / g for g in gm]        # differential offset (V) per ampere of injection
     for k in range(UNITS):
@@ -261,7 +273,7 @@ def main():
     gm_cal = gm[0]
     lo = [-BOUND_VOLTS / r for r in v_per_a] + [-BOUND_VOLTS * gm_cal / 2] * (n_all - UNITS)
     hi = [BOUND_VOLTS / r for r in v_per_a] + [BOUND_VOLTS * gm_cal / 2] * (n_all - UNITS)
-    lo, hi = bisect_all(decide, lo, hi, STEPS)
+    lo, hi = bisect_all(decide, lo, hi, steps)
     b = [(a + c) / 2 for a, c in zip(lo, hi)]
     if cal:
         # the planted copy's balance moves by the current worth CAL_OFFSET of gate offset
@@ -277,8 +289,12 @@ def main():
     b = b[:UNITS]
     for k in range(UNITS):
         print(f"pos{k}_balance_na = {b[k] * 1e9:.6f}")
-        print(f"pos{k}_balance_uv = {b[k] * v_per_a[k] * 1e6:.4f}")
+        print(f"pos{k}_balance_mv = {b[k] * v_per_a[k] * 1e3:.5f}")
+        print(f"pos{k}_balance_sigma = {b[k] * v_per_a[k] / sigma_n:.4f}")
         print(f"pos{k}_bracket_na = {(hi[k] - lo[k]) * 1e9:.3e}")
+    # the tile's systematic offsets: the largest balance point in noise sigmas (D22: at most 4.5,
+    # 0.3 of the entropy budget's R = 15)
+    print(f"max_position_sigma = {max(abs(b[k] * v_per_a[k]) for k in range(UNITS)) / sigma_n:.4f}")
 
     for dv in D_VOLTS:
         print(f"inj_na_{dv * 1e6:.0f}uv = {dv / v_per_a[0] * 1e9:.4f}")
