@@ -89,5 +89,6 @@ matplotlib into build/venv). `make sim BENCH=cycles CORNER=tt` runs one bench at
   block benches wakeblk and sleepblk) and the command benches in Python (regen, imbalance, scurve,
   with halfnoise.py and falran_meas.py).
 - signoff/: the configuration, the locked limits and the pending list.
-- tests/: pytest on the measurement code. tools/: generators of the written netlists and decks.
+- tests/: pytest on the measurement code. tools/: gen_xortree.py (writes cells/falran_xortree.spice),
+  gen_nominal_asym.py (writes benches/nominal_asym.inc) and plots.py (the datasheet's plots).
 - docs/: datasheet, the design review table, the design failures.

@@ -21,7 +21,7 @@ built yet.
 
 - Clock low: every unit's two NAND outputs are forced high; all unit outputs q are 1 and their XOR
   is 0. Rising edge: each unit resolves on its imbalance plus noise. High phase: the XOR tree
-  settles (2.25 ns at ss_cold: `signoff sim signoff/falran.toml xorsettle --corner ss_cold`).
+  settles (2.28 ns at ss_cold: `signoff sim signoff/falran.toml xorsettle --corner ss_cold`).
   Falling edge: the C2MOS flop captures the XOR while the units reset; the flop's clock leaf falls
   before the tiles' clocks (38 to 52 ps over the corners, hand runs of the tree).
 - Interface (the health logic samples raw and rdy together on the rising clk edge, with no

@@ -79,7 +79,8 @@ them; "hand run" means a deck run outside the sign-off, in a run folder, at the 
 ### sffhold's bisection lost its state; failed measures void a run (bench; fixed)
 - Cause: each `tran` in a .control loop opens a new plot, so vectors made with `let` vanish; a
   `meas ... when` that finds nothing is an ngspice error, which voids the run.
-- Fix: loop state in `set` variables; pass/fail from `find ... at=` only.
+- Fix: loop state in `set` variables; pass/fail from `find ... at=` only. Since D21 the state is in
+  vectors made before the first `tran`: they live in the const plot and outlast each run's plot.
 
 ### Hold path measured from cks was 68 ps optimistic (bench; fixed)
 - Cause: the bench's tile clock fell 68 ps after cks at tt, which lengthened the path.
