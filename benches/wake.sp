@@ -5,7 +5,13 @@
 * 0.95 vdd at every later point of the phase (which runs on for two or more gated cycles).
 * trip_v is VDDS where rail_ok rises (the detector means "rail started", design-review D4);
 * vdds_first_edge is VDDS / vdd at the first gclk rising edge; droop_pct is the deepest dip of
-* VDDS below vdd after ready, in % of vdd (D8).
+* VDDS below vdd from that edge to the power-down, in % of vdd (D8, D25: the clock edges' droop;
+* measured from ready it read the rail's own approach to 95%, never above 5% by construction).
+* The units' n-well (falran_nwbias, D16, D22): vnw_first_edge_mv is how far vnw stands, 1 ns before
+* the first gclk edge, from its settled value 1 ns before the third (800 ns later, the last edge
+* before the power-down at the latest en phase); bias_max_v is the largest
+* VDDS - vnw over the whole run (ramps, clock edges, power-down and re-enable); bias_min_v the
+* smallest from the first gclk edge to the power-down.
 * Phase 2 (the second review's case 1): en falls at tenf; once the last bit is handed over the
 * header opens and the rail discharges; en rises again tre after run_d has fallen. The first gclk
 * rising edge after that must find VDDS at 0.95 vdd or more: vdds_reedge is VDDS / vdd there, and
@@ -36,7 +42,7 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(ptenr) v(ptenf) v(ptre) v(xcore.vdds) v(xcore.rail_ok) v(xcore.gclk) v(rdy) v(xcore.hdr_on)
+save v(vdd) v(ptenr) v(ptenf) v(ptre) v(xcore.vdds) v(xcore.rail_ok) v(xcore.gclk) v(rdy) v(xcore.hdr_on) v(xcore.vnw)
 run
 let vd = v(vdd)[0]
 let vth = 0.5 * vd
@@ -54,7 +60,19 @@ let tready = t95
 if trok > t95
   let tready = trok
 end
-meas tran vafter min v(xcore.vdds) from=$&tready to=$&toff
+meas tran vafter min v(xcore.vdds) from=$&tg1 to=$&toff
+* the n-well bias
+meas tran tg3 when v(xcore.gclk)=$&vth rise=3
+let tb1 = tg1 - 1e-9
+let tb3 = tg3 - 1e-9
+meas tran vnw1 find v(xcore.vnw) at=$&tb1
+meas tran vnw3 find v(xcore.vnw) at=$&tb3
+let bias = v(xcore.vdds) - v(xcore.vnw)
+meas tran bmax max bias
+meas tran bmin min bias from=$&tb1 to=$&toff
+let vnw_first_edge_mv = abs(vnw1 - vnw3) * 1000
+let bias_max_v = bmax
+let bias_min_v = bmin
 let ready_ns = (tready - ten) * 1e9
 let trip_v = vtrip
 let vdds_first_edge = vfirst / vd
@@ -94,6 +112,9 @@ echo "ready_ns = $&ready_ns"
 echo "trip_v = $&trip_v"
 echo "vdds_first_edge = $&vdds_first_edge"
 echo "droop_pct = $&droop_pct"
+echo "vnw_first_edge_mv = $&vnw_first_edge_mv"
+echo "bias_max_v = $&bias_max_v"
+echo "bias_min_v = $&bias_min_v"
 echo "vdds_reedge = $&vdds_reedge"
 echo "vdds_at_reenable = $&vdds_at_reenable"
 echo "gclk_pulses = $&ngclk"

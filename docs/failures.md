@@ -25,6 +25,68 @@ them; "hand run" means a deck run outside the sign-off, in a run folder, at the 
   NAND on one clock (the specification's topology), on sg13_lv at 1.08 V and -40 C does not reach
   80 ps in any sizing tried.
 
+### Unit resized for tau and R, with the n-well bias (design tables; D16, D17, D23, D24)
+All figures here are hand runs in a run folder with the sign-off's corner libraries, of one unit or
+a tile's worth of units on a clock-tree leaf (as in the macro), each output loaded by one XOR input
+and 4 fF. tau is the closed unit's regeneration pole at its metastable point with ck high (the
+estimate halfnoise.py uses; it gave 112.6 ps for the first-cut unit at ss_cold against regen's
+113.6 ps); the n-well bias is an ideal source there. Power is 64 units plus their eight tile clocks
+at tt with 0.45 V of bias.
+
+Weight table (D17, D24): the balance point's shift for a 10 mV shift of one device's gate, taken
+as half the difference between +10 mV and -10 mV (every unit copy carries the same added nodes);
+per mV of shift. Contribution = weight times the kit's sigma(Vt) (3.9 mV um NMOS, 2.2 mV um PMOS,
+over the root of W L).
+
+| Device (NAND A side) | first cut, tt, 0 V | first cut, ss_cold, 0 V | chosen, tt, 0.45 V | chosen, ss_cold, 0.40 V |
+|---|---|---|---|---|
+| precharge PMOS 0.3 x 0.13 | 0.004 | 0.020 | 0.166 | 0.013 |
+| matched PMOS (first cut 2 x 0.13, chosen 2 x 0.18) | 0.373 | 0.202 | 0.430 | 0.275 |
+| matched NMOS (same sizes) | 0.627 | 0.798 | 0.570 | 0.725 |
+| footer NMOS (first cut 1 x 0.13, chosen 2 x 0.5) | 1.382 | 1.331 | 2.250 | 2.481 |
+| first buffer NMOS 0.15 x 0.13 | 0.001 | 0.005 | 0.001 | 0.004 |
+| first buffer PMOS 0.3 x 0.13 | 0.011 | 0.005 | 0.012 | 0.006 |
+
+At tt the threshold terms per side fall from 14.9 (footer), 4.8 (matched NMOS) and 1.6 mV (matched
+PMOS), 15.7 mV in all, to 8.8, 3.7, 1.6 and 1.8 mV (precharge), 9.9 mV in all; about 22 and 14 mV
+differential. The first buffer weighs nothing: the 0.13 that the first landing reported for it came
+from the bench, whose series source on the buffer's gate added a node that the sign-off's cshunt
+loads with 0.1 fF (the failure "A bench's extra node shifted the balance by millivolts"); with the
+same added nodes in every copy it reads 0.001. First buffer variants with the chosen unit at tt
+(D24): 1x (0.15/0.3 um) 0.001 and 0.012, footer 2.25; 4x (0.6/1.2 um) 0.022 and 0.087, footer
+1.98; skewed (NMOS 0.3 um, PMOS 0.15 x 0.3 um) 0.003 and 0.010, footer 2.25. The first stage stays
+at 1x: it weighs nothing there, and 4x adds load to n1 and n2.
+The footers' weight grows about as W^0.75 and hardly with L (1 x 0.13: 1.43; 1 x 0.5: 1.32;
+1 x 1: 1.24; 2 x 0.5: 2.25; 2 x 1: 2.20; 3 x 0.75: 3.17; 0.5 x 0.5: 0.85, all at tt with 2 x 0.18
+matched devices), and falls as the matched devices grow (2 x 1 footer: 2.20 with 2 um matched, 1.82
+with 3 um). Neither a faster local clock edge (leaf driver four times wider: 1.32 against 1.36) nor
+the footer on top of the stack (1.50) lowered it. So a footer's term goes about as W^0.25 / root L,
+while tau asks for a footer of high W / L.
+
+Design table (D23): tau at ss_cold at 0.40 and 0.45 V of bias, power at tt.
+
+| Matched W x L | Footer W x L | tau 0.40 V | tau 0.45 V | power (uW) | footer term (mV) |
+|---|---|---|---|---|---|
+| 2 x 0.13 (first cut, 0 V: 112.6 ps) | 1 x 0.13 | 74.9 | 71.3 | 12.0 | 14.9 |
+| 4 x 0.13 | 1 x 0.13 | 70.8 | 67.8 | | |
+| 4 x 0.13 | 4 x 0.13 | 62.1 | 59.1 | | |
+| 4 x 0.18 | 4 x 0.13 | 55.4 | 53.2 | 28.4 | 15.7 |
+| 2 x 0.18 | 1 x 0.13 | 67.0 | 64.3 | 15.4 | 15.4 |
+| 2 x 0.18 | 1.5 x 0.4 | 66.7 | 64.0 | 18.8 | 9.1 |
+| 2 x 0.18 (chosen) | 2 x 0.5 | 65.7 | 63.0 | 21.8 | 8.8 |
+| 2.5 x 0.18 | 2 x 0.5 | 64.7 | 62.1 | 23.8 | 7.9 |
+| 3 x 0.18 | 2 x 0.5 | 64.2 | 61.8 | 25.7 | 7.3 |
+| 2 x 0.18 | 3 x 0.75 | 65.0 | 62.3 | 30.1 | 8.2 |
+| 2 x 0.18 | 1 x 0.5 | 71.7 | 69.0 | | 7.3 |
+| 2 x 0.18 | 1 x 1 | 78.7 | 75.9 | | 4.8 |
+| 2 x 0.18, footer on top | 1 x 0.13 | 63.9 | 61.0 | | 16.2 |
+
+L = 0.18 um for the matched pair lowers its threshold against 0.13 um (0.15: 57.2, 0.2: 56.3,
+0.22: 58.1 ps with 4 x 0.13 um footers). The chosen unit (2 x 0.18 matched, 2 x 0.5 footers)
+keeps the macro within 25 uW with the tile clocks that its footers load (195 fF a tile against 50
+fF); 2.5 um matched devices would save 1 ps for 2 uW. `signoff sim signoff/falran.toml regen
+--corner ss_cold` on the schematic tile with an ideal 0.45 V bias gave tau = 64.7 ps.
+
 ### Offset-to-noise ratio R above the entropy budget (open; the stretch row R <= 15)
 - Failed: `signoff sim signoff/falran.toml imbalance --corner tt` (falran_core, 64 units, two
   seeds): sigma_offset 22.8 and 24.3 mV, sigma_noise 0.86 mV, R = 26.4 and 28.1. The entropy
