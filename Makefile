@@ -1,6 +1,7 @@
 # Falran: set-up, the project's own tests, and the sign-off run.
 #   make signoff   set up, then run the whole sign-off (prints its wall time and the pending list)
 #   make test      the project's own tests (measurement code)
+#   make layout    the drawn tile, build/gds/falran_tile.gds (layout/tile.py)
 
 SHELL := bash
 PYTHON ?= /usr/bin/python3
@@ -8,7 +9,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: setup test signoff sim plots clean
+.PHONY: setup test signoff sim plots clean layout
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -21,12 +22,19 @@ test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # The sign-off: only a last line of SIGNOFF PASS is signed off; OPEN means every miss is on signoff/pending.
-signoff: setup
+signoff: setup layout
 	@start=$$(date +%s); \
 	signoff run signoff/falran.toml; status=$$?; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	exit $$status
+
+# The drawn tile: klayout.db with the kit's technology, no user settings needed (CI runs it with an empty HOME).
+layout: build/gds/falran_tile.gds
+
+build/gds/falran_tile.gds: layout/tile.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tile.py -rd out=$@
 
 # One bench at one corner while designing: make sim BENCH=cycles CORNER=tt
 sim: setup

@@ -42,16 +42,11 @@ xmqb_p qb qbi vdds vnw sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1
 * Dummy load on qb equal to one XOR input: falran_xor's input stage is an inverter, nmos 0.3u /
 * pmos 0.6u, whose output swings, so its Miller charge counts. The same inverter with 1.5 fF on its
 * output matches one XOR input within 0.01% at all four corners (1.79 fF at tt); gates alone were
-* 24% light. The 1.5 fF is drawn as the gates of a second such pair (about 1.4 fF) and its wire.
+* 24% light. The 1.5 fF is drawn as the gates of a second such pair (about 1.4 fF) and its wire;
+* q's wires (beyond the tile) are for the core's layout: qb carries an equal Metal2 stub inside the tile.
 xmqd_n qbd qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as falran_xor's input nmos
 xmqd_p qbd qb vdds vnw sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ as falran_xor's input pmos
 xmqe_n vss qbd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ load of the dummy: stands for the XOR's inner gates
 xmqe_p vdds qbd vdds vnw sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ load of the dummy
-cwqbd qbd vss 0.1f  $ wire load, removed when drawn
-* Local wires inside the mirror-symmetric unit.
-cwn1 n1 vss 0.5f  $ wire load, removed when drawn: n1 crossing to NAND B and to its buffer
-cwn2 n2 vss 0.5f  $ wire load, removed when drawn: mirror of cwn1
-cwqi qi vss 0.3f  $ wire load, removed when drawn
-cwqbi qbi vss 0.3f  $ wire load, removed when drawn
-cwqb qb vss 6f  $ wire load, removed when drawn: stands for q's wires (2 fF in the tile, 4 fF in the core), so both buffers see the same
+* The wires are drawn (layout/tile.py); their capacitance comes from the extracted tile.
 .ends falran_unit

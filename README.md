@@ -65,6 +65,7 @@ The datasheet ("Falran datasheet") describes pins, modes and sizes, with the mai
 
     make signoff    # set up (Python packages into build/venv) and run the whole sign-off
     make test       # the project's own tests: the measurement code's known answers
+    make layout     # the drawn tile, build/gds/falran_tile.gds (layout/tile.py; docs/tile.png shows it)
 
 `make plots` writes the datasheet's plots from the last sign-off run's folders (it installs
 matplotlib into build/venv). `make sim BENCH=cycles CORNER=tt` runs one bench at one corner while designing
