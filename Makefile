@@ -1,5 +1,5 @@
 # Falran: set-up, the project's own tests, and the sign-off run.
-#   make signoff   set up, then run the whole sign-off (prints its wall time and the pending list)
+#   make signoff   set up, then run the whole sign-off, both configurations (prints the wall times and the pending list)
 #   make test      the project's own tests (measurement code)
 #   make layout    the drawn tile, build/gds/falran_tile.gds (layout/tile.py)
 
@@ -22,12 +22,19 @@ test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # The sign-off: only a last line of SIGNOFF PASS is signed off; OPEN means every miss is on signoff/pending.
+# Both configurations at once, so that the tile's runs fill the cores that the macro's long tail leaves
+# idle: the macro (signoff/falran.toml) in the foreground, the drawn tile (signoff/falran_tile.toml)
+# beside it with its output kept in build/signoff-tile.log and printed when it ends.
 signoff: setup layout
 	@start=$$(date +%s); \
+	( signoff run signoff/falran_tile.toml > build/signoff-tile.log 2>&1; echo $$? > build/signoff-tile.rc ) & \
 	signoff run signoff/falran.toml; status=$$?; \
-	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "signoff wall time, macro: $$(( $$(date +%s) - start )) s"; \
+	wait; tile=$$(cat build/signoff-tile.rc); \
+	echo "--- signoff run signoff/falran_tile.toml ---"; cat build/signoff-tile.log; \
+	echo "signoff wall time, both: $$(( $$(date +%s) - start )) s"; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
-	exit $$status
+	[ $$status -eq 0 ] && [ "$$tile" = 0 ]
 
 # The drawn tile: klayout.db with the kit's technology, no user settings needed (CI runs it with an empty HOME).
 layout: build/gds/falran_tile.gds

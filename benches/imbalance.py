@@ -107,7 +107,11 @@ def core_deck(header, netlist, vdd, offsets, name, copies):
              "vsup vdd 0 {vdd}", "ven en 0 {vdd}",
              f"vclk clks 0 pwl(0 0 {T_EDGE} 0 {T_EDGE + 200e-12} {{vdd}})", "rclk clks clk 50",
              "xcore clk en raw rdy vdd 0 falran_core", "craw raw 0 5f", "crdy rdy 0 5f",
-             running_ic(vdd), f".tran 10p {T_STOP} 0 {T_MAX}"]
+             running_ic(vdd),
+             # 1 pA/V from every node: at ss_cold the operating point under these .ic lines found no
+             # solution without it ("trouble with node clk", with an ideal n-well source too); with it
+             # the failing step ran and all 64 units resolved (hand run of the sign-off's deck)
+             ".option rshunt=1e12", f".tran 10p {T_STOP} 0 {T_MAX}"]
     saves = " ".join(f"v(xcore.q{k})" for k in range(64))
     prints = [f"meas tran q{k} find v(xcore.q{k}) at={T_SAMPLE}" for k in range(64)]
     fingerprint = [f"let fp = fp + @n.{node(t, u, dev)}.nsg13_lv_{'nmos' if dev[2] == 'n' else 'pmos'}[delvto] * 1e6"

@@ -55,6 +55,28 @@ DROOP_PCT = float(sys.argv[sys.argv.index("--droop-pct") + 1]) if "--droop-pct" 
 RAIL = VDD * (1 - DROOP_PCT / 100)
 
 
+ROOT = Path(__file__).resolve().parents[1]
+# The tile under test is the schematic (falran_tile with falran_unit inside) or, in the tile's own
+# configuration, the flat netlist extracted from its layout, whose unit nodes are xu<k>_n1 (signoff
+# names x1/n as x1_n). The half-circuit noise (step count, sigma unit) and the calibration pair use
+# the schematic unit in both cases: they set resolutions and a conversion, not tau.
+EXTRACTED = ".subckt falran_unit" not in NETLIST.read_text().lower()
+
+
+def tnode(k, n):
+    """Node n (n1, n2, na, nb) of tile position k, in the schematic or the extracted tile."""
+    return f"xt.xu{k}_{n}" if EXTRACTED else f"xt.xu{k}.{n}"
+
+
+def unit_cells():
+    """A netlist file that holds the schematic falran_unit (and the leaf cells of the run)."""
+    if not EXTRACTED:
+        return NETLIST
+    path = WORK / "regen_cells.spice"
+    path.write_text(NETLIST.read_text() + "\n" + (ROOT / "cells/falran_unit.spice").read_text())
+    return path
+
+
 CAL_OFFSET = 2e-3                  # planted gate offset of the calibration copy (V)
 PLANT_OFFSET = 2e-3                # the asymmetry planted in one position with --plant (V)
 PLANT = int(sys.argv[sys.argv.index("--plant") + 1]) if "--plant" in sys.argv else None
@@ -66,7 +88,7 @@ def calibration_cell():
     Returns the subcircuit text, or None when the netlist holds no falran_unit (an extracted tile).
     """
     try:
-        unit = halfnoise.subckt(NETLIST.read_text(), "falran_unit")
+        unit = halfnoise.subckt(unit_cells().read_text(), "falran_unit")
     except MeasureError:
         return None
     return halfnoise.series_unit(unit, "falran_unit_cal", f"dc {CAL_OFFSET:g}")
@@ -97,7 +119,7 @@ def fixture(ck_source):
     """Supply, clock tree or static clock, the tile under test and the loads it sees in falran_core."""
     lines = [
         f".include {HEADER}",
-        f".include {NETLIST}",
+        f".include {unit_cells()}",
         f"vdd vdds 0 {RAIL:.6f}",
         "xnw vdds vnw 0 falran_nwbias  $ the units' n-well bias, from its generator on the same VDDS (D22)",
         ck_source,
@@ -141,7 +163,7 @@ def conversion():
             # n1 follows m<k>, n2 follows m<k> + del<k>: NAND A's output current against its
             # cross-coupled input, with the loop open
             lines += [f"vm{k} m{k} 0 dc {vms[k]:.6f}", f"vdel{k} m2{k} m{k} dc 0",
-                      f"e1_{k} xt.xu{k}.n1 0 m{k} 0 1", f"e2_{k} xt.xu{k}.n2 0 m2{k} 0 1"]
+                      f"e1_{k} {tnode(k, 'n1')} 0 m{k} 0 1", f"e2_{k} {tnode(k, 'n2')} 0 m2{k} 0 1"]
         lines += [".control", "set num_threads=1", "option reltol=1e-4"] + control + [".endc", ".end"]
         path = WORK / name
         path.write_text("\n".join(lines) + "\n")
@@ -168,7 +190,9 @@ def conversion():
 
 RUNS = [0]
 T_CK = [None, None]   # when ck0 and ck1 cross vdd/2 rising, from a first transient with no injection
-NODES = [f"xt.xu{k}" for k in range(UNITS)] + ["xc0", "xc1"]
+# cross-coupled nodes of the eight positions and of the calibration pair
+N1 = [tnode(k, "n1") for k in range(UNITS)] + ["xc0.n1", "xc1.n1"]
+N2 = [tnode(k, "n2") for k in range(UNITS)] + ["xc0.n2", "xc1.n2"]
 
 
 def transient(x, timing):
@@ -185,20 +209,20 @@ def transient(x, timing):
         # switched on as the unit's clock crosses vdd/2: a current flowing in the precharge phase
         # leaves an initial difference through the precharge devices' on-resistance, and its
         # strength against a gate offset then hangs on that phase (see F2 in the notes)
-        node, t0 = NODES[k], T_CK[0] if k < UNITS else T_CK[1]
-        lines.append(f"ii{k} {node}.n2 {node}.n1 pwl(0 0 {t0:.6e} 0 {t0 + GATE_RAMP:.6e} {v:.9e})")
+        t0 = T_CK[0] if k < UNITS else T_CK[1]
+        lines.append(f"ii{k} {N2[k]} {N1[k]} pwl(0 0 {t0:.6e} 0 {t0 + GATE_RAMP:.6e} {v:.9e})")
     lines += [".control", "set num_threads=1", "option reltol=1e-4"]
     # draw fingerprint: the operating point (clock low, injections still off); the stack nodes sit
     # a threshold below the rail, so their sum moves with any device draw, and must not move here
-    lines += ["op", "let fpv = " + " + ".join(f"v(xt.xu{k}.na) + v(xt.xu{k}.nb)" for k in range(UNITS)),
+    lines += ["op", "let fpv = " + " + ".join(f"v({tnode(k, 'na')}) + v({tnode(k, 'nb')})" for k in range(UNITS)),
               "print fpv"]
-    lines += [f"save v(ck0) v(ck1) v(gclk) " + " ".join(f"v({NODES[k]}.n1) v({NODES[k]}.n2)" for k in range(len(x))),
+    lines += [f"save v(ck0) v(ck1) v(gclk) " + " ".join(f"v({N1[k]}) v({N2[k]})" for k in range(len(x))),
               f"tran {T_MAX:g} {T_STOP:g} 0 {T_MAX:g}",
               "meas tran tree_rise trig v(gclk) val={} rise=1 targ v(ck0) val={} rise=1".format(VDD / 2, RAIL / 2),
               f"meas tran tck0 when v(ck0)={RAIL / 2} rise=1",
               f"meas tran tck1 when v(ck1)={RAIL / 2} rise=1"]
     for k in range(len(x)):
-        lines += [f"let dd{k} = v({NODES[k]}.n1) - v({NODES[k]}.n2)",
+        lines += [f"let dd{k} = v({N1[k]}) - v({N2[k]})",
                   f"meas tran end{k} find dd{k} at={T_STOP * 0.999:g}"]
         if timing and k < UNITS:
             lines += [f"let ad{k} = abs(dd{k})",
@@ -238,7 +262,8 @@ def main():
 
     # the noise at the cross-coupled nodes (halfnoise.py, the same estimate as imbalance): it sets the
     # bisection's step count and is the unit in which the positions' balance points are printed
-    noise = halfnoise.measure(HEADER, NETLIST, RAIL, WORK)
+    noise = halfnoise.measure(HEADER, unit_cells(), RAIL, WORK)
+    print(f"extracted_tile = {1 if EXTRACTED else 0}")
     print(f"vdds_v = {RAIL:.5f}")
     sigma_n = noise["sigma_noise"]
     steps = math.ceil(math.log2(2 * BOUND_VOLTS / (sigma_n / RESOLUTION)))

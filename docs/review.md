@@ -31,3 +31,23 @@ signoff/falran.toml. Rows not met, and parts not built yet, are on signoff/pendi
 | 1 | Re-enabling soon after power-down starts the latches on an old rail_ok | falran_aon clears both rail_ok flops and rail_good whenever asleep is high; the wake deck re-enables 0.5 us after the header opens; row reenable_first_edge (VDDS at the first gclk edge after it >= 0.95 vdd, ss_cold) and row wake_runts | see the README table |
 | 2 | The cycles bench ended before any bit after the wake-up | the cycles run lasts until four bits are handed over after the wake-up; rows bits_before and bits_after (>= 4, every corner, two seeds); with fewer, unsettled and xor_errors are printed as nan | see the README table |
 | 3 | ready can rise, and stay high, while the alarm is set | the rule is written into the health logic's description in the datasheet: a passing window is one with no alarm from either test, and any alarm clears ready until the next wake-up or reset; the cocotb alarm cases are to check ready | not built: the health logic (signoff/pending) |
+
+## Review of the first landing (D16 to D21) and one reader on the revised plan (D22 to D26)
+
+The findings of "Falran design review of the plan", sections "Review of the first landing" and "One reader on
+the revised plan". Figures name their run; "CI run" means `.ci/run` on a clean clone (`make signoff`, both
+configurations), whose figures are in the README's results table.
+
+| ID | Finding | Test or run | Result today |
+|---|---|---|---|
+| D16 | tau at ss_cold out of reach by sizing | falran_nwbias forward-biases the units' PMOS n-well; regen on the extracted tile at every corner (signoff/falran_tile.toml, locked row tau); the bias at every corner (nwbias bench rows); the n-well's current at ff_hot (nwbias.well_na); vnw at the first gclk edge (wake, row vnw_first_edge); active power at tt | see the README table (CI run). Hand runs: `signoff sim signoff/falran_tile.toml regen --corner ss_cold`, extracted tile, first-cut generator: tau 67.1 ps (was 113.6 ps on the schematic without bias); tt 37.3 ps |
+| D17 | The clocked NAND latch carries its clock devices' mismatch | weight table, one 10 mV shift a device, before and after (Design failures, "Unit resized for tau and R"); R at every corner on both seeds (imbalance, row imbalance_ratio at four corners) | footer weight 1.38 (first cut, tt) and 2.25 (chosen, tt) at a sigma(Vt) of 10.8 and 3.9 mV: its term falls from 14.9 to 8.8 mV; `signoff sim signoff/falran.toml imbalance --corner tt`: R = 11.8 and 14.3 (was 21.5 and 26.8); other corners: README table |
+| D18 | The worst corner of the entropy budget is unmeasured | imbalance at tt, ss_cold, ff_cold and ff_hot on two seeds: sigma_offset, sigma_noise, R, every unit's offset | README table (CI run) |
+| D19 | Power-down with the clock stopped is simulated at one corner only | the sleep deck with the clock stopped high and low at all four corners: d3_clock_stopped (idd_na, ff_hot) and d3_clock_stopped_rdy (rdy, every corner) | cause and fix in Design failures; figures in the README table (CI run) |
+| D20 | CI time grows past the plan | `make signoff` prints the wall time of both configurations, run side by side | README (CI run) |
+| D21 | Benches that do not read as decks | sffhold.sp and xorsettle.sp are short plain decks with a .control loop; their generators are gone (tools/ keeps gen_xortree.py, which writes the 63-cell tree, and gen_nominal_asym.py) | done; hand runs `signoff sim ... sffhold --corner ff_cold`: hold margin 837 ps (836 before), ff_hot 921 (924); xorsettle ss_cold 2.279 ns (2.279) |
+| D22 | tau judged on a tile that does not run as in the macro | regen powers vnw from falran_nwbias on the tile's VDDS (both configurations); regen_droop runs the extracted tile with VDDS 3.1% low, the droop the power bench measures (row tau_at_droop <= 80 ps, ss_cold); at 4% (the D25 budget) a hand run gave 81.9 ps; regen prints each position's balance point in mV and noise sigmas, row position_offsets <= 4.5 sigma on the extracted tile at every corner | hand runs, extracted tile: largest position offset 0.057 sigma (tt), 0.019 sigma (ss_cold); tau at the droop: README table (CI run) |
+| D23 | The bias window, the tau budget and the power budget may not meet | one table of matched width, footer area and bias with tau at ss_cold and power at tt, before the tile was drawn (Design failures, "Unit resized for tau and R") | chosen: matched 2 x 0.18 um, footers 2 x 0.5 um: tau 65.7 ps at 0.40 V and 63.0 ps at 0.45 V (hand-run estimate), 64.7 ps on the schematic tile in regen at 0.45 V; power at tt: README table |
+| D24 | D17's larger first buffer makes R and tau worse | the weight table with the first buffer at 1x, at 4x and skewed | the first buffer weighs 0.001 (1x), 0.022 (4x), 0.003 (skewed) against the matched NMOS's 0.57: it stays at 1x; the 0.13 reported in the first landing came from a bench node (Design failures) |
+| D25 | Decoupling sized for the first cut's charge per edge | wake at ss_cold (droop_pct from the first gclk edge, ready_ns) and sleep at ff_hot on the revised cells | the wake bench's droop was measured from the rail's own 95% crossing, so it could not exceed 5% (4.45 to 4.96% read the ramp, not an edge); from the first gclk edge a hand run at ss_cold gave 2.05% with 130 pF; 90 pF is kept: README table (CI run) |
+| D26 | The CI budget does not close | imbalance's offsets to sigma_noise / 10 (12 steps at tt), regen's balance points to sigma_noise / 100 (13 steps); both printed as bisection_steps | README (CI run wall time) |
