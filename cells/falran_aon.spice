@@ -25,8 +25,8 @@
 *   low phase after rail_good rises, i.e. the second low phase after rok_s2 rises.
 *   gclk = clk AND run (NOR of ckn and NOT run): run moves only while clk is low.
 *   run_d: flop on the rising clk edge of run, cleared by the timer. rdy = run_d, raw = sq AND run_d.
-*   Timer: while en is low a 80 um long PMOS charges a 32 um2 MOS capacitor; after T_pd (1.71 us
-*   ff_cold, 2.21 ff_hot, 2.81 tt, 3.52 ss_cold; >= 3 periods) clr rises and clears en_s1,
+*   Timer: while en is low a 80 um long PMOS charges a 32 um2 MOS capacitor; after T_pd (1.98 us
+*   ff_cold, 3.25 tt, 3.96 ss_cold, sleep bench; >= 3 periods) clr rises and clears en_s1,
 *   en_s2, run and run_d,
 *   so the macro also powers down with the clock stopped at either level or after a VDD ramp
 *   (D3). No static current: every node rests at a rail.
@@ -112,11 +112,12 @@ xnt1 t en nt vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u
 xnt2 nt en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ stack
 xct vdd t vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 32 um2 timer capacitor, PMOS inverted; no field when t = vdd
 * trb = NOT t through a half Schmitt trigger; tr = NOT trb; clrb = NOT tr; clr = NOT clrb.
-* The half Schmitt alone let clrb fall in 10 to 20 ns (0.94 to 0.05 V at ff_cold; at ss_cold clrb
-* 0.55 V with clr 0.50 V), so clr and clrb sat at mid-rail together while the flops and the ICG latch
-* cleared. Now the Schmitt drives only a small node, trb, closed into a loop by xnt4 (gated by tr):
-* once trb reaches tr's trip the pair snaps (0.4 ns at ss_cold), and clrb and clr are driven from
-* full-swing edges by inverters. xnt5 opens the loop as soon as en rises, so the wake-up release
+* The half Schmitt alone, loaded by the whole clrb net, let clrb fall over 10 to 30 ns (ff_cold:
+* 0.94 to 0.05 V in 17 ns; ss_cold: 0.71 to 0.55 V in 29 ns, then clrb 0.55 V with clr 0.53 V), so
+* clr and clrb sat at mid-rail together while the flops and the ICG latch cleared. Now the Schmitt
+* drives only a small node, trb, closed into a loop by xnt4 (gated by tr): once trb reaches tr's
+* trip the pair snaps, clrb falls from 1.03 to 0.05 V in 0.4 ns at ss_cold and clr rises after it
+* (hand runs of the block, 0.2 ns steps), driven by inverters from full-swing edges. xnt5 opens the loop as soon as en rises, so the wake-up release
 * is not a ratioed fight. In power-down trb = 0 and both loop devices are on with no drain voltage.
 xpt5 ps t vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u  $ Schmitt pull-up
 xpt6 trb t ps vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.98u  $ Schmitt pull-up

@@ -186,14 +186,60 @@ them; "hand run" means a deck run outside the sign-off, in a run folder, at the 
   of at most 5, 2 or 1 ns the run went through (hand runs of the sign-off's deck).
 - Fix, vddramp: `.tran` with steps of at most 2 ns (was 20 ns). `signoff sim signoff/falran.toml
   vddramp --corner ff_hot`: 40.0 nA and rdy 0 with the latches set and cleared.
-- Still open, outside the rows' corner: the sleep deck with the clock stopped (clkmode 1 and -1)
-  stops at the same clear at tt, ss_cold and ff_cold (`signoff sim signoff/falran.toml sleep
-  --corner tt,ss_cold,ff_cold,ff_hot`, 5 ns steps; it runs at ff_hot, the corner of the rows
-  d3_clock_stopped and d3_clock_stopped_rdy). A hand run at tt, clkmode 1, with 2 ns steps stopped
-  there too; with 1 ns steps it ran through (7 minutes; 1.54 nA, rdy 0, T_pd 3.25 us). The clear
-  of set latches is where ngspice is fragile on this macro; the cause in the circuit, if any, is
-  not found yet.
+- The sleep deck with the clock stopped (clkmode 1 and -1) stopped at the same clear at tt,
+  ss_cold and ff_cold; its cause and fix are the next note (design-review D19).
 
+### The timer's clear: a slow clrb edge, and a NaN in Newton (D19; fixed)
+- Failed: `signoff sim signoff/falran.toml sleep --corner tt --at clkmode=1` (5 ns steps) stopped
+  at 5.518 us, 3.25 us after en fell, as the timer tripped ("timestep too small", trouble with node
+  xcore.xt0.xu0.n1); the same at ss_cold and ff_cold, with the clock held high or low. The block
+  bench reproduces it in seconds: falran_power and falran_aon alone, the clock held low through
+  the same PWL blend, 5 ns steps (hand runs in the run folder d19/hb): stops at the clear at
+  ss_cold and ff_cold; clock held high and ff_hot run through.
+- Cause 1, in the circuit (waveforms of the block at 0.2 ns steps, every node of falran_aon): the
+  half Schmitt trigger drove the whole clrb net (14 gates, 3 fF of wire, the clr inverter), and
+  its feedback device only follows clrb down, so clrb fell over 10 to 30 ns: at ff_cold from 0.94
+  to 0.05 V in 17 ns, with clr 0.74 V and clrb 0.64 V together; at ss_cold from 0.71 to 0.55 V in
+  29 ns, then clrb 0.55 V with clr 0.53 V. For nanoseconds the flops' clear NAND and NOR gates and
+  the ICG latch's clear were half on from both sides while the synchronisers, run, run_d and then
+  hdr_on switched, and with the clock held high gclk fell as slowly as run. No wrong state came of
+  it (rdy, run and gclk ended at 0 in every run), but it is the overlap the review asked about.
+- Fix 1: the Schmitt now drives a small node trb, closed into a loop with tr = NOT trb by an NMOS
+  gated by tr; the loop is opened by enb as soon as en rises, so the wake-up release is no ratioed
+  fight. clrb = NOT tr (PMOS stack, low in power-down) and clr = NOT clrb. At ss_cold clrb now
+  falls from 1.03 to 0.05 V in 0.4 ns and clr rises after it (block, 0.2 ns steps). Power-down
+  state: trb 0, tr 1 (NMOS stack), clrb 0, clr 1, every added node at a rail.
+- Cause 2, numerical: the stop outlived fix 1 (block at 5 ns, clock held low: tt and ss_cold; the
+  whole macro at tt, clkmode 1, at 5.518 us again). With `set ngdebug` the block run prints
+  "non-convergence, node clk is nan": the solution is NaN in every node, not one slow node.
+  ngspice took a 5 ns step, rejected it, grew back from 78 ps to 2.5 ns as the timer node rose,
+  and the 2.5 ns step across the onset of the snap gave NaN; every smaller step after it failed
+  down to 6e-21 s, with itl4 = 4, 10 or 100 and with the Sparse solver alike. The accepted
+  points before the stop are ordinary (the snap had not begun). Small changes that have nothing
+  to do with the circuit (no cshunt, the clock from a PWL source instead of the B-source, method
+  trap, trtol = 1) moved the stop or removed it, and trtol = 1 that cured the block failed the
+  whole macro with the new clear: a numerical failure of the simulator, not of the circuit.
+- Fix 2: the sleep deck caps the time step at 1 ns when the clock is stopped (5 ns with it
+  running, where the clock's edges already cut the steps). Hand runs of the macro at tt with the
+  new clear and 1 ns steps: clkmode 1 and -1 both run (513 s), rdy 0, T_pd 3.25 us, 1.56 nA.
+- Runs (`signoff sim signoff/falran.toml sleep --corner C -j 2 --out build/signoff/d19.sleep.C`,
+  clkmode 0, 1 and -1; run times per ngspice run):
+  - tt: all three run. clkmode 0: idd 1.56 nA, aon 1.25 nA, running vs stopped 0.02 nA, T_pd
+    3.25 us (249 s); clkmode 1: 1.55 nA, rdy_end 1.5e-8 vdd (592 s); clkmode -1: 1.56 nA,
+    rdy_end 1.5e-8 vdd (599 s).
+  - ss_cold: clkmode 0 runs (0.27 nA, T_pd 3.96 us); clkmode -1 runs (0.26 nA, rdy_end 3.5e-9
+    vdd, T_pd 3.96 us; 625 s); clkmode 1 still stops at 6.232 us, at the snap, 1 ns steps and
+    all (300 s to the stop).
+  - ff_cold: all three run. clkmode 0: 3.46 nA, aon 2.58 nA, running vs stopped 0.10 nA, T_pd
+    1.98 us (261 s); clkmode 1: 3.37 nA, rdy_end 2.3e-8 vdd (668 s); clkmode -1: 3.37 nA,
+    rdy_end 2.3e-8 vdd (645 s).
+- Still open: the clock-held-high run at ss_cold. 1 ns is not a bound that holds: the NaN comes
+  from one Newton iteration across the snap, and which run meets it changes with any small
+  change of the deck. The device that first returns NaN is not found; the next step is the block
+  deck with one suspect at a time replaced, rather than smaller steps. Tried: the timer's MOS
+  capacitor xct replaced by an ideal 250 fF (block, clock held low, 5, 3 and 2 ns steps at tt and
+  ss_cold): 2 of 6 runs stop, as with xct (3 of 6), so it is not xct. Next suspect: the Schmitt
+  feedback xpt7, a PMOS with its bulk at VDD and its drain at VSS.
 ### A bench's extra node shifted the balance by millivolts (bench; fixed)
 - Failed: hand runs of scurve's decks at tt: with a series source on NAND A alone the noiseless
   balance point was -4.06 mV; adding a 0 V source on NAND B moved every decision to q = 1, and the
