@@ -42,7 +42,8 @@ crdy rdy 0 5f
 * step) left ngspice's Newton iteration with NaN node voltages (block hand runs under set ngdebug:
 * "node clk is nan"), from which no smaller step recovered: "timestep too small" at tt, ss_cold
 * and ff_cold with 5 ns, at tt with 2 ns (design-review D19, docs/failures.md). Hand runs of the
-* block at 0.2 ns steps show the same clear as at 1 ns, so the cap hides no fault.
+* block at 0.2 ns steps show the same clear as at 1 ns, so the cap hides no fault. The cap is not
+* enough with the clock held high at ss_cold and ff_hot: those runs still stop (open, see there).
 .csparam tmaxp={clkmode == 0 ? 5e-9 : 1e-9}
 
 .control

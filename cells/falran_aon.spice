@@ -26,7 +26,7 @@
 *   gclk = clk AND run (NOR of ckn and NOT run): run moves only while clk is low.
 *   run_d: flop on the rising clk edge of run, cleared by the timer. rdy = run_d, raw = sq AND run_d.
 *   Timer: while en is low a 80 um long PMOS charges a 32 um2 MOS capacitor; after T_pd (1.98 us
-*   ff_cold, 3.25 tt, 3.96 ss_cold, sleep bench; >= 3 periods) clr rises and clears en_s1,
+*   ff_cold, 2.63 ff_hot, 3.25 tt, 3.96 ss_cold, sleep bench; >= 3 periods) clr rises and clears en_s1,
 *   en_s2, run and run_d,
 *   so the macro also powers down with the clock stopped at either level or after a VDD ramp
 *   (D3). No static current: every node rests at a rail.
@@ -107,7 +107,7 @@ cwckn ckn vss 3f  $ wire load, removed when drawn
 * ---- power-down timer: t rises while en is low; clr = (t high), clrb = NOT clr
 * one long PMOS, not a series stack: the inner nodes of a stack float while en is high, and the
 * gate's 1 V step couples their channel charge up to a forward-biased junction above VDD
-xpt1 t en vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ ~20 nA charge; T_pd measured 1.98 (ff_cold) .. 3.99 us (ss_cold), sleep bench
+xpt1 t en vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ ~20 nA charge; T_pd measured 1.98 (ff_cold) .. 3.96 us (ss_cold), sleep bench
 xnt1 t en nt vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ reset in ~10 ns when en is high; stack: t high in power-down
 xnt2 nt en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ stack
 xct vdd t vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 32 um2 timer capacitor, PMOS inverted; no field when t = vdd

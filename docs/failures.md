@@ -233,7 +233,19 @@ them; "hand run" means a deck run outside the sign-off, in a run folder, at the 
   - ff_cold: all three run. clkmode 0: 3.46 nA, aon 2.58 nA, running vs stopped 0.10 nA, T_pd
     1.98 us (261 s); clkmode 1: 3.37 nA, rdy_end 2.3e-8 vdd (668 s); clkmode -1: 3.37 nA,
     rdy_end 2.3e-8 vdd (645 s).
-- Still open: the clock-held-high run at ss_cold. 1 ns is not a bound that holds: the NaN comes
+  - ff_hot: clkmode 0 runs: 40.9 nA, aon 26.3 nA (budget 30), running vs stopped 0.46 nA, T_pd
+    2.63 us (267 s); clkmode -1 runs: 41.0 nA, rdy_end 4.5e-7 vdd (613 s); clkmode 1 stops at
+    4.902 us, at the snap (297 s to the stop). The old clear with 5 ns steps had run here, so
+    the row d3_clock_stopped at ff_hot, met before, now gives no value.
+  - sleepblk (`signoff sim signoff/falran.toml sleepblk --corner tt,ff_hot`, 1 ns steps, 262 s
+    for both): woke and outs_low 1 at both; tt 1.58 nA; ff_hot 40.9 nA, aon 26.3 nA, T_pd
+    2.63 us in all three copies (clock running, held high, held low).
+  - vddramp (`signoff sim signoff/falran.toml vddramp --corner ff_hot`, 379 s for both states):
+    40.96 nA and rdy_end 4.5e-7 vdd with the latches set and cleared.
+  - For comparison, a hand run of the sign-off's ff_hot clkmode 1 deck with the old clear, also at
+    1 ns (run folder d19/mac, 563 s): it runs, 39.5 nA, aon 24.9 nA, T_pd 2.55 us. The new clear
+    costs 1.4 nA at ff_hot (the tr and clrb drivers) and moves T_pd by +0.08 us.
+- Still open: the clock-held-high runs at ss_cold and ff_hot. 1 ns is not a bound that holds: the NaN comes
   from one Newton iteration across the snap, and which run meets it changes with any small
   change of the deck. The device that first returns NaN is not found; the next step is the block
   deck with one suspect at a time replaced, rather than smaller steps. Tried: the timer's MOS
