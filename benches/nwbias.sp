@@ -1,0 +1,221 @@
+* nwbias: falran_nwbias on the n-well of eight falran_tile (64 units), VDDS from falran_power
+*
+* Wake-up, four clock cycles, the clock stopped, then power-down:
+*   0 .. 100 ns      power-down (discharge on, header off; VDDS at 0)
+*   100 ns           header on: VDDS ramps through falran_power's header into its 90 pF
+*   1000 .. 2400 ns  four tile clock cycles at 2.5 MHz (ck rises at 1000, 1400, 1800, 2200 ns)
+*   2400 .. 4000 ns  clock stopped (ck low, units precharged), the well settles
+*   4000 ns          header off, discharge on: VDDS falls in about 0.2 us
+* Tile clocks: one leaf-sized inverter on VDDS per tile (as the clock tree's leaves), driven by a
+* source on VDD that idles high (ck low). The first ck edge comes about 0.8 us after VDDS reaches
+* 95%, later than the macro's (about 0.4 us), so that settle_ns can be measured beyond 400 ns.
+* wl: the well load. wl = 1 is the present tiles; wl = 3 adds 16 more tiles (clocks held low) on
+* the same vnw and VDDS, for the resized units' junction area and capacitance (about three times
+* the present). The n-well's own junction to the substrate is not in the tile netlist, nor here.
+* Every unit gets 3 fF on n1 or n2 (below), so that nominal runs resolve at the clock edges.
+* Figures:
+*   bias_v          VDDS - vnw, settled (mean over 3700..3950 ns, clock stopped)
+*   bias_max_v      largest VDDS - vnw while VDDS > 0.3 V (ramp up, run, power-down)
+*   bias_min_run_v  smallest VDDS - vnw from VDDS at 95% to the power-down
+*   settle_ns       from VDDS at 95% until vnw stays within 10 mV of its settled value (before
+*                   the first clock edge)
+*   well_na         current the well takes from the units' junctions, settled, clock stopped
+*   bounce_mv       vnw's largest move at a clock edge (within 100 ns of each of the 8 edges)
+*   nwbias_uw       falran_nwbias's power from VDDS, settled, clock stopped
+*   well_uw         the well current's power (VDDS times well_na), same window
+.include ../cells/falran_unit.spice
+.include ../cells/falran_tile.spice
+.include ../cells/falran_power.spice
+.include ../cells/falran_nwbias.spice
+
+.param wl=1
+.param wload={wl}
+vsup vdd 0 {vdd}
+vhdr hdr_on 0 pwl(0 0 100n 0 100.2n {vdd} 4000n {vdd} 4000.2n 0)
+vdis dis_on 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 4000n 0 4000.2n {vdd})
+xpw hdr_on dis_on rail_ok vdd vdds 0 falran_power
+crok rail_ok 0 2f
+
+* the generator, with ammeters on its supply and on its output
+vgs vdds vdds_nw 0
+xnw vdds_nw vnw_g 0 falran_nwbias
+vwell vnw_g vnw 0
+
+* clock: ckb idles high; eight leaf inverters on VDDS (as falran_clktree's d stage: 2u / 4u)
+vck ckb 0 pwl(0 {vdd} 1000n {vdd} 1000.2n 0 1200n 0 1200.2n {vdd} 1400n {vdd} 1400.2n 0
++ 1600n 0 1600.2n {vdd} 1800n {vdd} 1800.2n 0 2000n 0 2000.2n {vdd} 2200n {vdd} 2200.2n 0
++ 2400n 0 2400.2n {vdd})
+.subckt leaf a y vdds vss
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp y a vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+.ends leaf
+xl0 ckb ck0 vdds 0 leaf
+xl1 ckb ck1 vdds 0 leaf
+xl2 ckb ck2 vdds 0 leaf
+xl3 ckb ck3 vdds 0 leaf
+xl4 ckb ck4 vdds 0 leaf
+xl5 ckb ck5 vdds 0 leaf
+xl6 ckb ck6 vdds 0 leaf
+xl7 ckb ck7 vdds 0 leaf
+xt0 ck0 q0 q1 q2 q3 q4 q5 q6 q7 vdds vnw 0 falran_tile
+xt1 ck1 q8 q9 q10 q11 q12 q13 q14 q15 vdds vnw 0 falran_tile
+xt2 ck2 q16 q17 q18 q19 q20 q21 q22 q23 vdds vnw 0 falran_tile
+xt3 ck3 q24 q25 q26 q27 q28 q29 q30 q31 vdds vnw 0 falran_tile
+xt4 ck4 q32 q33 q34 q35 q36 q37 q38 q39 vdds vnw 0 falran_tile
+xt5 ck5 q40 q41 q42 q43 q44 q45 q46 q47 vdds vnw 0 falran_tile
+xt6 ck6 q48 q49 q50 q51 q52 q53 q54 q55 vdds vnw 0 falran_tile
+xt7 ck7 q56 q57 q58 q59 q60 q61 q62 q63 vdds vnw 0 falran_tile
+* core wires on the clock leaves and the tile outputs (as falran_core's estimates)
+cwck0 ck0 0 6f
+cwck1 ck1 0 6f
+cwck2 ck2 0 6f
+cwck3 ck3 0 6f
+cwck4 ck4 0 6f
+cwck5 ck5 0 6f
+cwck6 ck6 0 6f
+cwck7 ck7 0 6f
+* a fixed imbalance on every unit (3 fF on n1 or n2, alternating), so that nominal runs resolve
+* at each clock edge instead of sitting at the latch's metastable point
+cas00 xt0.xu0.n1 0 3f
+cas01 xt0.xu1.n2 0 3f
+cas02 xt0.xu2.n1 0 3f
+cas03 xt0.xu3.n2 0 3f
+cas04 xt0.xu4.n1 0 3f
+cas05 xt0.xu5.n2 0 3f
+cas06 xt0.xu6.n1 0 3f
+cas07 xt0.xu7.n2 0 3f
+cas10 xt1.xu0.n1 0 3f
+cas11 xt1.xu1.n2 0 3f
+cas12 xt1.xu2.n1 0 3f
+cas13 xt1.xu3.n2 0 3f
+cas14 xt1.xu4.n1 0 3f
+cas15 xt1.xu5.n2 0 3f
+cas16 xt1.xu6.n1 0 3f
+cas17 xt1.xu7.n2 0 3f
+cas20 xt2.xu0.n1 0 3f
+cas21 xt2.xu1.n2 0 3f
+cas22 xt2.xu2.n1 0 3f
+cas23 xt2.xu3.n2 0 3f
+cas24 xt2.xu4.n1 0 3f
+cas25 xt2.xu5.n2 0 3f
+cas26 xt2.xu6.n1 0 3f
+cas27 xt2.xu7.n2 0 3f
+cas30 xt3.xu0.n1 0 3f
+cas31 xt3.xu1.n2 0 3f
+cas32 xt3.xu2.n1 0 3f
+cas33 xt3.xu3.n2 0 3f
+cas34 xt3.xu4.n1 0 3f
+cas35 xt3.xu5.n2 0 3f
+cas36 xt3.xu6.n1 0 3f
+cas37 xt3.xu7.n2 0 3f
+cas40 xt4.xu0.n1 0 3f
+cas41 xt4.xu1.n2 0 3f
+cas42 xt4.xu2.n1 0 3f
+cas43 xt4.xu3.n2 0 3f
+cas44 xt4.xu4.n1 0 3f
+cas45 xt4.xu5.n2 0 3f
+cas46 xt4.xu6.n1 0 3f
+cas47 xt4.xu7.n2 0 3f
+cas50 xt5.xu0.n1 0 3f
+cas51 xt5.xu1.n2 0 3f
+cas52 xt5.xu2.n1 0 3f
+cas53 xt5.xu3.n2 0 3f
+cas54 xt5.xu4.n1 0 3f
+cas55 xt5.xu5.n2 0 3f
+cas56 xt5.xu6.n1 0 3f
+cas57 xt5.xu7.n2 0 3f
+cas60 xt6.xu0.n1 0 3f
+cas61 xt6.xu1.n2 0 3f
+cas62 xt6.xu2.n1 0 3f
+cas63 xt6.xu3.n2 0 3f
+cas64 xt6.xu4.n1 0 3f
+cas65 xt6.xu5.n2 0 3f
+cas66 xt6.xu6.n1 0 3f
+cas67 xt6.xu7.n2 0 3f
+cas70 xt7.xu0.n1 0 3f
+cas71 xt7.xu1.n2 0 3f
+cas72 xt7.xu2.n1 0 3f
+cas73 xt7.xu3.n2 0 3f
+cas74 xt7.xu4.n1 0 3f
+cas75 xt7.xu5.n2 0 3f
+cas76 xt7.xu6.n1 0 3f
+cas77 xt7.xu7.n2 0 3f
+
+* the extra well load (wl = 3): 16 more tiles with their clocks held low, on the same vnw and VDDS
+.if (wload > 2)
+xtx0 0 x00 x01 x02 x03 x04 x05 x06 x07 vdds vnw 0 falran_tile
+xtx1 0 x10 x11 x12 x13 x14 x15 x16 x17 vdds vnw 0 falran_tile
+xtx2 0 x20 x21 x22 x23 x24 x25 x26 x27 vdds vnw 0 falran_tile
+xtx3 0 x30 x31 x32 x33 x34 x35 x36 x37 vdds vnw 0 falran_tile
+xtx4 0 x40 x41 x42 x43 x44 x45 x46 x47 vdds vnw 0 falran_tile
+xtx5 0 x50 x51 x52 x53 x54 x55 x56 x57 vdds vnw 0 falran_tile
+xtx6 0 x60 x61 x62 x63 x64 x65 x66 x67 vdds vnw 0 falran_tile
+xtx7 0 x70 x71 x72 x73 x74 x75 x76 x77 vdds vnw 0 falran_tile
+xtx8 0 x80 x81 x82 x83 x84 x85 x86 x87 vdds vnw 0 falran_tile
+xtx9 0 x90 x91 x92 x93 x94 x95 x96 x97 vdds vnw 0 falran_tile
+xtxa 0 xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7 vdds vnw 0 falran_tile
+xtxb 0 xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 vdds vnw 0 falran_tile
+xtxc 0 xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 vdds vnw 0 falran_tile
+xtxd 0 xd0 xd1 xd2 xd3 xd4 xd5 xd6 xd7 vdds vnw 0 falran_tile
+xtxe 0 xe0 xe1 xe2 xe3 xe4 xe5 xe6 xe7 vdds vnw 0 falran_tile
+xtxf 0 xf0 xf1 xf2 xf3 xf4 xf5 xf6 xf7 vdds vnw 0 falran_tile
+.endif
+
+.tran 0.2n 4600n 0 2n
+
+.control
+set num_threads=1
+save v(vdds) v(vnw) v(ck0) i(vgs) i(vwell) v(xnw.vr) v(xnw.vg)
+run
+let vd = v(vdds)
+let vnw = v(vnw)
+let bias = vd - vnw
+* the supply: the deck's vdd, read back from the run
+meas tran vddv find v(vdds) at=3900n
+let thr95 = 0.95 * vddv
+meas tran t95 when v(vdds)=$&thr95 rise=1
+meas tran t03r when v(vdds)=0.3 rise=1
+meas tran t03f when v(vdds)=0.3 fall=1
+meas tran bias_v avg bias from=3700n to=3950n
+meas tran vnw_set avg v(vnw) from=3700n to=3950n
+meas tran bias_max_v max bias from=$&t03r to=$&t03f
+meas tran bias_min_run_v min bias from=$&t95 to=4000n
+* settle: last time vnw is 10 mV or more from its settled value, before the first clock edge
+let err = abs(vnw - vnw_set)
+meas tran err_edge max err from=995n to=1000n
+meas tran t_last when err=0.01 cross=last from=$&t95 to=1000n
+if err_edge > 0.01
+  let settle_ns = 1000 - t95 * 1e9
+  echo "note: vnw not within 10 mV by the first clock edge"
+else
+  let settle_ns = (t_last - t95) * 1e9
+end
+* bounce: largest move of vnw within 100 ns of each clock edge, from its value 1 ns before it
+let bounce = 0
+foreach te 1000 1200 1400 1600 1800 2000 2200 2400
+  let tb = $te * 1e-9 - 1e-9
+  let tz = $te * 1e-9 + 100e-9
+  meas tran v0 find v(vnw) at=$&tb
+  meas tran vhi max v(vnw) from=$&tb to=$&tz
+  meas tran vlo min v(vnw) from=$&tb to=$&tz
+  let mv = max(vhi - v0, v0 - vlo)
+  if mv > bounce
+    let bounce = mv
+  end
+end
+let bounce_mv = bounce * 1000
+meas tran iw avg i(vwell) from=3700n to=3950n
+meas tran ig avg i(vgs) from=3700n to=3950n
+let well_na = -iw * 1e9
+let nwbias_uw = ig * vddv * 1e6
+let well_uw = well_na * vddv * 1e-3
+echo "bias_v = $&bias_v"
+echo "bias_max_v = $&bias_max_v"
+echo "bias_min_run_v = $&bias_min_run_v"
+echo "settle_ns = $&settle_ns"
+echo "well_na = $&well_na"
+echo "bounce_mv = $&bounce_mv"
+echo "nwbias_uw = $&nwbias_uw"
+echo "well_uw = $&well_uw"
+.endc
+.end

@@ -234,3 +234,62 @@ them; "hand run" means a deck run outside the sign-off, in a run folder, at the 
 - Fix: the run lasts until four bits have been handed over after the wake-up; bits_before and
   bits_after are printed and are rows of their own; with fewer than four either side the bench
   prints unsettled and xor_errors as nan, which fails their rows.
+
+## n-well bias generator (falran_nwbias)
+
+First cut: a PMOS-diode reference chain on a rhigh resistor and a class-AB replica output (eight
+copies of each chain device), with 3 pF of accumulation capacitors on the well. Bench: nwbias
+(eight clocked tiles, falran_power's real ramp, four cycles, clock stopped, power-down). Hand
+runs: `/work/runs/nwbias/mk.sh c1 CORNER WL` (nominal); sign-off runs: `signoff sim
+signoff/falran.toml nwbias --corner tt|ss_cold --samples 2` (both well loads).
+
+### Bias above 0.50 V during the wake-up ramp at the fast corners (open)
+- Failed: bias_max_v 0.521 V at tt (209 ns, the ramp's end; sign-off run, both samples 0.520),
+  0.568 at ff_cold and 0.507 at ff_hot (hand runs, wl = 1). Settled: 0.453, 0.438, 0.407 V.
+- Cause: the reference chain runs on 22 nA (ss_cold) to 118 nA (ff_hot). On falran_power's fast
+  ramps (VDDS at 95% about 40 ns after the header opens at tt) vr and vg lag the rail, the chain
+  shows up to 0.62 V for about 100 ns (generator alone on 0.8 pF of well, ff_cold), and the
+  output follows it. Larger bootstrap capacitors on vr and vg cut the overshoot at ff_cold
+  (0.549 to 0.524 V) but then vg starts high at ss_cold, where only the resistor (about 7 Mohm)
+  can bring it down: the bias stayed at 0.42 V for 300 ns and settled only after 1 to 1.5 us.
+  A smaller resistor (l = 1500u) speeds the chain but raises b at ss_cold to 0.483 V; a larger
+  one (2500u) made the overshoot worse (0.540 V at tt).
+- Next: drive vr and vg at low impedance during the wake-up (a few-microamp boost of the chain
+  and of the output, timed from VDDS, off once settled), so that the reference follows a 40 ns
+  ramp; or a reference current that does not lag (no MOhm node).
+
+### Bias above 0.50 V at the first clock edge at ss_cold (open)
+- Failed: bias_max_v 0.5036 and 0.5045 V at ss_cold (sign-off run, wl = 1, two samples) at the
+  first rising tile clock, 31 mV over the settled 0.473 V.
+- Cause: each rising edge kicks the well down through the units' drain junctions and PMOS gates
+  (90 mV at tt with 0.53 pF of well and no capacitor, hand run of the first trial); 3 pF of well
+  capacitors leave 38 mV at ss_cold. With a three times larger load (wl = 3) the maximum is 0.491 V.
+- Next: b about 10 mV lower at ss_cold, or more well capacitance; the latch's tau is judged at the
+  rising edge, where the kick raises the bias.
+
+### Bias below 0.40 V at ss_cold just after VDDS reaches 95% (open)
+- Failed: bias_min_run_v 0.394 V (wl = 1) and 0.312 V (wl = 3) at ss_cold (sign-off run, both
+  samples within 2 mV), at VDDS's 95% point, before the output has pulled vnw down to its value.
+- Cause: the units' own well capacitance couples to VDDS; with the 3x load it outweighs the
+  generator's vnw-to-vss capacitor, so vnw rises with the rail and the bias starts near 0.3 V.
+- Next: a larger vnw-to-vss share for the 3x load (the split follows the load), with the boost above.
+
+### Settling and power at tt above their rows (open)
+- Failed: settle_ns 492 ns at tt (wl = 1) and 585 ns (wl = 3) against 400 ns; 170 to 182 ns at
+  ss_cold. nwbias_uw 0.69 uW at tt against the 0.5 uW budget (1.16 uW at ff_cold, 1.40 at ff_hot).
+- Cause: the chain's current, set by a resistor from vg = VDDS - 2 diode drops, rises three times
+  from ss_cold to tt (vg and the resistor's corner and temperature), and the output carries eight
+  times the chain's current; the tail of the settling is the chain's own (a MOhm node).
+- Next: with the wake-up boost, the output can carry less current in steady state.
+
+### Nominal units sat at their metastable point with the clock high (bench; fixed)
+- Failed: in the first nwbias runs VDDS stayed 75 mV low (7%) for the whole high phase at ss_cold.
+- Cause: 64 identical nominal units with no noise sat at the balance point, each drawing its
+  crowbar current through the header.
+- Fix: 3 fF on n1 or n2 of every unit in the bench (alternating), as cycles' nominal variants do.
+
+### Long triode NMOS as the current source (fixed: resistor)
+- Failed: a chain with 20 to 30 series NMOS of 0.15u x 10u (gate on VDDS) found no operating point
+  in ngspice (gmin and source stepping failed) at any corner; with 5 such devices the current rose
+  3.7 times from ss_cold to ff_cold and the bias came out equal at both (0.513 V).
+- Fix: rhigh (l = 2000u, about 5.9 Mohm typical).
