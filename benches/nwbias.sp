@@ -7,8 +7,10 @@
 *   2400 .. 4000 ns  clock stopped (ck low, units precharged), the well settles
 *   4000 ns          header off, discharge on: VDDS falls in about 0.2 us
 * Tile clocks: one leaf-sized inverter on VDDS per tile (as the clock tree's leaves), driven by a
-* source on VDD that idles high (ck low). The first ck edge comes about 0.8 us after VDDS reaches
-* 95%, later than the macro's (about 0.4 us), so that settle_ns can be measured beyond 400 ns.
+* source on VDD that idles high (ck low). The first ck edge comes 0.83 to 0.87 us after VDDS reaches
+* 95%; the macro's first gclk edge is never earlier than about 0.8 us after it (two synchroniser
+* flops and two low phases of the 2.5 MHz clock; 1.18 us in a hand run of benches/wake.sp at ss_cold),
+* so the figures below take t95 + 800 ns to stand for the first gclk edge.
 * wl: the well load. wl = 1 is the present tiles; wl = 3 adds 16 more tiles (clocks held low) on
 * the same vnw and VDDS, for the resized units' junction area and capacitance (about three times
 * the present). The n-well's own junction to the substrate is not in the tile netlist, nor here.
@@ -16,9 +18,9 @@
 * Figures:
 *   bias_v          VDDS - vnw, settled (mean over 3700..3950 ns, clock stopped)
 *   bias_max_v      largest VDDS - vnw while VDDS > 0.3 V (ramp up, run, power-down)
-*   bias_min_run_v  smallest VDDS - vnw from VDDS at 95% to the power-down
+*   bias_min_edge_v smallest VDDS - vnw from t95 + 800 ns (the first gclk edge) to the power-down
 *   settle_ns       from VDDS at 95% until vnw stays within 10 mV of its settled value (before
-*                   the first clock edge)
+*                   the first clock edge); nan if it is not within 10 mV by the first clock edge
 *   well_na         current the well takes from the units' junctions, settled, clock stopped
 *   bounce_mv       vnw's largest move at a clock edge (within 100 ns of each of the 8 edges)
 *   nwbias_uw       falran_nwbias's power from VDDS, settled, clock stopped
@@ -179,13 +181,15 @@ meas tran t03f when v(vdds)=0.3 fall=1
 meas tran bias_v avg bias from=3700n to=3950n
 meas tran vnw_set avg v(vnw) from=3700n to=3950n
 meas tran bias_max_v max bias from=$&t03r to=$&t03f
-meas tran bias_min_run_v min bias from=$&t95 to=4000n
+let tedge = t95 + 800e-9
+meas tran bias_min_edge_v min bias from=$&tedge to=4000n
 * settle: last time vnw is 10 mV or more from its settled value, before the first clock edge
 let err = abs(vnw - vnw_set)
 meas tran err_edge max err from=995n to=1000n
 meas tran t_last when err=0.01 cross=last from=$&t95 to=1000n
+let settle_ok = 1
 if err_edge > 0.01
-  let settle_ns = 1000 - t95 * 1e9
+  let settle_ok = 0
   echo "note: vnw not within 10 mV by the first clock edge"
 else
   let settle_ns = (t_last - t95) * 1e9
@@ -211,8 +215,12 @@ let nwbias_uw = ig * vddv * 1e6
 let well_uw = well_na * vddv * 1e-3
 echo "bias_v = $&bias_v"
 echo "bias_max_v = $&bias_max_v"
-echo "bias_min_run_v = $&bias_min_run_v"
-echo "settle_ns = $&settle_ns"
+echo "bias_min_edge_v = $&bias_min_edge_v"
+if settle_ok > 0
+  echo "settle_ns = $&settle_ns"
+else
+  echo "settle_ns = nan"
+end
 echo "well_na = $&well_na"
 echo "bounce_mv = $&bounce_mv"
 echo "nwbias_uw = $&nwbias_uw"

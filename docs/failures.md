@@ -243,44 +243,63 @@ copies of each chain device), with 3 pF of accumulation capacitors on the well. 
 runs: `/work/runs/nwbias/mk.sh c1 CORNER WL` (nominal); sign-off runs: `signoff sim
 signoff/falran.toml nwbias --corner tt|ss_cold --samples 2` (both well loads).
 
-### Bias above 0.50 V during the wake-up ramp at the fast corners (open)
-- Failed: bias_max_v 0.521 V at tt (209 ns, the ramp's end; sign-off run, both samples 0.520),
-  0.568 at ff_cold and 0.507 at ff_hot (hand runs, wl = 1). Settled: 0.453, 0.438, 0.407 V.
-- Cause: the reference chain runs on 22 nA (ss_cold) to 118 nA (ff_hot). On falran_power's fast
-  ramps (VDDS at 95% about 40 ns after the header opens at tt) vr and vg lag the rail, the chain
-  shows up to 0.62 V for about 100 ns (generator alone on 0.8 pF of well, ff_cold), and the
-  output follows it. Larger bootstrap capacitors on vr and vg cut the overshoot at ff_cold
-  (0.549 to 0.524 V) but then vg starts high at ss_cold, where only the resistor (about 7 Mohm)
-  can bring it down: the bias stayed at 0.42 V for 300 ns and settled only after 1 to 1.5 us.
-  A smaller resistor (l = 1500u) speeds the chain but raises b at ss_cold to 0.483 V; a larger
-  one (2500u) made the overshoot worse (0.540 V at tt).
-- Next: drive vr and vg at low impedance during the wake-up (a few-microamp boost of the chain
-  and of the output, timed from VDDS, off once settled), so that the reference follows a 40 ns
-  ramp; or a reference current that does not lag (no MOhm node).
+Second pass (the lead's decisions: the minimum and the settling are judged from t95 + 800 ns,
+the first gclk edge; 1.0 uW at tt). Hand runs: `/work/runs/nwbias2/mk.sh NAME CORNER WL [CELL]`
+(nwbias bench, nominal) and `/work/runs/nwbias2/gen.sh NAME CORNER CELL` (the generator alone on
+falran_power, 530 fF of well to VDDS).
 
-### Bias above 0.50 V at the first clock edge at ss_cold (open)
-- Failed: bias_max_v 0.5036 and 0.5045 V at ss_cold (sign-off run, wl = 1, two samples) at the
-  first rising tile clock, 31 mV over the settled 0.473 V.
+### Bias above 0.50 V during the wake-up ramp at the fast corners (fixed)
+- Failed (first cut): bias_max_v 0.521 V at tt (209 ns, the ramp's end; sign-off run, both
+  samples 0.520), 0.568 at ff_cold and 0.507 at ff_hot (hand runs, wl = 1). Settled: 0.453,
+  0.438, 0.407 V.
+- Cause: the reference chain ran on 22 nA (ss_cold) to 118 nA (ff_hot) through a 5.9 Mohm rhigh
+  that carries about 45 fF of its own at each end. On falran_power's fast ramps (VDDS at 95%
+  about 40 ns after the header opens at tt) vr and vg lagged the rail, the followers (gate vg)
+  pulled vnw down, and the output showed up to 0.62 V for about 100 ns. Larger bootstrap
+  capacitors on vr and vg cut the overshoot at ff_cold (0.549 to 0.524 V) but then vg started
+  high at ss_cold and only the resistor could bring it down (1 to 1.5 us). A smaller resistor
+  alone (l = 1500u) raised b at ss_cold to 0.483 V; a larger one (2500u) made it worse.
+- Attempt 1 (c2): a short, fast chain: xpr 0.3u x 1u (four times the current density of 0.3u x
+  4u at four times the current), rhigh l = 500u (about 1.5 Mohm, a quarter of the capacitance),
+  the output two copies of each chain device instead of eight. vr follows the ramp within 20 mV
+  of its settled drop. Hand runs, wl = 1: bias_max_v 0.482 V at tt (at the first clock edge,
+  settle_ns 29), 0.507 at ss_cold (the first rising edge: b 0.476 plus the kick), power 0.80 uW
+  at tt.
+- Attempt 2 (c3): xpr and its copies 0.45u x 1u, b 0.460 V at ss_cold (0.432 tt, 0.426 ff_cold,
+  0.407 ff_hot, generator alone). Hand runs, wl = 1: bias_max_v 0.490 (ss_cold, first edge),
+  0.458 (tt), 0.465 (ff_hot, ramp) and 0.4975 V at ff_cold, at 141 ns on the ramp: there the
+  chain follows, but the output's nanoamps cannot move 3 pF of well in 30 ns, so the well
+  capacitors' split sets the bias (about 0.38 VDDS with half and half).
+- Fix (c4, this cell): the split 1.75 pF to VDDS and 1.25 pF to vss (about 0.35 VDDS on the
+  ramp). Hand runs: bias_max_v 0.460 V at ff_cold (wl = 1), 0.491 at ss_cold (wl = 1, first
+  rising edge), 0.474 at ss_cold (wl = 3).
+
+### Bias above 0.50 V at the first clock edge at ss_cold (fixed)
+- Failed (first cut): bias_max_v 0.5036 and 0.5045 V at ss_cold (sign-off run, wl = 1, two
+  samples) at the first rising tile clock, 31 mV over the settled 0.473 V.
 - Cause: each rising edge kicks the well down through the units' drain junctions and PMOS gates
   (90 mV at tt with 0.53 pF of well and no capacitor, hand run of the first trial); 3 pF of well
-  capacitors leave 38 mV at ss_cold. With a three times larger load (wl = 3) the maximum is 0.491 V.
-- Next: b about 10 mV lower at ss_cold, or more well capacitance; the latch's tau is judged at the
-  rising edge, where the kick raises the bias.
+  capacitors leave 30 to 38 mV at ss_cold (bounce_mv 39 to 40 with wl = 1, 28 with wl = 3).
+- Fix: b at ss_cold lowered to 0.460 V (xpr 0.45u x 1u, above): bias_max_v 0.491 V at ss_cold,
+  wl = 1 (hand run, c4). More well capacitance would cut the kick further but slows the
+  settling at ss_cold with wl = 3 (647 ns with 3 pF, against 800).
 
-### Bias below 0.40 V at ss_cold just after VDDS reaches 95% (open)
-- Failed: bias_min_run_v 0.394 V (wl = 1) and 0.312 V (wl = 3) at ss_cold (sign-off run, both
-  samples within 2 mV), at VDDS's 95% point, before the output has pulled vnw down to its value.
-- Cause: the units' own well capacitance couples to VDDS; with the 3x load it outweighs the
-  generator's vnw-to-vss capacitor, so vnw rises with the rail and the bias starts near 0.3 V.
-- Next: a larger vnw-to-vss share for the 3x load (the split follows the load), with the boost above.
+### Bias below 0.40 V at ss_cold just after VDDS reaches 95% (row replaced)
+- Failed (first cut): bias_min_run_v 0.394 V (wl = 1) and 0.312 V (wl = 3) at ss_cold (sign-off
+  run), at VDDS's 95% point, before the output has pulled vnw down to its value.
+- The lead replaced the row: the latch decides only at clock edges, so the minimum is judged
+  from t95 + 800 ns (the first gclk edge; 1.18 us after t95 in a hand run of benches/wake.sp at
+  ss_cold) to power-down: bias_min_edge_v 0.434 V (wl = 1) and 0.446 V (wl = 3) at ss_cold
+  (hand runs, c4), at a falling clock edge.
 
-### Settling and power at tt above their rows (open)
-- Failed: settle_ns 492 ns at tt (wl = 1) and 585 ns (wl = 3) against 400 ns; 170 to 182 ns at
-  ss_cold. nwbias_uw 0.69 uW at tt against the 0.5 uW budget (1.16 uW at ff_cold, 1.40 at ff_hot).
-- Cause: the chain's current, set by a resistor from vg = VDDS - 2 diode drops, rises three times
-  from ss_cold to tt (vg and the resistor's corner and temperature), and the output carries eight
-  times the chain's current; the tail of the settling is the chain's own (a MOhm node).
-- Next: with the wake-up boost, the output can carry less current in steady state.
+### Settling and power at tt above their rows (fixed)
+- Failed (first cut): settle_ns 492 ns at tt (wl = 1) and 585 ns (wl = 3) against 400 ns;
+  nwbias_uw 0.69 uW at tt against the 0.5 uW budget.
+- The lead moved the settling to 800 ns (the first gclk edge) and the share to 1.0 uW at tt.
+- Hand runs (c4): settle_ns 366 ns at ss_cold (wl = 1), 647 ns at ss_cold (wl = 3), 113 ns at
+  ff_cold; c3 (the same but the split): 133 ns at tt, 129 ns at ff_hot. nwbias_uw 0.845 uW at tt
+  (chain about 240 nA, output twice that), 0.26 uW at ss_cold, 1.43 uW at ff_cold, 1.85 uW at
+  ff_hot (with 785 nA of well current).
 
 ### Nominal units sat at their metastable point with the clock high (bench; fixed)
 - Failed: in the first nwbias runs VDDS stayed 75 mV low (7%) for the whole high phase at ss_cold.
