@@ -301,6 +301,25 @@ falran_power, 530 fF of well to VDDS).
   (chain about 240 nA, output twice that), 0.26 uW at ss_cold, 1.43 uW at ff_cold, 1.85 uW at
   ff_hot (with 785 nA of well current).
 
+### Sign-off runs of the second pass (c4)
+- `signoff sim signoff/falran.toml nwbias --corner tt --samples 2 -j 1`: bias_max_v 0.458 to
+  0.461 V (wl = 1), 0.446 to 0.448 (wl = 3); settled 0.430 to 0.433; bias_min_edge_v 0.406 to
+  0.418; settle_ns 4.6 (nominal; vnw lands within 10 mV right after t95), 353 to 362 with wl = 3;
+  nwbias_uw 0.845 (nominal), 0.829 to 0.850 (samples). Every row met.
+- `... --corner ss_cold --samples 2 -j 1 --out build/signoff/nwbias_ss_cold`: bias_max_v 0.489 to
+  0.492 V (wl = 1, first rising edge), 0.472 to 0.474 (wl = 3); settled 0.458 to 0.461;
+  bias_min_edge_v 0.432 to 0.447; settle_ns 366 (nominal), 639 to 656 with wl = 3. Every row met.
+- `... --corner ff_cold --samples 2 -j 1 --out build/signoff/nwbias_ff_cold`: bias_max_v 0.459 to
+  0.460 V (wl = 1), 0.441 to 0.443 (wl = 3); settle_ns 113; nwbias_uw 1.43 (no row at ff_cold).
+- `... --corner ff_hot --samples 2 -j 1 --out build/signoff/nwbias_ff_hot`: bias_max_v 0.438 to
+  0.439 V (wl = 1), 0.369 to 0.370 (wl = 3); settled 0.351 to 0.378 V (the well current, 785 nA
+  at wl = 1 and 1.5 uA at wl = 3, lifts vnw: self-limiting); settle_ns 112; nwbias_uw 1.85. The
+  rows held at ff_cold and ff_hot (nwbias_max, nwbias_max_3x, nwbias_settle) are met; the
+  minimum rows are for ss_cold only.
+- Left: the kick margin at ss_cold is 8 mV (0.492 V); the settling margin at ss_cold with the
+  3x load is 144 ns (656 ns). More well capacitance trades one for the other at this output
+  current.
+
 ### Nominal units sat at their metastable point with the clock high (bench; fixed)
 - Failed: in the first nwbias runs VDDS stayed 75 mV low (7%) for the whole high phase at ss_cold.
 - Cause: 64 identical nominal units with no noise sat at the balance point, each drawing its
