@@ -5,8 +5,8 @@ wrote under build/signoff/falran/spec/ and fails when a file or value is missing
   docs/offsets.png   the 64 units' offsets at tt (imbalance, seed 1) against the noise sigma
   docs/scurve.png    P(q = 1) of 500 noisy decisions at 5 imbalances (scurve, tt), with the probit
                      curves of the transient sigma and of the .noise sigma
-  docs/regen.png     resolution time against the injected imbalance at each corner (regen,
-                     position 0, both signs), whose slope is tau
+  docs/regen.png     resolution time against the injected imbalance at each corner (regen on the
+                     extracted tile, signoff/falran_tile.toml, position 0, both signs), whose slope is tau
 """
 
 import csv
@@ -26,6 +26,7 @@ import falran_meas as meas  # noqa: E402
 import scurve as scurve_bench  # noqa: E402
 
 SPEC = ROOT / "build/signoff/falran/spec"
+TILE_SPEC = ROOT / "build/signoff/falran_tile/spec"   # the drawn tile's configuration (extracted tile)
 DOCS = ROOT / "docs"
 
 
@@ -88,7 +89,7 @@ def scurve():
 def regen():
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=110)
     for corner, colour in (("tt", "#4a78a8"), ("ss_cold", "#c0392b"), ("ff_cold", "#27ae60"), ("ff_hot", "#8e44ad")):
-        log = SPEC / f"regen/{corner}/command.log"
+        log = TILE_SPEC / f"regen/{corner}/command.log"
         found = values(log, ["tau_ps"])
         tau = found["tau_ps"]
         for tag, mark in (("pos", "o"), ("neg", "s")):
@@ -99,7 +100,7 @@ def regen():
             ax.semilogx([p[0] for p in points], [p[1] for p in points], mark + "-", color=colour, ms=3, lw=1,
                         label=f"{corner}: tau {tau:.1f} ps" if tag == "pos" else None)
     finish(fig, ax, "imbalance from the balance point (uV)", "resolution time (ps)",
-           "Tile position 0, both signs (regen)", "regen.png", legend=True)
+           "Extracted tile, position 0, both signs (regen)", "regen.png", legend=True)
 
 
 if __name__ == "__main__":
