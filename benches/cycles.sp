@@ -31,6 +31,10 @@
 * released 300 ns after en rises, long before the first capture. rdy must not show that state: every rising edge with rdy
 * high must still give the XOR of a capture in the cycle before.
 .include core_cells.inc
+* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
+* nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
+* with it, or with 0.5 ns steps, the same deck ran through (hand runs of the sign-off's deck)
+.option rshunt=1e12
 
 .param vdd=1.2
 .param asymc=0

@@ -5,6 +5,10 @@
 * rail, the decoupling and every unit are in their steady cycle. droop_pct is the deepest dip of
 * VDDS below vdd over those two periods, in % of vdd (design-review D8).
 .include core_cells.inc
+* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
+* nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
+* with it, or with 0.5 ns steps, the same deck ran through (hand runs of the sign-off's deck)
+.option rshunt=1e12
 
 .param vdd=1.2
 vsup vdd 0 {vdd}

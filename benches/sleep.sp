@@ -14,6 +14,10 @@
 * end of window A (must be 0); tpd_us: the timer's delay T_pd, from en falling to its clear (the
 * architecture: at least 3 clock periods at the fastest corner, at most 10 us at the slowest).
 .include core_cells.inc
+* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
+* nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
+* with it, or with 0.5 ns steps, the same deck ran through (hand runs of the sign-off's deck)
+.option rshunt=1e12
 
 .param vdd=1.2
 .param asymc=3f

@@ -8,6 +8,10 @@
 * the cleared one. Window: 8 to 10 us, after the timer (at most 3.8 us at the slowest corner).
 * idd_na: all of VDD in the window; rdy_end: rdy / vdd at the end; vdds_end_mv: VDDS at the end.
 .include core_cells.inc
+* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
+* nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
+* with it, or with 0.5 ns steps, the same deck ran through (hand runs of the sign-off's deck)
+.option rshunt=1e12
 
 .param vdd=1.2
 .param asymc=3f

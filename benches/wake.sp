@@ -17,6 +17,10 @@
 * rising edge after that must find VDDS at 0.95 vdd or more: vdds_reedge is VDDS / vdd there, and
 * runts counts gclk pulses shorter than 150 ns over the whole run.
 .include core_cells.inc
+* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
+* nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
+* with it, or with 0.5 ns steps, the same deck ran through (hand runs of the sign-off's deck)
+.option rshunt=1e12
 
 .param vdd=1.2
 .param asymc=3f

@@ -1,4 +1,4 @@
-# Falran datasheet (preliminary: schematic, before layout)
+# Falran datasheet (preliminary: the tile drawn and extracted; the macro's benches on schematic tiles)
 
 Falran is a metastability-based true random bit source for secure sensor-node chips: a hard macro
 on IHP SG13G2 that XORs 64 matched SR-latch units into one raw bit per cycle of a 2.5 MHz clock,
@@ -48,17 +48,30 @@ built yet (signoff/pending).
 
 ## Sizes and reasons (summary; each cell file gives them beside the devices)
 
-- Latch unit: matched NMOS and PMOS 2 um by 0.13 um (tau falls only slowly with size at ss_cold;
-  2 um keeps the 64 units within their power); clock footers 1 um; precharge PMOS 0.3 um;
-  non-inverting buffers, first inverter at minimum width; the qb buffer drives a dummy equal to
-  one XOR input.
-- Clock tree: four inverters to every leaf; the flop's leaf is lighter and falls first.
+- Latch unit: matched NMOS and PMOS 2 um by 0.18 um (at 0.18 um this kit's devices have a lower
+  threshold than at 0.13 um, which speeds the latch at ss_cold); clock footers 2 um by 0.5 um
+  (their threshold mismatch weighs 1.3 to 2.5 times in the balance point; 1 um2 of area at W / L = 4
+  keeps tau); precharge PMOS 0.3 um; non-inverting buffers, first inverter at minimum width (it
+  weighs nothing in the balance point); the qb buffer drives a dummy equal to one XOR input. Every
+  PMOS of the unit sits in the n-well vnw. The design tables are in Design failures ("Unit resized
+  for tau and R").
+- N-well bias (falran_nwbias): vnw about 0.43 to 0.46 V below VDDS (0.46 V at ss_cold, less hot and
+  fast, at most 0.5 V through ramps and clock edges): a short PMOS-diode reference chain on a rhigh
+  resistor, a class-AB copy of it driving the well, and 3 pF of well capacitors split between VDDS
+  and VSS. It is on VDDS, so it draws nothing in power-down.
+- Tile: eight units in a row, drawn by layout/tile.py (105.7 um by 10.6 um, 1,118 um2), each unit
+  mirror-symmetric about its cross-coupled axis, n1 and n2 on equal Metal2 tracks either side of the
+  clock spine, one n-well at vnw with its own tap strip, shorted dummies at the row ends.
+- Clock tree: four inverters to every leaf; the leaves (4 um / 8 um) drive a tile's 195 fF of clock
+  input; the flop's leaf is the same on a lighter load and falls first.
 - XOR cell: an input inverter on each input (0.3/0.6 um), a transmission gate and a pass pair.
 - Sampling flop: static C2MOS with keepers.
 - Power: sg13_hv PMOS header 160 um by 0.45 um (306 uA at a 54 mV drop at ss_cold); 90 pF of
   accumulated thin-oxide PMOS on VDDS; a 1 um discharge NMOS; a skewed-inverter detector.
 - Always-on control: PMOS at L = 0.26 um; NMOS at L = 0.13 um, where this kit's NMOS leaks least
-  (the architecture's L >= 0.26 um rule would have cost 64 nA at ff_hot against a 30 nA budget).
+  (the architecture's L >= 0.26 um rule would have cost 64 nA at ff_hot against a 30 nA budget);
+  the power-down timer's clear goes through a fast regenerative loop, so clr and clrb never sit
+  mid-rail together (design-review D19).
 
 ## Figures
 

@@ -252,7 +252,7 @@ fF); 2.5 um matched devices would save 1 ps for 2 uW. `signoff sim signoff/falra
 - The sleep deck with the clock stopped (clkmode 1 and -1) stopped at the same clear at tt,
   ss_cold and ff_cold; its cause and fix are the next note (design-review D19).
 
-### The timer's clear: a slow clrb edge, and a NaN in Newton (D19; fixed)
+### The timer's clear: a slow clrb edge, and a NaN in Newton (D19; the edge fixed, the NaN open)
 - Failed: `signoff sim signoff/falran.toml sleep --corner tt --at clkmode=1` (5 ns steps) stopped
   at 5.518 us, 3.25 us after en fell, as the timer tripped ("timestep too small", trouble with node
   xcore.xt0.xu0.n1); the same at ss_cold and ff_cold, with the clock held high or low. The block
