@@ -145,16 +145,20 @@ def small_signal_deck(header, netlist, vdd, vm, folder):
 .include {netlist}
 {half}
 vsup vdds 0 {vdd}
+* each copy has a generator of its own, as in the first deck: where the wells carry forward current
+* (ff_hot) a shared vnw would tie the copies' trip points to one another's states
 xnw vdds vnw 0 falran_nwbias
+xnwg vdds vnwg 0 falran_nwbias
+xnwu vdds vnwu 0 falran_nwbias
 vck ck 0 {vdd}
 vin vin 0 dc {vm} ac 1
 * free output, for the gain and the noise; output held at vm, for the transconductance
 xh ck vin n1 vdds vnw 0 falran_half
-xg ck vin ng vdds vnw 0 falran_half
+xg ck vin ng vdds vnwg 0 falran_half
 vhold ng 0 dc {vm}
 * the whole unit, closed, at its metastable point: a differential AC current gives the regeneration
 * pole, since |1/(1 - s tau)| = |1/(1 + s tau)| (the .ac magnitude does not see the pole's side)
-xu ck qu vdds vnw 0 falran_unit
+xu ck qu vdds vnwu 0 falran_unit
 iacp 0 xu.n1 dc 0 ac 0.5
 iacn xu.n2 0 dc 0 ac 0.5
 .nodeset v(xu.n1)={vm} v(xu.n2)={vm}
@@ -216,6 +220,7 @@ def measure(header, netlist, vdd, folder):
     vm = trip_point(meas.read_table(folder / "half_dc.txt", 2))
     second = folder / "half_ss.sp"
     second.write_text(small_signal_deck(header, netlist, vdd, vm, folder))
-    figures = analyse(folder, vm, meas.run_ngspice(second))
+    text = meas.run_ngspice(second)
+    figures = analyse(folder, vm, text)
     figures["vm"] = vm
     return figures

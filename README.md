@@ -6,11 +6,10 @@ clock, with power-down, a defined wake-up and (to come) SP800-90B health tests. 
 holds its transistor-level design (hand-written ngspice netlists on sg13_lv devices, with an
 sg13_hv header), its benches, the measurement code and the sign-off configuration.
 
-Status: the whole macro works on transistors at every corner (schematic netlists, wire loads
-estimated). Not met yet: the regeneration time constant at ss_cold, the offset-to-noise ratio
-R of the entropy budget (a stretch row), and design-review D12's S-curve check of the noise
-estimate (0.68 against 0.7 to 1.3). Not built yet: the drawn tile, the entropy model, the
-health logic. The one list of both is signoff/pending.
+Status: the whole macro works on transistors; the eight-unit tile is drawn (layout/tile.py), DRC-
+and LVS-clean, and its regeneration time constant is judged on the extracted tile at every corner.
+The latch units' PMOS sit in an n-well forward-biased by falran_nwbias. What is not met, not built
+yet (the entropy model, the health logic) or found and not fixed is on one list, signoff/pending.
 
 ## Block diagram
 
@@ -20,6 +19,7 @@ VDD (always on) ─┬───────────────────�
                  │               skewed-inverter detector ──► rail_ok                │
 en ──► falran_aon┤ (NOR clock entry, synchronisers, ICG, run_d, timer, clamp)        │
 clk ─►           ├─► gclk ─► falran_clktree ─► ck[7:0] ─► 8 × falran_tile ─► q[63:0] │
+                 │     falran_nwbias ─► vnw (the units' PMOS n-well) ──┘              │
                  │                         └─► cks ─► falran_sff ◄─ x ◄─ falran_xortree
                  └─► raw = sq AND run_d ; rdy = run_d      (VDDS domain: tiles, tree, XOR, flop)
 raw, rdy, clk ─► falran_health (SystemVerilog, to come): RCT, APT, ready, alarm
@@ -63,33 +63,40 @@ The datasheet ("Falran datasheet") describes pins, modes and sizes, with the mai
 
 ## Commands
 
-    make signoff    # set up (Python packages into build/venv) and run the whole sign-off
+    make signoff    # set up (Python packages into build/venv) and run the whole sign-off, both configurations
     make test       # the project's own tests: the measurement code's known answers
     make layout     # the drawn tile, build/gds/falran_tile.gds (layout/tile.py; docs/tile.png shows it)
 
 `make plots` writes the datasheet's plots from the last sign-off run's folders (it installs
 matplotlib into build/venv). `make sim BENCH=cycles CORNER=tt` runs one bench at one corner while designing
 (`signoff sim signoff/falran.toml BENCH --corner tt`). `.ci/run` installs what it uses, runs
-`make test`, then `make signoff`, which prints signoff/pending and its wall time.
+`make test`, then `make signoff`, which draws the tile (`make layout`), runs the macro's configuration
+(signoff/falran.toml) and the drawn tile's (signoff/falran_tile.toml: DRC, LVS, extraction and tau on
+the extracted tile) side by side, and prints both verdicts, the wall times and signoff/pending.
 
 ## Tools the project needs
 
 - `signoff`, the project's sign-off (on this machine's PATH). It judges the benches against the
-  locked limits of the specification (signoff/falran.limits.toml, included by signoff/falran.toml).
+  locked limits of the specification (signoff/falran.limits.toml, included by signoff/falran.toml, and
+  signoff/falran_tile.limits.toml, included by signoff/falran_tile.toml).
   Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on
   signoff/pending, and is not a sign-off.
 - ngspice 45 with the IHP SG13G2 kit under PDK_ROOT (its PSP models compiled for ngspice).
 - Python 3 with venv; the Makefile installs numpy, scipy and pytest into build/venv.
+- KLayout with the kit's technology ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout) for `make layout`;
+  signoff runs the kit's DRC deck and Magic and Netgen for LVS and extraction.
 
 ## Layout of the repository
 
 - cells/: one block a file, hand-written SPICE subcircuits with the reasons for their sizes beside
-  the devices: falran_unit, falran_tile, falran_clktree, falran_xor, falran_xortree (written by
+  the devices: falran_unit, falran_tile, falran_nwbias, falran_clktree, falran_xor, falran_xortree (written by
   tools/gen_xortree.py), falran_sff, falran_power, falran_aon, and the top level falran_core.
 - benches/: plain ngspice decks (cycles, power, sleep, wake, vddramp, xorsettle, sffhold, and the
-  block benches wakeblk and sleepblk) and the command benches in Python (regen, imbalance, scurve,
+  block benches nwbias, wakeblk and sleepblk) and the command benches in Python (regen, imbalance, scurve,
   with halfnoise.py and falran_meas.py).
-- signoff/: the configuration, the locked limits and the pending list.
+- layout/tile.py: the drawn tile (klayout.db; GDS to build/gds, never committed).
+- signoff/: the two configurations (falran.toml for the macro, falran_tile.toml for the drawn tile),
+  the locked limits of each, the pending list, and falran_skew.toml (the sf and fs corners, run by hand).
 - tests/: pytest on the measurement code. tools/: gen_xortree.py (writes cells/falran_xortree.spice),
   gen_nominal_asym.py (writes benches/nominal_asym.inc) and plots.py (the datasheet's plots).
 - docs/: datasheet, the design review table, the design failures.

@@ -5,7 +5,7 @@ them; "hand run" means a deck run outside the sign-off, in a run folder, at the 
 
 ## Latch unit, tile and clock tree
 
-### tau at ss_cold above the limit (open; attempts recorded below)
+### tau at ss_cold above the limit (fixed by the n-well bias and L = 0.18 um; attempts recorded below)
 - Failed: `signoff sim signoff/falran.toml regen --corner ss_cold`, first cut (matched devices
   1 um): tau_ps = 140.5 against the locked 80 ps (the architecture's pre-layout budget is 50 ps).
   tt: 34.0 ps.
@@ -21,9 +21,13 @@ them; "hand run" means a deck run outside the sign-off, in a run folder, at the 
 - Attempt 3 (hand runs of regen at ss_cold, same run folder and header for both): the matched
   devices drawn as two 1 um fingers with a shared drain, to halve the drain junction on n1 and n2:
   115.0 ps against 113.6 ps for the single finger. No gain; single fingers kept.
-- Status: the row stays on signoff/pending with the best figure; the unit, with both inputs of each
-  NAND on one clock (the specification's topology), on sg13_lv at 1.08 V and -40 C does not reach
-  80 ps in any sizing tried.
+- Status at the first landing: the unit, with both inputs of each NAND on one clock (the
+  specification's topology), on sg13_lv at 1.08 V and -40 C did not reach 80 ps in any sizing tried.
+- Fix (design-review D16): the units' PMOS n-well forward-biased by falran_nwbias (0.46 V at
+  ss_cold), the matched devices at L = 0.18 um and the footers at 2 um x 0.5 um (design tables in
+  "Unit resized for tau and R"). Hand runs, `signoff sim signoff/falran_tile.toml regen --corner
+  ss_cold` on the extracted tile: 67.1 ps with the generator's first cut (0.473 V); tt 37.3 ps.
+  The sign-off figures at every corner are in the README's results table.
 
 ### Unit resized for tau and R, with the n-well bias (design tables; D16, D17, D23, D24)
 All figures here are hand runs in a run folder with the sign-off's corner libraries, of one unit or
@@ -87,7 +91,7 @@ keeps the macro within 25 uW with the tile clocks that its footers load (195 fF 
 fF); 2.5 um matched devices would save 1 ps for 2 uW. `signoff sim signoff/falran.toml regen
 --corner ss_cold` on the schematic tile with an ideal 0.45 V bias gave tau = 64.7 ps.
 
-### Offset-to-noise ratio R above the entropy budget (open; the stretch row R <= 15)
+### Offset-to-noise ratio R above the entropy budget (fixed at tt and ss_cold; the stretch row R <= 15)
 - Failed: `signoff sim signoff/falran.toml imbalance --corner tt` (falran_core, 64 units, two
   seeds): sigma_offset 22.8 and 24.3 mV, sigma_noise 0.86 mV, R = 26.4 and 28.1. The entropy
   budget asks R <= 15 (its table gives 76% yield at R = 30, below the 80% row).
@@ -98,9 +102,28 @@ fF); 2.5 um matched devices would save 1 ps for 2 uW. `signoff sim signoff/falra
   so the clocked NAND latch carries the clock devices' mismatch, not only the matched pair's, while
   its noise is that of the matched pair's node. Summed in quadrature the threshold terms give about
   14 mV; the kit's absolute dl mismatch (2 nm on 0.13 um) adds to every device.
-- Next: larger footers (their clock load is within the 25 uW, now 9.5 uW), a longer or wider first
-  buffer inverter, then the imbalance bench again; not tried in this issue (the row is a stretch
-  row; the locked entropy row comes with the model).
+- Correction (this issue's weight table, "Unit resized for tau and R"): the first landing's weights
+  were taken with one series source on the shifted device's gate, whose added node the sign-off's
+  cshunt loads with 0.1 fF; taken as half the difference of +10 and -10 mV they are 1.38 for the
+  footer, 0.63 and 0.37 for the matched NMOS and PMOS, and 0.001 for the first buffer, at tt.
+- Fix: footers of 2 um x 0.5 um (their term 8.8 mV against 14.9), matched devices at L = 0.18 um.
+  `signoff sim signoff/falran.toml imbalance --corner tt`: sigma_offset 9.84 and 11.90 mV, sigma_noise
+  0.83 mV, R = 11.8 and 14.3; `--corner ss_cold` (after the operating point's shunt, see "The imbalance
+  bench's operating point at ss_cold"): 9.96 and 9.58 mV over 0.73 mV, R = 13.6 and 13.0. The other
+  corners: README's results table.
+
+### The imbalance bench's operating point at ss_cold; nominal runs on the VDDS ramp (benches; fixed)
+- Failed: `signoff sim signoff/falran.toml imbalance --corner ss_cold`: the first step's transient
+  operating point ("Transient op failed, timestep too small ... trouble with node clk"), on both
+  seeds; a hand run of the same deck with an ideal n-well source failed alike, and so did .nodeset
+  in place of .ic. `signoff sim signoff/falran.toml wake --corner ss_cold`: the nominal run with en
+  at 330 ns stopped on the VDDS ramp at 339 ns (trouble with node xcore.xt0.xu0.n1, the first node in
+  ngspice's order).
+- Fix: `.option rshunt=1e12` (1 pA/V from every node to ground) in the imbalance deck and in the
+  whole-macro decks; hand runs of both failing decks then ran through (the wake deck also with 0.5 ns
+  steps and no shunt). At 1 pA/V the shunt is below any device's leakage here. It did not cure the
+  sleep deck's stop with the clock held high at ff_hot ("The timer's clear: a slow clrb edge, and a
+  NaN in Newton").
 
 ### A constant injection current is no fixed measure of a gate offset (bench; fixed)
 - Failed: a hand run with a planted 2 mV input offset on one tile unit moved its balance point by
