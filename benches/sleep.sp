@@ -2,7 +2,7 @@
 *
 * The macro wakes (en rises at 30 ns), runs, and is powered down: en falls at 2270 ns, 70 ns into
 * a high phase. The current is the mean over 2 us that start 6 us after en falls, after the timer
-* (at most 4.0 us at the slowest corner) and the rail's discharge; it is taken from a transient,
+* (at most 3.8 us at the slowest corner) and the rail's discharge; it is taken from a transient,
 * never from an operating point.
 * clkmode 0: the clock keeps running (window A), then stops high 8.2 us after en falls (window B,
 *   9 to 11 us after en falls): aon_na is falran_aon's current in A, aon_stop_na in B, and
@@ -14,10 +14,6 @@
 * end of window A (must be 0); tpd_us: the timer's delay T_pd, from en falling to its clear (the
 * architecture: at least 3 clock periods at the fastest corner, at most 10 us at the slowest).
 .include core_cells.inc
-* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
-* nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
-* with it, or with 0.5 ns steps, the same deck ran through (hand runs of the sign-off's deck)
-.option rshunt=1e12
 
 .param vdd=1.2
 .param asymc=3f
@@ -40,21 +36,12 @@ vtf ptenf 0 {tenf}
 xcore clk en raw rdy vdd 0 falran_core
 craw raw 0 5f
 crdy rdy 0 5f
-* Time steps: at most 5 ns with the clock running (clkmode 0), at most 1 ns with it stopped.
-* With the clock stopped nothing limits the step when the timer trips, and a 2.5 to 5 ns step
-* across the clear (trb snapping, then clrb, clr, run, gclk, the core's clock and hdr_on in one
-* step) left ngspice's Newton iteration with NaN node voltages (block hand runs under set ngdebug:
-* "node clk is nan"), from which no smaller step recovered: "timestep too small" at tt, ss_cold
-* and ff_cold with 5 ns, at tt with 2 ns (design-review D19, docs/failures.md). Hand runs of the
-* block at 0.2 ns steps show the same clear as at 1 ns, so the cap hides no fault. The cap is not
-* enough with the clock held high at ss_cold and ff_hot: those runs still stop (open, see there).
-.csparam tmaxp={clkmode == 0 ? 5e-9 : 1e-9}
+.tran 1n 13.5u 0 5n
 
 .control
 set num_threads=1
 save v(vdd) v(ptenf) i(vsup) i(v.xcore.vtap_aon) i(v.xcore.vtap_pwr) v(rdy) v(xcore.vdds) v(xcore.xaon.clr)
-echo "largest time step: $&tmaxp s"
-tran 1n 13.5u 0 $&tmaxp
+run
 let vd = v(vdd)[0]
 let ta0 = v(ptenf)[0] + 6e-6
 let ta1 = ta0 + 2e-6

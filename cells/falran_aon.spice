@@ -25,8 +25,8 @@
 *   low phase after rail_good rises, i.e. the second low phase after rok_s2 rises.
 *   gclk = clk AND run (NOR of ckn and NOT run): run moves only while clk is low.
 *   run_d: flop on the rising clk edge of run, cleared by the timer. rdy = run_d, raw = sq AND run_d.
-*   Timer: while en is low a 80 um long PMOS charges a 32 um2 MOS capacitor; after T_pd (1.98 us
-*   ff_cold, 2.63 ff_hot, 3.25 tt, 3.96 ss_cold, sleep bench; >= 3 periods) clr rises and clears en_s1,
+*   Timer: while en is low a 80 um long PMOS charges a 32 um2 MOS capacitor; after T_pd (1.71 us
+*   ff_cold, 2.21 ff_hot, 2.81 tt, 3.52 ss_cold; >= 3 periods) clr rises and clears en_s1,
 *   en_s2, run and run_d,
 *   so the macro also powers down with the clock stopped at either level or after a VDD ramp
 *   (D3). No static current: every node rests at a rail.
@@ -107,36 +107,20 @@ cwckn ckn vss 3f  $ wire load, removed when drawn
 * ---- power-down timer: t rises while en is low; clr = (t high), clrb = NOT clr
 * one long PMOS, not a series stack: the inner nodes of a stack float while en is high, and the
 * gate's 1 V step couples their channel charge up to a forward-biased junction above VDD
-xpt1 t en vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ ~20 nA charge; T_pd measured 1.98 (ff_cold) .. 3.96 us (ss_cold), sleep bench
+xpt1 t en vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ ~20 nA charge; T_pd measured 1.98 (ff_cold) .. 3.99 us (ss_cold), sleep bench
 xnt1 t en nt vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ reset in ~10 ns when en is high; stack: t high in power-down
 xnt2 nt en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ stack
 xct vdd t vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 32 um2 timer capacitor, PMOS inverted; no field when t = vdd
-* trb = NOT t through a half Schmitt trigger; tr = NOT trb; clrb = NOT tr; clr = NOT clrb.
-* The half Schmitt alone, loaded by the whole clrb net, let clrb fall over 10 to 30 ns (ff_cold:
-* 0.94 to 0.05 V in 17 ns; ss_cold: 0.71 to 0.55 V in 29 ns, then clrb 0.55 V with clr 0.53 V), so
-* clr and clrb sat at mid-rail together while the flops and the ICG latch cleared. Now the Schmitt
-* drives only a small node, trb, closed into a loop by xnt4 (gated by tr): once trb reaches tr's
-* trip the pair snaps, clrb falls from 1.03 to 0.05 V in 0.4 ns at ss_cold and clr rises after it
-* (hand runs of the block, 0.2 ns steps), driven by inverters from full-swing edges. xnt5 opens the loop as soon as en rises, so the wake-up release
-* is not a ratioed fight. In power-down trb = 0 and both loop devices are on with no drain voltage.
+* clrb = NOT t through a half Schmitt trigger: as t crosses the trip, xpt7 pulls the pull-up
+* stack's middle node down and clrb falls in ~1 ns, so clr and clrb never sit at mid-rail together
 xpt5 ps t vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u  $ Schmitt pull-up
-xpt6 trb t ps vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.98u  $ Schmitt pull-up
-xpt7 ps trb vss vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ Schmitt feedback: pulls the stack's middle node down as trb falls
-xnt3 trb t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ Schmitt pull-down (on in power-down)
-xnt4 trb tr nt4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ loop: tr rising pulls trb down (snap)
-xnt5 nt4 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ loop opened by en (enb low) before t falls
-xptr tr trb vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ tr = NOT trb, loads trb with one small gate pair
-xntr1 tr trb ntr vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ stack: tr high in power-down
-xntr2 ntr trb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ stack
-xpcb1 pcb tr vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ad=0.114p as=0.204p pd=1.58u ps=1.88u  $ clrb = NOT tr, drives 14 gates and the t pull-up; PMOS stack: clrb low in power-down
-xpcb2 clrb tr pcb vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u  $ stack
-xncb clrb tr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ clrb pull-down (on in power-down)
+xpt6 clrb t ps vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.98u  $ Schmitt pull-up
+xpt7 ps clrb vss vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ Schmitt feedback: regenerative fall of clrb as t rises
+xnt3 clrb t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ Schmitt pull-down (on in power-down)
 xpt8 t clrb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ once tripped, pulls t to vdd: no subthreshold path left; the en reset stack overpowers it 5:1
 xpcl clr clrb vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ clr = NOT clrb, drives 3 NOR inputs
 xncl1 clr clrb ncl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.98u  $ stack: clr high in power-down
 xncl2 ncl clrb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u  $ stack
-cwtrb trb vss 0.5f  $ wire load, removed when drawn
-cwtr tr vss 0.5f  $ wire load, removed when drawn
 cwps ps vss 0.5f  $ wire load, removed when drawn
 cwclrb clrb vss 3f  $ wire load, removed when drawn (runs to 4 cells)
 cwclr clr vss 3f  $ wire load, removed when drawn (runs to 3 cells)

@@ -70,27 +70,36 @@ built yet (signoff/pending).
   accumulated thin-oxide PMOS on VDDS; a 1 um discharge NMOS; a skewed-inverter detector.
 - Always-on control: PMOS at L = 0.26 um; NMOS at L = 0.13 um, where this kit's NMOS leaks least
   (the architecture's L >= 0.26 um rule would have cost 64 nA at ff_hot against a 30 nA budget);
-  the power-down timer's clear goes through a fast regenerative loop, so clr and clrb never sit
-  mid-rail together (design-review D19).
+  the power-down timer's clear is as landed before this issue (a faster clear is held back: see
+  signoff/pending, D19).
 
 ## Figures
 
 The README's results table holds every figure with the run and corner that made it. The plots
-below are written by tools/plots.py (`make plots`) from the folders of that `make signoff` run.
+below are written by tools/plots.py (`make plots`) from the folders of that run of `.ci/run`
+(`make signoff`, both configurations).
+
+![The drawn tile, its left end](tile.png)
+
+The drawn tile (layout/tile.py, `make layout`), its left end: the shorted dummy columns, then units 0
+and 1, each mirror-symmetric about its axis; NMOS below, the gate pads and the Metal2 channel (q, n1,
+ck spine, n2, qb tracks) in the middle, PMOS in the n-well above with the vdds rail and the vnw tap
+strip at the top. The whole tile is 105.7 um by 10.6 um (1,118 um2); DRC clean and LVS matched in
+the tile's configuration (signoff/falran_tile.toml).
 
 ![Resolution time against imbalance](regen.png)
 
-Regeneration: resolution time of tile position 0 against the imbalance from its balance point, both
-signs, at each corner (regen); the slope is tau: 32.2 ps at tt, 113.6 ps at ss_cold (the limit is
-80 ps, not met), 19.6 and 20.2 ps at ff_cold and ff_hot.
+Regeneration on the extracted tile: resolution time of position 0 against the imbalance from its
+balance point, both signs, at each corner (regen, signoff/falran_tile.toml); the slope is tau:
+36.4 ps at tt, 67.0 ps at ss_cold (limit 80 ps), 23.2 and 31.1 ps at ff_cold and ff_hot.
 
 ![Unit offsets against the noise](offsets.png)
 
 Offsets of the 64 units of falran_core at tt, seed 1 (imbalance), against the estimated noise sigma
-(0.86 mV): R = 21.5 (26.8 on seed 2). The entropy budget asks R <= 15; not met.
+(0.85 mV): R = 13.5 (12.7 on seed 2). The entropy budget asks R <= 15 at every corner; at ss_cold
+seed 1 gives 16.4 and at ff_cold 15.9 and 15.6 (README's results table).
 
 ![S-curve with seeded noise](scurve.png)
 
 One unit with seeded noise sources at tt (scurve): P(q = 1) of 500 decisions at five imbalances, the
-probit fit (sigma 0.59 mV) and the curve of the .noise estimate (0.86 mV). The ratio 0.68 is just
-outside the 30% that design-review D12 allows: the .noise estimate is high.
+probit fit and the curve of the .noise estimate: probit sigma 0.66 mV against the .noise estimate's 0.85 mV, a ratio of 0.78, inside the 30% that design-review D12 allows.

@@ -112,6 +112,14 @@ fF); 2.5 um matched devices would save 1 ps for 2 uW. `signoff sim signoff/falra
   bench's operating point at ss_cold"): 9.96 and 9.58 mV over 0.73 mV, R = 13.6 and 13.0. The other
   corners: README's results table.
 
+### The timer's fast clear held back (D19)
+- Failed: the CI run of `.ci/run` with the fast clear below: the sleep runs with the clock held
+  high stopped ngspice at the clear at tt (5.52 us), ss_cold (6.23 us), ff_cold (4.25 us) and
+  ff_hot (4.90 us), 1 ns steps, with the whole-macro shunt of 1 pA/V too; held low all four ran.
+- Fix for now: falran_aon and benches/sleep.sp as landed before this issue, whose clock-stopped
+  runs at ff_hot went through; the rows d3_clock_stopped and d3_clock_stopped_rdy at ff_hot. Open
+  on signoff/pending (D19).
+
 ### The imbalance bench's operating point at ss_cold; nominal runs on the VDDS ramp (benches; fixed)
 - Failed: `signoff sim signoff/falran.toml imbalance --corner ss_cold`: the first step's transient
   operating point ("Transient op failed, timestep too small ... trouble with node clk"), on both
@@ -275,7 +283,7 @@ fF); 2.5 um matched devices would save 1 ps for 2 uW. `signoff sim signoff/falra
 - The sleep deck with the clock stopped (clkmode 1 and -1) stopped at the same clear at tt,
   ss_cold and ff_cold; its cause and fix are the next note (design-review D19).
 
-### The timer's clear: a slow clrb edge, and a NaN in Newton (D19; the edge fixed, the NaN open)
+### The timer's clear: a slow clrb edge, and a NaN in Newton (D19; open, the fix held back)
 - Failed: `signoff sim signoff/falran.toml sleep --corner tt --at clkmode=1` (5 ns steps) stopped
   at 5.518 us, 3.25 us after en fell, as the timer tripped ("timestep too small", trouble with node
   xcore.xt0.xu0.n1); the same at ss_cold and ff_cold, with the clock held high or low. The block
