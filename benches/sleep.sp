@@ -14,6 +14,10 @@
 * end of window A (must be 0); tpd_us: the timer's delay T_pd, from en falling to its clear (the
 * architecture: at least 3 clock periods at the fastest corner, at most 10 us at the slowest).
 .include core_cells.inc
+* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here), and steps of at
+* most 2 ns: with the resized units the run with the clock held high stopped at the timer's clear
+* at ff_hot (5 ns steps, no shunt); with both it ran through (hand run of the sign-off's deck)
+.option rshunt=1e12
 
 .param vdd=1.2
 .param asymc=3f
@@ -36,7 +40,7 @@ vtf ptenf 0 {tenf}
 xcore clk en raw rdy vdd 0 falran_core
 craw raw 0 5f
 crdy rdy 0 5f
-.tran 1n 13.5u 0 5n
+.tran 1n 13.5u 0 2n
 
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ signoff/pending): the sleep, vddramp and timer figures below are from the run wi
 | vnw at the first gclk edge against two edges later; bias in the macro's wake | <= 10 mV; 0.40 to 0.50 V | 6.8 mV; bias 0.432 to 0.4996 V | wake: ss_cold, four en phases |
 | D1: XOR equal, en falling at 8 phases; rail >= 95% | = 0; >= 95% | 0 at all eight phases; lowest rail 97.3% | cycles: tt, nominal with fixed imbalance |
 | D1: 20 ns glitch on en | = 0 | 0 | cycles: tt |
-| D3: clock stopped high / low before en falls | <= 100 nA, rdy = 0 | run as landed before this issue, at ff_hot only: the fast clear of D19 stopped ngspice at all four corners with the clock held high (signoff/pending, D19) | sleep: every corner |
+| D3: clock stopped high / low before en falls | <= 100 nA, rdy = 0 | clock held high: 39.7 nA, rdy 0 (hand run of the sign-off's deck at ff_hot after the CI run, landed falran_aon, 1 pA/V shunt, 2 ns steps); the fast clear of D19 stopped ngspice at all four corners (signoff/pending, D19) | sleep: every corner |
 | D3: after a VDD ramp, latches cleared / set | <= 100 nA, rdy = 0 | 41.1 nA / 41.1 nA, rdy 0 | vddramp: ff_hot |
 | D3: power-down timer T_pd | >= 1.2 us fast, <= 10 us slow | 1.98 us (ff_cold), 2.63 us (ff_hot), 3.96 us (ss_cold), with the D19 clear (held back since) | sleep: ff_cold, ff_hot, ss_cold |
 | D4: VDDS at the first gclk edge, en at 4 phases | >= 0.95 vdd | 1.000 at all four phases | wake: ss_cold |

@@ -116,9 +116,10 @@ fF); 2.5 um matched devices would save 1 ps for 2 uW. `signoff sim signoff/falra
 - Failed: the CI run of `.ci/run` with the fast clear below: the sleep runs with the clock held
   high stopped ngspice at the clear at tt (5.52 us), ss_cold (6.23 us), ff_cold (4.25 us) and
   ff_hot (4.90 us), 1 ns steps, with the whole-macro shunt of 1 pA/V too; held low all four ran.
-- Fix for now: falran_aon and benches/sleep.sp as landed before this issue, whose clock-stopped
-  runs at ff_hot went through; the rows d3_clock_stopped and d3_clock_stopped_rdy at ff_hot. Open
-  on signoff/pending (D19).
+- Fix for now: falran_aon as landed before this issue; the rows d3_clock_stopped and
+  d3_clock_stopped_rdy at ff_hot. With the resized units that circuit's clock-held-high run at
+  ff_hot stopped too (5 ns steps, 4.81 us); with the 1 pA/V shunt and 2 ns steps in the sleep deck
+  it ran (hand run of the sign-off's deck: 39.7 nA, rdy 0). Open on signoff/pending (D19).
 
 ### The imbalance bench's operating point at ss_cold; nominal runs on the VDDS ramp (benches; fixed)
 - Failed: `signoff sim signoff/falran.toml imbalance --corner ss_cold`: the first step's transient
