@@ -220,7 +220,6 @@ def measure(header, netlist, vdd, folder):
     vm = trip_point(meas.read_table(folder / "half_dc.txt", 2))
     second = folder / "half_ss.sp"
     second.write_text(small_signal_deck(header, netlist, vdd, vm, folder))
-    text = meas.run_ngspice(second)
-    figures = analyse(folder, vm, text)
+    figures = analyse(folder, vm, meas.run_ngspice(second))
     figures["vm"] = vm
     return figures

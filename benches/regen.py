@@ -25,6 +25,7 @@ Prints every figure as 'name = number'; tau_ps is the worst position and sign. E
 a simulation fails or a measure is missing.
 """
 
+import functools
 import math
 import os
 import shutil
@@ -68,8 +69,10 @@ def tnode(k, n):
     return f"xt.xu{k}_{n}" if EXTRACTED else f"xt.xu{k}.{n}"
 
 
+@functools.cache
 def unit_cells():
-    """A netlist file that holds the schematic falran_unit (and the leaf cells of the run)."""
+    """A netlist file that holds the schematic falran_unit (and the leaf cells of the run); written
+    once a run."""
     if not EXTRACTED:
         return NETLIST
     path = WORK / "regen_cells.spice"
@@ -85,7 +88,8 @@ PLANT = int(sys.argv[sys.argv.index("--plant") + 1]) if "--plant" in sys.argv el
 def calibration_cell():
     """A copy of falran_unit whose NAND A sees n2 + CAL_OFFSET at its cross-coupled gates.
 
-    Returns the subcircuit text, or None when the netlist holds no falran_unit (an extracted tile).
+    Returns the subcircuit text (from the schematic unit, also when the tile under test is extracted),
+    or None when no falran_unit can be found.
     """
     try:
         unit = halfnoise.subckt(unit_cells().read_text(), "falran_unit")
