@@ -92,6 +92,40 @@ def series_unit(unit_lines, name, a_source, b_source=None):
     return "\n".join(out)
 
 
+def series_tile(tile_lines, name, a_sources):
+    """A copy of the flat falran_tile extracted from the layout, named name, with a voltage source in
+    series with NAND A's matched gates of each unit u in a_sources (they see xu<u>_n2 + va) and a 0 V
+    one on NAND B's, so that every node the simulator adds comes in pairs.
+
+    In the extracted tile the unit nodes are xu<u>_n1 and xu<u>_n2; NAND A's matched devices are the
+    two whose gate is n2 and whose drain or source is n1 (Magic orders drain and source freely).
+    Returns (text, {u: [(device name, "nmos" or "pmos")]}).
+    """
+    out, matched, moved_b = [], {u: [] for u in a_sources}, {u: 0 for u in a_sources}
+    for line in tile_lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            out.append(" ".join([".subckt", name, *words[2:]]))
+            for u, source in a_sources.items():
+                out += [f"va{u} xu{u}_n2s xu{u}_n2 {source}", f"vb{u} xu{u}_n1s xu{u}_n1 dc 0"]
+            continue
+        if words and words[0][0].lower() == "x" and len(words) > 5:
+            d, g, s = words[1:4]
+            for u in a_sources:
+                n1, n2 = f"xu{u}_n1", f"xu{u}_n2"
+                if g == n2 and n1 in (d, s):
+                    words[2] = f"xu{u}_n2s"
+                    matched[u].append((words[0].lower(), "nmos" if "nmos" in words[5] else "pmos"))
+                elif g == n1 and n2 in (d, s):
+                    words[2] = f"xu{u}_n1s"
+                    moved_b[u] += 1
+            line = " ".join(words)
+        out.append(line)
+    if any(len(devices) != 2 for devices in matched.values()) or any(n != 2 for n in moved_b.values()):
+        raise meas.MeasureError(f"extracted tile: matched devices per unit {matched}, NAND B {moved_b}; not two each")
+    return "\n".join(out), matched
+
+
 def xor_input_load(node, tag, supply="vdds", ground="0"):
     """Lines that load node with one falran_xor input, drawn as falran_unit's own dummy: an inverter
     nmos 0.3u / pmos 0.6u whose output carries the gates of a second such pair and 0.1 fF."""

@@ -102,6 +102,10 @@ def planted_tile(position):
     """falran_tile_plant: the tile with unit `position` replaced by a copy that has PLANT_OFFSET of
     input offset (design-review D10: a planted asymmetry must leave tau unchanged)."""
     text = NETLIST.read_text()
+    if EXTRACTED:
+        # the flat extracted tile: the series source goes on NAND A's matched gates of that position
+        return halfnoise.series_tile(halfnoise.subckt(text, "falran_tile"), "falran_tile_plant",
+                                     {position: f"dc {PLANT_OFFSET:g}"})[0]
     unit = halfnoise.series_unit(halfnoise.subckt(text, "falran_unit"), "falran_unit_plant", f"dc {PLANT_OFFSET:g}")
     lines, moved = [], 0
     for line in halfnoise.subckt(text, "falran_tile"):

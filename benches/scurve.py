@@ -33,6 +33,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import falran_meas as meas  # noqa: E402
 import halfnoise  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 CYCLES = 500
 PILOT_CYCLES = 100
 PILOT_K = [-3.0, -1.5, 0.0, 1.5, 3.0]
@@ -109,18 +110,35 @@ def probit(p):
     return (lo + hi) / 2
 
 
+def schematic_cells(netlist, work):
+    """The leaf cells with the schematic falran_unit: where the tile is extracted (flat), the check
+    runs on the schematic unit, the circuit whose half the .noise estimate is taken from."""
+    netlist = Path(netlist)
+    if ".subckt falran_unit" in netlist.read_text().lower():
+        return netlist
+    cells = Path(work) / "scurve_cells.spice"
+    cells.write_text(netlist.read_text() + "\n" + (ROOT / "cells/falran_unit.spice").read_text())
+    return cells
+
+
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     work = Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    netlist = schematic_cells(Path(os.environ["SIGNOFF_NETLIST"]).resolve(), work)
     noise = halfnoise.measure(header, netlist, vdd, work)
+    print(f"sigma_noise_mv = {noise['sigma_noise'] * 1e3:.5f}")
+    measure(header, netlist, vdd, work, noise)
+
+
+def measure(header, netlist, vdd, work, noise, say=print):
+    """The transient S-curve on the schematic unit; prints its figures and returns sigma_transient (V).
+    netlist must hold falran_unit (schematic_cells)."""
     sigma_v = noise["sigma_noise"]
     ts = 1 / (2 * noise["f_hi"])
     noise_std = noise["sigma_single"] / math.sqrt(in_band_share())
-    print(f"sigma_noise_mv = {sigma_v * 1e3:.5f}")
-    print(f"noise_step_ps = {ts * 1e12:.3f}")
-    print(f"noise_source_mv = {noise_std * 1e3:.5f}")
+    say(f"noise_step_ps = {ts * 1e12:.3f}")
+    say(f"noise_source_mv = {noise_std * 1e3:.5f}")
 
     calls = [0]
 
@@ -134,7 +152,7 @@ def main():
 
     lo, hi = meas.bisect_all(decide, [-0.05], [0.05], STEPS)
     balance = (lo[0] + hi[0]) / 2
-    print(f"balance_mv = {balance * 1e3:.6f}")
+    say(f"balance_mv = {balance * 1e3:.6f}")
 
     pilot = [balance + k * sigma_v for k in PILOT_K]
     (work / "pilot.sp").write_text(deck(header, netlist, vdd, pilot, noise_std, ts, PILOT_CYCLES, "pilot"))
@@ -146,7 +164,7 @@ def main():
     if not crossings:
         raise meas.MeasureError(f"the pilot run's P(q = 1) never crosses 1/2: {shares}")
     centre = crossings[0]
-    print(f"centre_shift_mv = {(centre - balance) * 1e3:.6f}")
+    say(f"centre_shift_mv = {(centre - balance) * 1e3:.6f}")
 
     offsets = [centre + k * sigma_v for k in K]
     (work / "noisy.sp").write_text(deck(header, netlist, vdd, offsets, noise_std, ts, CYCLES, "noisy"))
@@ -155,7 +173,7 @@ def main():
     xs, ys = [], []
     for k, offset, got in zip(K, offsets, picks):
         p = sum(got) / len(got)     # P(q = 1) falls as the series offset rises
-        print(f"{p_key(k)} = {p:.4f}")
+        say(f"{p_key(k)} = {p:.4f}")
         if 0 < p < 1:
             xs.append(centre - offset)
             ys.append(probit(p))
@@ -165,8 +183,9 @@ def main():
     if slope <= 0:
         raise meas.MeasureError("P(q = 1) does not rise with the imbalance")
     sigma_t = 1 / slope
-    print(f"sigma_transient_mv = {sigma_t * 1e3:.5f}")
-    print(f"sigma_ratio = {sigma_t / sigma_v:.4f}")
+    say(f"sigma_transient_mv = {sigma_t * 1e3:.5f}")
+    say(f"sigma_ratio = {sigma_t / sigma_v:.4f}")
+    return sigma_t
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ the tile, and the noise sigma_n at the cross-coupled nodes (all in the same unit
 
     p_i   = Phi((r_i + s_pos(i)) / sigma_n)      probability that unit i settles to a one
     eps_i = p_i - 1/2                            its bias
-    eps   = 2^(n-1) * prod(eps_i)                piling-up lemma: bias of the XOR of n units
+    eps   = -2^(n-1) * prod(-eps_i)              piling-up lemma: bias of the XOR of n units
     p     = 1/2 + eps                            probability of a raw one
     H_min = -log2(1/2 + |eps|)                   min-entropy per raw bit
 
@@ -37,8 +37,9 @@ def unit_p_one(imbalance, sigma_n):
 
 
 def piling_up(p_units, axis=-1):
-    """p of the XOR of independent units: 1/2 + 2^(n-1) prod(p_i - 1/2) = 1/2 + prod(2 p_i - 1) / 2."""
-    return 0.5 + 0.5 * np.prod(2.0 * np.asarray(p_units, dtype=float) - 1.0, axis=axis)
+    """P(one) of the XOR of independent units (piling-up lemma):
+    1/2 - 2^(n-1) prod(1/2 - p_i) = 1/2 - prod(1 - 2 p_i) / 2."""
+    return 0.5 - 0.5 * np.prod(1.0 - 2.0 * np.asarray(p_units, dtype=float), axis=axis)
 
 
 def h_min(p_one):
@@ -71,10 +72,10 @@ def yield_pct(hmins, claim=H_CLAIMED):
     return 100.0 * float(np.mean(np.asarray(hmins) >= claim))
 
 
-def sigma_upper(sigma, samples, confidence=0.90):
-    """Top of the two-sided confidence interval of a standard deviation fitted to `samples` values."""
+def sigma_upper(sigma, dof, confidence=0.90):
+    """Top of the two-sided confidence interval of a standard deviation fitted with `dof` degrees of
+    freedom (64 for 64 zero-mean samples)."""
     from scipy.stats import chi2
-    dof = samples - 1
     return sigma * math.sqrt(dof / chi2.ppf((1.0 - confidence) / 2.0, dof))
 
 
