@@ -1,0 +1,132 @@
+// falran_health: the SP800-90B health tests of Falran's raw bit (architecture, "Health logic").
+//
+// Interface (architecture, "Modes"): at a rising clk edge where rdy is high, raw is the bit the macro
+// captured at the previous falling edge; while rdy is low the macro clamps raw to 0. raw and rdy are
+// sampled together on the rising clk edge, with no synchroniser (design review D2), so a clamped 0 is
+// never marked valid: valid is the sampled rdy, bit the sampled raw.
+//
+// Tests, for a claimed min-entropy H = 0.5 bit per raw bit at a false-alarm rate of 2^-20
+// (SP 800-90B, sections 4.4.1 and 4.4.2), on valid bits only:
+//   RCT  repetition count test: alarm when a run of equal bits reaches RCT_CUTOFF = 1 + 20 / 0.5 = 41.
+//   APT  adaptive proportion test: windows of APT_WINDOW = 1024 valid bits; B counts the bits equal to
+//        the window's first bit, that first bit included; alarm when B reaches APT_CUTOFF =
+//        1 + critbinom(1024, 2^-0.5, 1 - 2^-20) = 793, the value printed by tools/apt_cutoff.py
+//        (scipy.stats.binom, exact); the cocotb bench checks this parameter against the script.
+//
+// Wake periods. The logic's wake period is the run of rising clk edges that sample rdy high. An edge
+// that samples rdy low is a power-down: it clears both tests' counters, alarm and ready, so the next
+// valid bit starts a new run and a new window. rst_n (asynchronous, active low) does the same.
+// A window passes when it ends with neither test alarmed in it; ready rises at the end of the first
+// passing window of a wake period. Any alarm clears ready and holds it low, and holds alarm high, until
+// the next power-down or reset (second review, case 3): a user may gate on ready alone. Alarm and ready
+// change on the same edge that presents the bit deciding them on bit/valid. With the clock stopped in
+// power-down, alarm holds until the first edge that runs (the macro's rdy is then low) or rst_n.
+//
+// Port name: the architecture names the output `bit`, a SystemVerilog keyword. It is kept as the
+// escaped identifier `\bit ` (the space ends the name). It passes Icarus (-g2012), Yosys read_slang
+// and the lint of Verilator (a comment line must not start with that tool's name: it reads it as a
+// pragma). A netlist, a Verilog instance (.\bit (x)) and a cocotb handle (dut._id("bit",
+// extended=False)) see the plain name bit.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module falran_health #(
+    parameter int RCT_CUTOFF = 41,    // 1 + ceil(-log2(2^-20) / H) with H = 0.5
+    parameter int APT_WINDOW = 1024,  // SP 800-90B window for binary sources
+    parameter int APT_CUTOFF = 793    // tools/apt_cutoff.py: 1 + critbinom(1024, 2^-0.5, 1 - 2^-20)
+) (
+    input  wire clk,
+    input  wire rst_n,
+    input  wire raw,
+    input  wire rdy,
+    output wire \bit ,
+    output wire valid,
+    output wire alarm,
+    output wire ready
+);
+
+    localparam int RW = $clog2(RCT_CUTOFF + 1);  // RCT run length, saturating at the cutoff
+    localparam int PW = $clog2(APT_WINDOW);      // position in the APT window, 0 .. APT_WINDOW - 1
+    localparam int BW = $clog2(APT_CUTOFF + 1);  // APT count B, saturating at the cutoff
+
+    // The sampled interface: the only flops that raw and rdy reach outside the tests' next state.
+    logic bit_q, valid_q;
+
+    // Test state.
+    logic          rct_val;   // value of the current run
+    logic [RW-1:0] rct_len;   // length of the current run; 0: no valid bit yet in this wake period
+    logic          apt_val;   // first bit of the current window
+    logic [PW-1:0] apt_pos;   // position of the next bit in the window; 0: the next bit opens one
+    logic [BW-1:0] apt_cnt;   // B: bits of the window equal to its first bit
+    logic          alarm_q;
+    logic          ready_q;
+
+    // Next state for a valid bit raw (used only when rdy is high).
+    logic          rct_same, apt_same, apt_open, apt_last;
+    logic [RW-1:0] rct_len_d;
+    logic [BW-1:0] apt_cnt_d;
+    logic          rct_hit, apt_hit, alarm_d;
+
+    always_comb begin
+        rct_same  = (rct_len != '0) && (raw == rct_val);
+        rct_len_d = !rct_same ? RW'(1)
+                  : (rct_len == RW'(RCT_CUTOFF)) ? rct_len : rct_len + RW'(1);
+        rct_hit   = (rct_len_d == RW'(RCT_CUTOFF));
+
+        apt_open  = (apt_pos == '0);
+        apt_last  = (apt_pos == PW'(APT_WINDOW - 1));
+        apt_same  = !apt_open && (raw == apt_val);
+        apt_cnt_d = apt_open ? BW'(1)
+                  : !apt_same ? apt_cnt
+                  : (apt_cnt == BW'(APT_CUTOFF)) ? apt_cnt : apt_cnt + BW'(1);
+        apt_hit   = (apt_cnt_d == BW'(APT_CUTOFF));
+
+        alarm_d   = alarm_q || rct_hit || apt_hit;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bit_q   <= 1'b0;
+            valid_q <= 1'b0;
+            rct_val <= 1'b0;
+            rct_len <= '0;
+            apt_val <= 1'b0;
+            apt_pos <= '0;
+            apt_cnt <= '0;
+            alarm_q <= 1'b0;
+            ready_q <= 1'b0;
+        end else begin
+            bit_q   <= raw;
+            valid_q <= rdy;
+            if (!rdy) begin
+                // Power-down: the wake period ends; the next valid bit starts a run and a window.
+                rct_val <= 1'b0;
+                rct_len <= '0;
+                apt_val <= 1'b0;
+                apt_pos <= '0;
+                apt_cnt <= '0;
+                alarm_q <= 1'b0;
+                ready_q <= 1'b0;
+            end else begin
+                rct_val <= raw;
+                rct_len <= rct_len_d;
+                if (apt_open) apt_val <= raw;
+                apt_pos <= apt_last ? '0 : apt_pos + PW'(1);
+                apt_cnt <= apt_cnt_d;
+                alarm_q <= alarm_d;
+                // A window that ends with no alarm in the wake period so far is a passing window.
+                if (alarm_d) ready_q <= 1'b0;
+                else if (apt_last) ready_q <= 1'b1;
+            end
+        end
+    end
+
+    assign \bit  = bit_q;
+    assign valid = valid_q;
+    assign alarm = alarm_q;
+    assign ready = ready_q;
+
+endmodule
+
+`default_nettype wire
