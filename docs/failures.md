@@ -484,3 +484,22 @@ falran_power, 530 fF of well to VDDS).
   in ngspice (gmin and source stepping failed) at any corner; with 5 such devices the current rose
   3.7 times from ss_cold to ff_cold and the bias came out equal at both (0.513 V).
 - Fix: rhigh (l = 2000u, about 5.9 Mohm typical).
+
+## Health logic
+
+### A comment line read as a lint pragma (fixed)
+- Failed: `verilator --lint-only -Wall rtl/falran_health.sv`, first cut: %Error-BADVLTPRAGMA on a
+  comment line of the header that began with the tool's name (the port-name note).
+- Cause: Verilator takes any `// verilator ...` comment as a pragma.
+- Fix: the note reworded so that no comment line starts with that word. Icarus -g2012, Yosys
+  read_slang and the lint then took the file with no warning.
+
+### The 0.85 source printed p = 0.15 (bench; fixed in the bench, model change reported)
+- Failed: the health bench's first run (`python3 benches/health.py`) printed p_one 0.15 for the
+  source built to give raw ones with p = 0.85, while its window held 856 ones in 1024.
+- Cause: model/falran_model.py's piling_up, 1/2 + 1/2 prod(2 p_i - 1), is P(XOR = 1) only for an
+  odd count of units; for 64 units it is P(XOR = 0) (two units always at 1 XOR to 0; it gives 1).
+  H_min is symmetric in p, so the model's H_min and yield are not changed; raw_stream XORs the
+  unit bits and is right.
+- Fix: the bench computes p of a raw one as 1/2 - 1/2 prod(1 - 2 p_i) (tb/health_cases.py,
+  xor_p_one, with a pytest); the model's formula is for its owner to correct.
