@@ -12,6 +12,7 @@ Works in $SIGNOFF_DIR when signoff runs it, else in build/health; needs nothing 
 import json
 import os
 import shutil
+import subprocess
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
@@ -44,6 +45,11 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    try:
+        version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()[0]
+    except (OSError, IndexError) as e:
+        fail(f"iverilog -V gave no version ({e!r})")
+    print(f"simulator: {version} ({shutil.which('iverilog')})")
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as e:
