@@ -14,7 +14,8 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# A few hundred cells: a small core, the platform's 17.5 um margin for its Metal rings.
+# 188 cells with 32 flops (the flow bench's run): 35% asked, 40% after repair and the tree;
+# the platform's 17.5 um margin holds its TopMetal rings.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 

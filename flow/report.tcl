@@ -10,6 +10,8 @@ read_liberty -corner fast $lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_db $results/6_final.odb
 read_sdc $::env(FALRAN_SDC)
 set_propagated_clock [all_clocks]
+# One extraction, read for each corner by name: read once without -corner, the fast corner's hold
+# slack came out 3 ps apart from this (hand run on the flow bench's 6_final.odb).
 foreach c {slow fast} {
   read_spef -corner $c $results/6_final.spef
 }
