@@ -62,7 +62,7 @@ vinit pinit 0 pwl(0 0 30n 0 31n {flopinit} 330n {flopinit} 331n 0
 binit 0 xcore.xff.mb i = 2u * v(pinit) * v(xcore.vdds) / {vdd}
 * the forcing current that changes the compared bit every cycle (see above)
 vsgn psgn 0 pulse(-1 1 100n 1n 1n 399n 800n)
-bforce xcore.xt7.xu7.n2 xcore.xt7.xu7.n1 i = 20u * v(psgn) * v(xcore.ck7) / {vdd}
+bforce xcore.xt7.xu7_n2 xcore.xt7.xu7_n1 i = 20u * v(psgn) * v(xcore.ck7) / {vdd}
 craw raw 0 5f
 crdy rdy 0 5f
 

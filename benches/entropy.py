@@ -15,7 +15,7 @@ leaf cells, the tile extracted from its layout) and SIGNOFF_DIR (the folder to w
    v > 0 favours n1 low, q = 0), at the place to which the noise is referred (1 V/V, printed). The
    bench's copy gives every tile a subcircuit of its own with its eight sources; instance names, and
    so the probes and the draws, are those of falran_core. v_k is bisected for all units at once from
-   +-100 mV to sigma_noise / 10 (a step count; D26), one 5 ns transient a step, with one netlist and
+   +-100 mV to sigma_noise / 10 (a step count; D26), one 4 ns transient a step, with one netlist and
    seed (D11); each step prints a draw fingerprint (the sum of the kit's threshold shifts drawn for
    the matched devices of all 64 units), which must not change. A unit's offset is the v_k that
    balances it, so a positive offset means q = 1 at v = 0.
@@ -52,11 +52,12 @@ UNITS = [(t, u) for t in range(8) for u in range(8)]
 RESOLUTION = 10             # offsets resolved to sigma_noise / 10, which the model and the 3-sigma
                             # agreement need; the step count follows from it (D26)
 SPAN_V = 0.1                # starting bracket of the mismatch core: +-100 mV (about 6 sigma_offset)
-SPAN_NOMINAL_V = 0.0128     # of the nominal core, whose offsets are the tile's and tree's systematic
-                            # part (under 1 mV in the tile's own regen run); a unit at either bound fails
-T_EDGE = 2e-9               # clk starts rising
-T_SAMPLE = 4.8e-9           # q sampled here: 2.5 ns after the units' clock edge, 80 tau at tt
-T_STOP = 5e-9
+SPAN_NOMINAL_V = 0.0032     # of the nominal core, whose offsets are the tile's and tree's systematic
+                            # part (0.18 to 0.23 mV at tt: `signoff sim signoff/falran.toml entropy
+                            # --corner tt`); a unit at either bound fails the run
+T_EDGE = 1e-9               # clk starts rising (the .ic state holds still before it)
+T_SAMPLE = 3.8e-9           # q sampled here: 2.5 ns after the units' clock edge, 80 tau at tt
+T_STOP = 4e-9
 T_MAX = 10e-12              # largest time step: a unit bisected close to its balance point sits
                             # metastable for a while, and larger steps there stop ngspice's Newton
                             # iterations ("timestep too small"; see the design failures)
@@ -75,7 +76,12 @@ FLOPS = {"xens1": ("ens1", "ens1s"), "xens2": ("ens2", "ens2s"), "xrok1": ("rok1
 def running_ic(vdd):
     high, low = f"{vdd}", "0"
     nodes = {"xcore.vdds": high, "xcore.xaon.t": low, "xcore.xaon.run": high, "xcore.xaon.runb": low,
-             "xcore.xaon.xrun.l1": high}
+             "xcore.xaon.xrun.l1": high,
+             # the sampling flop's master holds with ck low: a defined state (mb high, mf low). Left
+             # free, its keeper loop made the operating point fail now and then (gmin and source
+             # stepping failed; ngspice then starts from a transient operating point, and in the CI
+             # run of the imbalance bench 32 units read no edge at ff_cold: Design failures)
+             "xcore.xff.mb": high, "xcore.xff.mf": low}
     for flop, (q, qs) in FLOPS.items():
         base = f"xcore.xaon.{flop}"
         nodes |= {f"{base}.m1": high, f"{base}.mb": low, f"{base}.xm": high, f"{base}.xs": low,
@@ -181,7 +187,7 @@ def main():
             deck = work / f"entropy_{name}.sp"
             deck.write_text(core_deck(header, netlist, vdd, offsets, name, copies, probes, nominal,
                                       edge, T_STOP, T_MAX, one_edge))
-            found = meas.values(meas.run_ngspice(deck), [f"q{k}" for k in range(64)] + ["fingerprint_uv"])
+            found = meas.values(checked_op(meas.run_ngspice(deck), deck), [f"q{k}" for k in range(64)] + ["fingerprint_uv"])
             fingerprints.append(found["fingerprint_uv"])
             levels = [found[f"q{k}"] for k in range(64)]
             if undecided := [k for k, level in enumerate(levels) if 0.1 * vdd < level < 0.9 * vdd]:
@@ -205,7 +211,7 @@ def main():
         deck = work / "entropy_cycles.sp"
         deck.write_text(core_deck(header, netlist, vdd, [0.0] * 64, "four active cycles, v = 0", copies, probes,
                                   False, clock, T_EDGE + (CYCLES - 1) * PERIOD + PERIOD / 2 + 1e-9, 1e-9, measures))
-        found = meas.values(meas.run_ngspice(deck), [f"c{c}q{k}" for c in range(CYCLES) for k in range(64)]
+        found = meas.values(checked_op(meas.run_ngspice(deck), deck), [f"c{c}q{k}" for c in range(CYCLES) for k in range(64)]
                             + ["fingerprint_uv"])
         return found
 
@@ -281,6 +287,8 @@ def main():
 
     # the model
     result = model.model(sigma_r, positions, sigma_n_mv)
+    with open(work / "hmin.csv", "w") as table:        # for the datasheet's plot (tools/plots.py)
+        table.write("h_min\n" + "".join(f"{h:.5f}\n" for h in result["h_min"]))
     print(f"yield_pct = {result['yield_pct']:.3f}")
     print(f"median_hmin = {result['median_hmin']:.5f}")
     print(f"yield_no_position_pct = {model.model(sigma_r, [0.0] * 8, sigma_n_mv)['yield_pct']:.3f}")
@@ -298,6 +306,14 @@ def scurve_sigma(header, cells, vdd, folder, noise):
     lines = []                                 # printed after the bisections, in one block
     sigma = scurve.measure(header, cells, vdd, folder, noise, say=lines.append)
     return sigma, lines
+
+
+def checked_op(text, deck):
+    """A step whose operating point failed is void: ngspice then goes on from a transient operating
+    point whose latch and flop states are not those set by .ic."""
+    if "Transient op started" in text or "source stepping failed" in text:
+        raise meas.MeasureError(f"{deck.name}: the operating point failed (ngspice fell back to a transient one)")
+    return text
 
 
 def split(total, nominal):

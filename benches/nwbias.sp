@@ -78,70 +78,70 @@ cwck6 ck6 0 6f
 cwck7 ck7 0 6f
 * a fixed imbalance on every unit (3 fF on n1 or n2, alternating), so that nominal runs resolve
 * at each clock edge instead of sitting at the latch's metastable point
-cas00 xt0.xu0.n1 0 3f
-cas01 xt0.xu1.n2 0 3f
-cas02 xt0.xu2.n1 0 3f
-cas03 xt0.xu3.n2 0 3f
-cas04 xt0.xu4.n1 0 3f
-cas05 xt0.xu5.n2 0 3f
-cas06 xt0.xu6.n1 0 3f
-cas07 xt0.xu7.n2 0 3f
-cas10 xt1.xu0.n1 0 3f
-cas11 xt1.xu1.n2 0 3f
-cas12 xt1.xu2.n1 0 3f
-cas13 xt1.xu3.n2 0 3f
-cas14 xt1.xu4.n1 0 3f
-cas15 xt1.xu5.n2 0 3f
-cas16 xt1.xu6.n1 0 3f
-cas17 xt1.xu7.n2 0 3f
-cas20 xt2.xu0.n1 0 3f
-cas21 xt2.xu1.n2 0 3f
-cas22 xt2.xu2.n1 0 3f
-cas23 xt2.xu3.n2 0 3f
-cas24 xt2.xu4.n1 0 3f
-cas25 xt2.xu5.n2 0 3f
-cas26 xt2.xu6.n1 0 3f
-cas27 xt2.xu7.n2 0 3f
-cas30 xt3.xu0.n1 0 3f
-cas31 xt3.xu1.n2 0 3f
-cas32 xt3.xu2.n1 0 3f
-cas33 xt3.xu3.n2 0 3f
-cas34 xt3.xu4.n1 0 3f
-cas35 xt3.xu5.n2 0 3f
-cas36 xt3.xu6.n1 0 3f
-cas37 xt3.xu7.n2 0 3f
-cas40 xt4.xu0.n1 0 3f
-cas41 xt4.xu1.n2 0 3f
-cas42 xt4.xu2.n1 0 3f
-cas43 xt4.xu3.n2 0 3f
-cas44 xt4.xu4.n1 0 3f
-cas45 xt4.xu5.n2 0 3f
-cas46 xt4.xu6.n1 0 3f
-cas47 xt4.xu7.n2 0 3f
-cas50 xt5.xu0.n1 0 3f
-cas51 xt5.xu1.n2 0 3f
-cas52 xt5.xu2.n1 0 3f
-cas53 xt5.xu3.n2 0 3f
-cas54 xt5.xu4.n1 0 3f
-cas55 xt5.xu5.n2 0 3f
-cas56 xt5.xu6.n1 0 3f
-cas57 xt5.xu7.n2 0 3f
-cas60 xt6.xu0.n1 0 3f
-cas61 xt6.xu1.n2 0 3f
-cas62 xt6.xu2.n1 0 3f
-cas63 xt6.xu3.n2 0 3f
-cas64 xt6.xu4.n1 0 3f
-cas65 xt6.xu5.n2 0 3f
-cas66 xt6.xu6.n1 0 3f
-cas67 xt6.xu7.n2 0 3f
-cas70 xt7.xu0.n1 0 3f
-cas71 xt7.xu1.n2 0 3f
-cas72 xt7.xu2.n1 0 3f
-cas73 xt7.xu3.n2 0 3f
-cas74 xt7.xu4.n1 0 3f
-cas75 xt7.xu5.n2 0 3f
-cas76 xt7.xu6.n1 0 3f
-cas77 xt7.xu7.n2 0 3f
+cas00 xt0.xu0_n1 0 3f
+cas01 xt0.xu1_n2 0 3f
+cas02 xt0.xu2_n1 0 3f
+cas03 xt0.xu3_n2 0 3f
+cas04 xt0.xu4_n1 0 3f
+cas05 xt0.xu5_n2 0 3f
+cas06 xt0.xu6_n1 0 3f
+cas07 xt0.xu7_n2 0 3f
+cas10 xt1.xu0_n1 0 3f
+cas11 xt1.xu1_n2 0 3f
+cas12 xt1.xu2_n1 0 3f
+cas13 xt1.xu3_n2 0 3f
+cas14 xt1.xu4_n1 0 3f
+cas15 xt1.xu5_n2 0 3f
+cas16 xt1.xu6_n1 0 3f
+cas17 xt1.xu7_n2 0 3f
+cas20 xt2.xu0_n1 0 3f
+cas21 xt2.xu1_n2 0 3f
+cas22 xt2.xu2_n1 0 3f
+cas23 xt2.xu3_n2 0 3f
+cas24 xt2.xu4_n1 0 3f
+cas25 xt2.xu5_n2 0 3f
+cas26 xt2.xu6_n1 0 3f
+cas27 xt2.xu7_n2 0 3f
+cas30 xt3.xu0_n1 0 3f
+cas31 xt3.xu1_n2 0 3f
+cas32 xt3.xu2_n1 0 3f
+cas33 xt3.xu3_n2 0 3f
+cas34 xt3.xu4_n1 0 3f
+cas35 xt3.xu5_n2 0 3f
+cas36 xt3.xu6_n1 0 3f
+cas37 xt3.xu7_n2 0 3f
+cas40 xt4.xu0_n1 0 3f
+cas41 xt4.xu1_n2 0 3f
+cas42 xt4.xu2_n1 0 3f
+cas43 xt4.xu3_n2 0 3f
+cas44 xt4.xu4_n1 0 3f
+cas45 xt4.xu5_n2 0 3f
+cas46 xt4.xu6_n1 0 3f
+cas47 xt4.xu7_n2 0 3f
+cas50 xt5.xu0_n1 0 3f
+cas51 xt5.xu1_n2 0 3f
+cas52 xt5.xu2_n1 0 3f
+cas53 xt5.xu3_n2 0 3f
+cas54 xt5.xu4_n1 0 3f
+cas55 xt5.xu5_n2 0 3f
+cas56 xt5.xu6_n1 0 3f
+cas57 xt5.xu7_n2 0 3f
+cas60 xt6.xu0_n1 0 3f
+cas61 xt6.xu1_n2 0 3f
+cas62 xt6.xu2_n1 0 3f
+cas63 xt6.xu3_n2 0 3f
+cas64 xt6.xu4_n1 0 3f
+cas65 xt6.xu5_n2 0 3f
+cas66 xt6.xu6_n1 0 3f
+cas67 xt6.xu7_n2 0 3f
+cas70 xt7.xu0_n1 0 3f
+cas71 xt7.xu1_n2 0 3f
+cas72 xt7.xu2_n1 0 3f
+cas73 xt7.xu3_n2 0 3f
+cas74 xt7.xu4_n1 0 3f
+cas75 xt7.xu5_n2 0 3f
+cas76 xt7.xu6_n1 0 3f
+cas77 xt7.xu7_n2 0 3f
 
 * the extra well load (wl = 3): 16 more tiles with their clocks held low, on the same vnw and VDDS
 .if (wload > 2)

@@ -2,9 +2,11 @@
 
 Run after `make signoff`, from the project's root: `make plots`. It reads only what the benches
 wrote under build/signoff/falran/spec/ and fails when a file or value is missing.
-  docs/offsets.png   the 64 units' offsets at tt (imbalance, seed 1) against the noise sigma
-  docs/scurve.png    P(q = 1) of 500 noisy decisions at 5 imbalances (scurve, tt), with the probit
-                     curves of the transient sigma and of the .noise sigma
+  docs/offsets.png   the 64 units' offsets at tt (entropy, seed 1, tiles extracted) against the noise sigma
+  docs/entropy.png   min-entropy per raw bit of the 10,000 modelled macros at the worst corner of the
+                     entropy_yield row (the run with the lowest yield_pct)
+  docs/scurve.png    P(q = 1) of 500 noisy decisions at 5 imbalances (entropy's S-curve, tt, seed 1),
+                     with the probit curves of the transient sigma and of the .noise sigma
   docs/regen.png     resolution time against the injected imbalance at each corner (regen on the
                      extracted tile, signoff/falran_tile.toml, position 0, both signs), whose slope is tau
 """
@@ -49,10 +51,10 @@ def finish(fig, ax, xlabel, ylabel, title, name, legend=False):
 
 
 def offsets():
-    path = SPEC / "imbalance/tt_sample_1/offsets.csv"
-    log = SPEC / "imbalance/tt_sample_1/command.log"
+    path = SPEC / "entropy/tt_sample_1/offsets.csv"
+    log = SPEC / "entropy/tt_sample_1/command.log"
     rows = list(csv.DictReader(open(path)))
-    mv = [float(row["offset_v"]) * 1e3 for row in rows]
+    mv = [float(row["offset_mv"]) for row in rows]
     found = values(log, ["sigma_noise_mv", "ratio"])
     sigma_n, ratio = found["sigma_noise_mv"], found["ratio"]
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=110)
@@ -64,7 +66,7 @@ def offsets():
 
 
 def scurve():
-    log = SPEC / "scurve/tt/command.log"
+    log = SPEC / "entropy/tt_sample_1/command.log"
     ks = scurve_bench.K
     found = values(log, ["sigma_noise_mv", "sigma_transient_mv"] + [scurve_bench.p_key(k) for k in ks])
     sigma_n, sigma_t = found["sigma_noise_mv"], found["sigma_transient_mv"]
@@ -86,6 +88,28 @@ def scurve():
            "S-curve of one unit with seeded noise, tt", "scurve.png", legend=True)
 
 
+def entropy():
+    runs = sorted((SPEC / "entropy").glob("*_sample_*"))
+    if not runs:
+        sys.exit(f"plots: no entropy runs under {SPEC / 'entropy'}")
+    found = {run.name: values(run / "command.log", ["yield_pct", "median_hmin"]) for run in runs}
+    worst = min(found, key=lambda name: found[name]["yield_pct"])
+    table = SPEC / "entropy" / worst / "hmin.csv"
+    try:
+        hmin = [float(row["h_min"]) for row in csv.DictReader(open(table))]
+    except (OSError, KeyError, ValueError) as error:
+        sys.exit(f"plots: {table}: {error}")
+    if len(hmin) != 10_000:
+        sys.exit(f"plots: {table} holds {len(hmin)} macros, not 10,000")
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=110)
+    ax.hist(hmin, bins=50, range=(0, 1), color="#4a78a8")
+    ax.axvline(0.5, color="#c0392b", lw=1)
+    corner, _, seed = worst.partition("_sample_")
+    finish(fig, ax, "min-entropy per raw bit", "macros",
+           f"10,000 modelled macros, {corner}, seed {seed}: yield {found[worst]['yield_pct']:.1f}% at 0.5 bit (red), "
+           f"median {found[worst]['median_hmin']:.3f}", "entropy.png")
+
+
 def regen():
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=110)
     for corner, colour in (("tt", "#4a78a8"), ("ss_cold", "#c0392b"), ("ff_cold", "#27ae60"), ("ff_hot", "#8e44ad")):
@@ -105,5 +129,6 @@ def regen():
 
 if __name__ == "__main__":
     offsets()
+    entropy()
     scurve()
     regen()
