@@ -18,6 +18,7 @@ It exits non-zero when a stage fails or a figure can't be read; no figure is eve
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -25,6 +26,8 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 THREADS = 2
+RUN_LIMIT_S = 420         # one whole flow ends in about 100 s on 2 threads beside other runs
+ATTEMPTS = 3
 DESIGN = "falran_health"
 PLATFORM = "ihp-sg13g2"
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
@@ -61,21 +64,38 @@ def main():
         fail(f"{rtl} is missing")
 
     work = Path(os.environ["SIGNOFF_DIR"]) / "orfs" if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "flow"
-    shutil.rmtree(work, ignore_errors=True)
-    (work / "home").mkdir(parents=True)
-    (work / "tmp").mkdir()
-    env = dict(os.environ, HOME=str(work / "home"), TMPDIR=str(work / "tmp"), NUM_CORES=str(THREADS))
     results = work / "results" / PLATFORM / DESIGN / "base"
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
-
-    start = time.monotonic()
     make_log = work / "make.log"
-    with open(make_log, "w") as out:
-        make = subprocess.run(
-            ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-             f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "finish"],
-            env=env, stdout=out, stderr=subprocess.STDOUT)
+
+    # Yosys and its ABC child now and then wait on each other for good at the ABC pass (seen twice
+    # under signoff on a loaded machine, with no output for ten minutes; the same flow ends in about
+    # 100 s). A run that has not ended in RUN_LIMIT_S is stopped, its folder wiped and the flow run
+    # again from the start, at most ATTEMPTS times; the figures come from the one run that ended.
+    start = time.monotonic()
+    for attempt in range(1, ATTEMPTS + 1):
+        shutil.rmtree(work, ignore_errors=True)
+        (work / "home").mkdir(parents=True)
+        (work / "tmp").mkdir()
+        env = dict(os.environ, HOME=str(work / "home"), TMPDIR=str(work / "tmp"), NUM_CORES=str(THREADS))
+        with open(make_log, "w") as out:
+            proc = subprocess.Popen(
+                ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+                 f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "finish"],
+                env=env, stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT,
+                start_new_session=True)
+            try:
+                proc.wait(timeout=RUN_LIMIT_S)
+                break
+            except subprocess.TimeoutExpired:
+                os.killpg(proc.pid, signal.SIGKILL)
+                proc.wait()
+                print(f"note: flow attempt {attempt} had not ended after {RUN_LIMIT_S} s; stopped", flush=True)
+    else:
+        fail(f"the flow did not end in {ATTEMPTS} attempts of {RUN_LIMIT_S} s", make_log)
+    print(f"flow_attempts = {attempt}")
+    make = proc
     seconds = time.monotonic() - start
     if make.returncode != 0:
         fail(f"ORFS stopped (make exit {make.returncode})", make_log)
@@ -99,7 +119,7 @@ def main():
         sta = subprocess.run(
             ["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
              str(ROOT / "flow" / "report.tcl")],
-            env=sta_env, stdout=out, stderr=subprocess.STDOUT, cwd=work)
+            env=sta_env, stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT, cwd=work)
     text = sta_log.read_text(errors="replace")
     if sta.returncode != 0 or re.search(r"^\[ERROR", text, re.MULTILINE):
         fail(f"the final report stopped (openroad exit {sta.returncode})", sta_log)

@@ -186,12 +186,16 @@ meas tran bias_min_edge_v min bias from=$&tedge to=4000n
 * settle: last time vnw is 10 mV or more from its settled value, before the first clock edge
 let err = abs(vnw - vnw_set)
 meas tran err_edge max err from=995n to=1000n
-meas tran t_last when err=0.01 cross=last from=$&t95 to=1000n
+let err_edge_mv = err_edge * 1000
 let settle_ok = 1
 if err_edge > 0.01
+  * not within 10 mV by the first clock edge: no crossing to measure (a failed measure would void the
+  * run's other figures), and the settling time is at least the time to that edge, printed as such
   let settle_ok = 0
-  echo "note: vnw not within 10 mV by the first clock edge"
+  let settle_ns = (1000e-9 - t95) * 1e9
+  echo "note: vnw not within 10 mV by the first clock edge; settle_ns is a lower bound"
 else
+  meas tran t_last when err=0.01 cross=last from=$&t95 to=1000n
   let settle_ns = (t_last - t95) * 1e9
 end
 * bounce: largest move of vnw within 100 ns of each clock edge, from its value 1 ns before it
@@ -216,11 +220,9 @@ let well_uw = well_na * vddv * 1e-3
 echo "bias_v = $&bias_v"
 echo "bias_max_v = $&bias_max_v"
 echo "bias_min_edge_v = $&bias_min_edge_v"
-if settle_ok > 0
-  echo "settle_ns = $&settle_ns"
-else
-  echo "settle_ns = nan"
-end
+echo "settle_ns = $&settle_ns"
+echo "settle_ok = $&settle_ok"
+echo "err_edge_mv = $&err_edge_mv"
 echo "well_na = $&well_na"
 echo "bounce_mv = $&bounce_mv"
 echo "nwbias_uw = $&nwbias_uw"

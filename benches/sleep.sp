@@ -15,8 +15,9 @@
 * architecture: at least 3 clock periods at the fastest corner, at most 10 us at the slowest).
 .include core_cells.inc
 * a numerical aid: 1 pA/V from every node to ground (below any device's leakage here), and steps of at
-* most 2 ns: with the resized units the run with the clock held high stopped at the timer's clear
-* at ff_hot (5 ns steps, no shunt); with both it ran through (hand run of the sign-off's deck)
+* most 1 ns: with the resized units the run with the clock held high stopped at the timer's clear
+* at ff_hot (5 ns steps, no shunt), and with the extracted tiles at 2 ns steps (at 4.82 us, CI run);
+* at 1 ns, with the shunt, it ran through (hand run of the sign-off's deck: 39.7 nA, rdy 0)
 .option rshunt=1e12
 
 .param vdd=1.2
@@ -40,7 +41,7 @@ vtf ptenf 0 {tenf}
 xcore clk en raw rdy vdd 0 falran_core
 craw raw 0 5f
 crdy rdy 0 5f
-.tran 1n 13.5u 0 2n
+.tran 1n 13.5u 0 1n
 
 .control
 set num_threads=1

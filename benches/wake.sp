@@ -19,7 +19,9 @@
 .include core_cells.inc
 * a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
 * nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
-* with it, or with 0.5 ns steps, the same deck ran through (hand runs of the sign-off's deck)
+* with it, or with 0.5 ns steps, the same deck ran through (hand runs of the sign-off's deck); with
+* the extracted tiles the run with en at 230 ns stopped 12 ns after en at 2 ns steps (CI run) and
+* ran through at 1 ns (hand run of the sign-off's deck: ready 68.4 ns)
 .option rshunt=1e12
 
 .param vdd=1.2
@@ -42,7 +44,7 @@ vta ptre 0 {tre_at}
 xcore clk en raw rdy vdd 0 falran_core
 craw raw 0 5f
 crdy rdy 0 5f
-.tran 0.5n 5.6u 0 2n
+.tran 0.5n 5.6u 0 1n
 
 .control
 set num_threads=1

@@ -106,8 +106,8 @@ def entropy():
     ax.axvline(0.5, color="#c0392b", lw=1)
     corner, _, seed = worst.partition("_sample_")
     finish(fig, ax, "min-entropy per raw bit", "macros",
-           f"10,000 modelled macros, {corner}, seed {seed}: yield {found[worst]['yield_pct']:.1f}% at 0.5 bit (red), "
-           f"median {found[worst]['median_hmin']:.3f}", "entropy.png")
+           f"10,000 modelled macros, {corner}, seed {seed}\nyield {found[worst]['yield_pct']:.1f}% at 0.5 bit (red), "
+           f"median {found[worst]['median_hmin']:.3f} bit", "entropy.png")
 
 
 def regen():

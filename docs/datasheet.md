@@ -1,11 +1,13 @@
-# Falran datasheet (preliminary: the tile drawn and extracted; the macro's benches on schematic tiles)
+# Falran datasheet
 
 Falran is a metastability-based true random bit source for secure sensor-node chips: a hard macro
 on IHP SG13G2 that XORs 64 matched SR-latch units into one raw bit per cycle of a 2.5 MHz clock,
-with a power-down mode and a defined wake-up. This sheet describes the macro as simulated on
-transistors (schematic netlists, wire loads estimated); every figure names the run that made it.
-The results table in the README is the summary; signoff/pending lists what is not met or not
-built yet.
+with a power-down mode, a defined wake-up and SP800-90B health tests in a separate logic block. This
+sheet describes the macro as simulated on transistors, its eight tiles as extracted from the drawn
+layout and its other blocks as schematics, and the health logic as simulated and laid out by its
+flow. Every figure names the run that made it: "CI run" is one run of `.ci/run` on a clean clone
+(`make signoff`, both configurations); hand runs are `signoff sim signoff/falran.toml BENCH --corner
+...` after it. The results table in the README is the summary; signoff/pending lists what is not met.
 
 ## Pins
 
@@ -16,6 +18,18 @@ built yet.
 | raw | out | VDD | the raw bit: at a rising clk edge where rdy is high, raw is the bit captured at the previous falling edge; clamped low while rdy is low |
 | rdy | out | VDD | raw is valid at this rising clk edge |
 | vdd, vss | supply | | 1.08 to 1.32 V, always on; the switched rail VDDS is inside the macro |
+
+Health logic (falran_health, synthesised standard cells on the same clock):
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | the macro's clk; raw and rdy are sampled together on its rising edge, with no synchroniser |
+| rst_n | in | asynchronous, active low: clears the tests, alarm and ready |
+| raw, rdy | in | from the macro |
+| bit | out | the sampled raw |
+| valid | out | the sampled rdy: bit is a raw bit of the macro |
+| alarm | out | a test failed; held, with ready low, until the next power-down or reset |
+| ready | out | the first window after wake-up passed and no alarm has come since |
 
 ## Operation
 
@@ -34,17 +48,78 @@ built yet.
   bit, then opens the header (hdr_on = en OR run OR run_d) and, once the header gate is sensed off,
   discharges VDDS. Re-enabling at any time after that starts from a cleared rail_ok.
 - Clock stopped, or VDD ramped with unknown latch states: en held low longer than T_pd (a timer
-  with no static current; 1.98 us at ff_cold to 3.99 us at ss_cold, sleep bench in `make signoff`)
-  clears the always-on state and powers the macro down.
+  with no static current; 1.98 us at ff_cold to 3.99 us at ss_cold, sleep bench, CI run) clears the
+  always-on state and powers the macro down.
 
-## Health tests (to come with the health logic)
+## Power, timing and area
 
-SP800-90B for a claimed 0.5 bit at a false-alarm rate of 2^-20: a repetition count test with
-cutoff 41 and an adaptive proportion test with window 1024 and cutoff 793 (the window's first bit
-counted). ready rises after the first passing window that follows a wake-up, where a passing window
-is one with no alarm from either test; any alarm clears ready and holds it low, with the alarm,
-until the next power-down or reset. A user may therefore gate on ready alone. The logic is not
-built yet (signoff/pending).
+| Figure | Value | Run and corner |
+|---|---|---|
+| Active power at 2.5 MHz | 20.2 uW (both seeds), 8.1 pJ per raw bit | CI run, power: tt |
+| Rail droop at the clock edges | 3.12 and 3.15% (tt); 3.09% (ss_cold) | CI run, power: tt; wake: ss_cold |
+| Power-down current, clock running | 40.2 nA (falran_aon 25.5 nA) | CI run, sleep: ff_hot |
+| Power-down current, clock held high | 39.7 nA, rdy low | hand run after the CI run, sleep: ff_hot |
+| Power-down current after a VDD ramp | 40.2 nA, rdy low | CI run, vddramp: ff_hot |
+| Wake-up: en to rail within 5% and the detector flagged | 68.5 ns | hand run after the CI run, wake: ss_cold (CI run: 68.46 ns) |
+| Power-down timer T_pd | 1.98 us (ff_cold), 2.55 us (ff_hot), 3.99 us (ss_cold) | CI run, sleep |
+| XOR tree settling | 2.28 ns | CI run, xorsettle: ss_cold |
+| Sampling flop hold margin | 837 ps (ff_cold), 921 ps (ff_hot) | CI run, sffhold |
+| n-well forward bias VDDS - vnw | settled 0.46 V, 0.403 V at the least from the first edge, 0.478 V at most | hand run after the CI run, nwbias: ss_cold |
+
+Regeneration time constant tau of the extracted tile, worst of its eight positions and both signs
+(CI run, regen on the extracted tile with a clock-tree leaf and the n-well generator): 36.4 ps (tt),
+67.0 ps (ss_cold; 77.5 ps with VDDS at the power bench's 3.1% droop), 23.2 ps (ff_cold), 31.1 ps
+(ff_hot), against 80 ps. The positions' systematic balance points are at most 0.091 noise sigma
+(ff_cold) in the tile alone, and 0.075 to 0.275 mV in falran_core (entropy, above).
+
+Area: the tile 1,118 um2 (105.7 by 10.6 um; eight for the macro, 8,945 um2 of tiles); the other
+blocks are not drawn yet. The health logic: cells 3,135 um2, core 7,846 um2.
+
+## Health tests
+
+SP800-90B (section 4.4) for a claimed 0.5 bit per raw bit at a false-alarm rate of 2^-20, on valid
+bits only (rtl/falran_health.sv):
+- Repetition count test: alarm when a run of equal bits reaches 41 (1 + 20 / 0.5).
+- Adaptive proportion test: windows of 1024 valid bits; B counts the bits equal to the window's
+  first bit, that bit included; alarm at B >= 793 = 1 + critbinom(1024, 2^-0.5, 1 - 2^-20), printed
+  by tools/apt_cutoff.py (false-alarm probability 7.4e-7 at 793 against 9.5e-7).
+- A power-down, to the logic, is a rising clk edge that samples rdy low: it clears both tests'
+  counters, alarm and ready; the next valid bit starts a new run and a new window.
+- ready rises at the end of the first window of a wake period that ends with no alarm from either
+  test; any alarm clears ready and holds it low, with alarm high, until the next power-down or
+  reset. A user may gate on ready alone. Alarm and ready change on the edge that presents the
+  deciding bit on bit and valid.
+- Cases (cocotb on Icarus, streams from the entropy model with fixed seeds; `health` bench): 41
+  equal bits alarm and 40 do not (both values, and across a window's end); a window biased to 0.85
+  and starting on its majority value alarms (at its bit 946); a long 0.85 stream starting on its
+  minority value alarms within three windows (at bit 1,980); streams of 64 windows from four
+  modelled macros of 0.50 to 1.0 bit do not alarm; a replay of the macro's interface with clamped
+  zeros while rdy is low counts none of them (D2). All 13 pass (CI run).
+- Layout (ORFS on ihp-sg13g2, 400 ns clock; `flow` bench, hand run after the CI run): 188 cells
+  (32 flops), cells 3,135 um2, core 7,846 um2, die 15,787 um2; setup slack 157.6 ns and hold slack
+  0.12 ns (worst of the slow and fast corners, routed, extracted); 0 DRC and 0 antenna violations.
+
+## Entropy
+
+Every unit's imbalance is found by bisection on falran_core with its extracted tiles, at the real
+clock edge, over two fixed-seed mismatch instances, and split into a systematic part (the same
+bisection on the nominal core; per position, the mean over the eight tiles) and a random part. The
+noise at the cross-coupled nodes is a .noise estimate for a clocked circuit. The model
+(model/falran_model.py) draws 10,000 fixed-seed macros from these and gives each one's min-entropy
+per raw bit. CI run, entropy bench:
+
+| Corner | Noise sigma (mV) | R (seeds 1, 2) | Yield at 0.5 bit (%) | Median (bit) | Largest position offset (mV; over R) | Agreement (%) |
+|---|---|---|---|---|---|---|
+| tt | 0.845 | 17.0, 12.9 | 94.3, 98.4 | 0.971, 0.993 | 0.225; 0.016, 0.021 | 100, 100 |
+| ss_cold | 0.738 | 22.3, 16.0 | 86.8, 95.6 | 0.920, 0.979 | 0.075; 0.005, 0.006 | 100, 100 |
+| ff_cold | 0.745 | 19.9, 15.5 | 90.2, 96.1 | 0.945, 0.981 | 0.275; 0.019, 0.024 | 100, 100 |
+| ff_hot | 1.007 | 12.3, 10.5 | 98.6, 99.4 | 0.994, 0.998 | 0.250; 0.020, 0.024 | 100, 100 |
+
+Besides: without the position offsets the yields move by at most 0.3 points (86.7 and 95.4% at
+ss_cold); with sigma_r at the top of its 90% interval from 64 samples they are 81.0 and 91.9% at
+ss_cold (85.3 and 92.9% at ff_cold); with the noise of the transient S-curve (0.62 mV, 26% below the
+.noise figure) in place of the .noise figure, 85.7 and 93.9% at tt. R exceeds the budget's 15 at
+three corners on seed 1 (signoff/pending); the yield row holds at every corner.
 
 ## Sizes and reasons (summary; each cell file gives them beside the devices)
 
@@ -76,7 +151,7 @@ built yet (signoff/pending).
 ## Figures
 
 The README's results table holds every figure with the run and corner that made it. The plots
-below are written by tools/plots.py (`make plots`) from the folders of that run of `.ci/run`
+below are written by tools/plots.py (`make plots`) from the folders of the CI run of `.ci/run`
 (`make signoff`, both configurations).
 
 ![The drawn tile, its left end](tile.png)
@@ -95,11 +170,17 @@ balance point, both signs, at each corner (regen, signoff/falran_tile.toml); the
 
 ![Unit offsets against the noise](offsets.png)
 
-Offsets of the 64 units of falran_core at tt, seed 1 (imbalance), against the estimated noise sigma
-(0.85 mV): R = 13.5 (12.7 on seed 2). The entropy budget asks R <= 15 at every corner; at ss_cold
-seed 1 gives 16.4 and at ff_cold 15.9 and 15.6 (README's results table).
+Offsets of the 64 units of falran_core at tt, seed 1, tiles extracted (entropy, CI run), against the
+estimated noise sigma (0.85 mV): R = 17.0 (12.9 on seed 2).
+
+![Min-entropy of the modelled macros](entropy.png)
+
+Min-entropy per raw bit of the 10,000 modelled macros at the worst corner and seed of the yield
+row (ss_cold, seed 1; entropy, CI run): 86.8% at 0.5 bit or more, median 0.920 bit.
 
 ![S-curve with seeded noise](scurve.png)
 
-One unit with seeded noise sources at tt (scurve): P(q = 1) of 500 decisions at five imbalances, the
-probit fit and the curve of the .noise estimate: probit sigma 0.66 mV against the .noise estimate's 0.85 mV, a ratio of 0.78, inside the 30% that design-review D12 allows.
+One unit with seeded noise sources at tt (entropy's S-curve, seed 1, CI run): P(q = 1) of 500
+decisions at five imbalances, the probit fit and the curve of the .noise estimate: probit sigma
+0.62 mV against the .noise estimate's 0.85 mV, a ratio of 0.74, inside the 30% that design-review
+D12 allows.

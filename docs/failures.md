@@ -502,4 +502,75 @@ falran_power, 530 fF of well to VDDS).
   H_min is symmetric in p, so the model's H_min and yield are not changed; raw_stream XORs the
   unit bits and is right.
 - Fix: the bench computes p of a raw one as 1/2 - 1/2 prod(1 - 2 p_i) (tb/health_cases.py,
-  xor_p_one, with a pytest); the model's formula is for its owner to correct.
+  xor_p_one, with a pytest); the model's piling_up now gives the same (below, "Entropy bench and
+  model").
+
+## Entropy bench and model
+
+### The model's XOR took the parity's sign (model; fixed)
+- Failed: found by the health bench (above): model/falran_model.py's piling_up gave P(XOR = 0) for
+  an even count of units, so two units always at 1 gave a raw one with p = 1.
+- Cause: 1/2 + 2^(n-1) prod(p_i - 1/2) is the bias toward the parity of n.
+- Fix: P(one) = 1/2 - 1/2 prod(1 - 2 p_i); known-answer tests for two units in both orders against
+  a (1 - b) + b (1 - a), and for the parity of certain units (tests/test_model.py). H_min and the
+  yield are symmetric in p and did not change.
+
+### Steps of the imbalance bench read no clock edge (bench; fixed)
+- Failed: CI run of .ci/run (the landing before the entropy bench): the imbalance bench printed
+  R = 41.8 at ff_cold on seed 2 and 7.5 at tt on seed 1 (15.6 and 13.5 in the run before); at
+  ff_cold 32 units sat exactly at -51.2 mV.
+- Cause: in three steps of each of those runs the operating point failed (dynamic and true gmin
+  stepping and source stepping failed) and ngspice went on from a transient operating point, in
+  which all 64 units read 1 (q = vdd) whatever their offsets: those steps moved every bracket the
+  same way. The sampling flop's master latch holds with ck low and had no .ic: its keeper loop left
+  Newton a choice of two states. A hand run of the failing step's deck converged at once (dynamic
+  gmin stepping only) with the master set by .ic; without it, it failed again.
+- Fix: the entropy bench sets the master (mb high, mf low) by .ic, and a step whose operating point
+  fell back to a transient one fails the run instead of deciding.
+
+### Unit nodes named as in the schematic after the tile's extraction (benches; fixed)
+- Failed: found by reading the decks when the macro's configuration took the extracted tile: the
+  nominal decks' fixed imbalance (benches/nominal_asym.inc), cycles' forcing current and the nwbias
+  bench's imbalance capacitors addressed xcore.xt<t>.xu<u>.n1, which the flat extracted tile does not
+  have (it names the node xu<u>_n1). ngspice makes a new node of such a name, so the capacitors
+  would have hung on nodes of their own with no message.
+- Fix: the three address xu<u>_n1 and xu<u>_n2 (gen_nominal_asym.py writes the include); a run
+  with `--schematic` would leave them floating again, so the decks are run as configured.
+
+### Sleep and wake runs stopped on the extracted tiles (benches; fixed)
+- Failed: CI run of .ci/run with the tiles extracted: the wake run with en at 230 ns (ss_cold)
+  stopped 12 ns after en ("timestep too small", node xcore.xt0.xu0_n1) and the sleep run with the
+  clock held high (ff_hot) at 4.82 us, at the timer's clear; the wake run had stopped the same way
+  on the schematic tiles in the run before. Both decks had the 1 pA/V shunt and 2 ns steps.
+- Cause: numerical, on the VDDS ramp and at the slow gclk fall of the timer's clear (D19); hand runs
+  of the two failing decks ran through at 1 ns and at 0.5 ns steps.
+- Fix: both decks at steps of at most 1 ns. `signoff sim signoff/falran.toml sleep wake`, after
+  the CI run: every sleep and wake run ran through (sleep 39.7 nA with the clock held high, 40.2 nA
+  running; wake 68.4 to 68.5 ns).
+
+### The health logic's flow hung in ABC (flow bench; worked round)
+- Failed: CI run of .ci/run: the flow bench had not finished after 10 minutes; its Yosys log ends at
+  the ABC pass. A hand run under signoff hung the same way: yosys.bin waited on yosys-abc's output
+  while yosys-abc waited on its command pipe, with no CPU time. Five other runs of the same flow
+  (two under signoff, three of benches/flow.py alone, also with an empty environment) ended in 77
+  to 105 s.
+- Cause: not found; an intermittent wait between Yosys and its ABC child, not tied to the
+  environment or standard input (the bench now gives make /dev/null as input all the same).
+- Fix: benches/flow.py stops a flow run that has not ended in 7 minutes, wipes its folder and runs
+  it again, three times at most, and prints flow_attempts; the bench's time-out is 30 minutes.
+
+## n-well bias generator, on the extracted tiles
+
+### vnw not within 10 mV of its settled value at the nwbias bench's first edge at ss_cold (open)
+- Failed: CI run of .ci/run, nwbias at ss_cold: the measure of the settling time found no crossing,
+  which voided every nwbias figure at ss_cold (four runs). `signoff sim signoff/falran.toml nwbias
+  --corner ss_cold` after it: vnw 12.3 mV from its clock-stopped settled value at the first clock
+  edge (1,000 ns; VDDS at 95% at 166 ns), so settle_ns is at least 834 ns against 800; the bias
+  rows hold (settled 0.456 to 0.461 V, at least 0.403 V from the first edge, at most 0.478 V).
+- Cause: the extracted tiles carry the n-well's own capacitance and the wire capacitance from the
+  units' nodes to vnw, which the schematic tiles did not; the well now also moves up to 46 mV at
+  the clock edges (bounce_mv) and settles more slowly after the ramp.
+- Fix of the bench: the crossing is measured only when vnw is within 10 mV at the edge; otherwise
+  settle_ns prints its lower bound (time to the edge) and the other figures stand. The generator is
+  not changed yet (signoff/pending, nwbias_settle); in the macro the wake bench finds vnw 0.3 to
+  3.8 mV from its value two edges later at the first gclk edge (ss_cold, five en phases).

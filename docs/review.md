@@ -9,19 +9,19 @@ signoff/falran.toml. Rows not met, and parts not built yet, are on signoff/pendi
 | ID | Finding | Test or run | Result today |
 |---|---|---|---|
 | D1 | Power-down lands on the sampling edge | rows d1_en_phases and d1_en_phases_rail: the cycles deck with en falling at eight phases of the clock (four within 1 ns of an edge), nominal, tt; row d1_glitch: a 20 ns en glitch across a capturing edge | see the results table in the README (signoff run, tt) |
-| D2 | Health logic delays rdy but not raw | cocotb case replaying raw and rdy as the transistor run gives them | not built: the health logic and its cocotb bench come with the model (signoff/pending) |
+| D2 | Health logic delays rdy but not raw | falran_health samples raw and rdy together on the rising clk edge, no synchroniser, valid = sampled rdy; cocotb case interface_replay_no_clamped_bit_counted replays the macro's interface (raw clamped to 0 while rdy is low, a power-down in the middle, 40 equal bits on either side so that one counted clamped zero would make a 41st), in health.misses | passes: 2,624 valid bits equal the 2,624 real bits, no alarm (`signoff sim signoff/falran.toml health --corner tt`; CI run: README table). A copy with a two-flop synchroniser on rdy alarms in it (hand run of the bench on a changed copy, not a product switch) |
 | D3 | No power-down with the clock stopped, or after VDD ramps | rows d3_clock_stopped and d3_clock_stopped_rdy (sleep deck, clock held high and low before en falls, ff_hot); rows d3_vdd_ramp and d3_vdd_ramp_rdy (vddramp deck, latches forced set and cleared, ff_hot) | see the README table |
 | D4 | The detector cannot mean 95%, and is read every low phase | wake deck prints trip_v and vdds_first_edge; row d4_first_edge over four en phases at ss_cold | see the README table |
 | D5 | The worst corner of three rows was not locked | ff_cold is a locked corner; row d5_hold_margin (sffhold at ff_cold and ff_hot); the sf and fs corners run once by hand on regen, cycles and wake, and sffhold at the fast end | d5 rows: README table. sf and fs, run once by `signoff sim signoff/falran_skew.toml BENCH --corner ...` (sf and fs at 1.08 V, -40 C, wcs and at 1.32 V, -40 C, bcs; wake ran before the flop's stand-in capacitor of the nominal decks, see Design failures): regen tau 56.6 ps (sf_slow), 59.1 ps (fs_slow); cycles, 2 seeds at each of the four: 0 unsettled, 0 XOR errors, 4 bits before and 4 or 5 after; wake ready 45.4, 57.0, 33.5, 38.5 ns (sf_slow, fs_slow, sf_fast, fs_fast), VDDS at the first gclk edge 1.000 vdd at all four en phases, droop at most 4.92% (sf_fast); sffhold 1,056 ps (sf_fast), 999 ps (fs_fast). None is worse than the locked corners, so none joins the lock |
 | D6 | Always-on clock input eats the power-down budget | sleep deck prints aon_na (falran_aon through a 0 V tap in falran_core); rows d6_aon_current (<= 30 nA) and d6_clock_running_vs_stopped (<= 1 nA), ff_hot | see the README table |
 | D7 | rdy shows the flop's power-up state | row d7_flop_init: the cycles deck with the sampling flop's power-up state forced both ways at each wake; every cycles run also counts a rising edge with rdy high and no capture before it as an error | see the README table |
 | D8 | Clock-edge charge droops the rail | wake prints droop_pct and ready_ns with VDDS >= 0.95 vdd from ready on; row active_droop (power deck, two seeds, tt); 90 pF of decoupling | see the README table |
-| D9 | Cost of a systematic position offset understated | entropy bench prints yield with and without the position offsets | not built: the entropy bench is part of the model (signoff/pending) |
+| D9 | Cost of a systematic position offset understated | the entropy bench prints yield_pct (with the position offsets of the extracted tiles) and yield_no_position_pct (without) at every corner on both seeds; row position_offsets_over_r (largest position offset over the measured R <= 0.3) | README table (CI run): the position offsets are 0.2 to 0.3 noise sigma, so the two yields differ by a few tenths of a point |
 | D10 | tau measured against the injection, not the balance point | regen bisects each position's balance point, injects b +- d (five d from 10 uV to 1 mV, both signs) and prints both slopes; row d10_planted_asymmetry: regen on a copy with 2 mV planted in position 3 | see the README table |
-| D11 | Mismatch redrawn at every bisection step (refuted) | imbalance prints a draw fingerprint (the sum of the kit's threshold shifts of the 256 matched devices) at every step and fails if it changes; regen prints its own | see the imbalance run in the README |
-| D12 | Noise taken as open-loop output noise | imbalance and scurve integrate the input-referred density at the cross-coupled node from 1.25 MHz to 1/(4 tau), variance doubled for the pair; row d12_scurve: 500 noisy decisions at 5 imbalances on five units at tt, probit sigma within 30% of the .noise figure | see the README table |
-| D13 | Systematic and random parts from different circuits | the nominal core through the formula gives random parts of zero | not built: part of the entropy bench (signoff/pending); imbalance already bisects falran_core with its real clock tree |
-| D14 | A 0.85-biased window alarms only when its first bit is the majority | cocotb cases in health.misses | not built: the health logic (signoff/pending) |
+| D11 | Mismatch redrawn at every bisection step (refuted) | entropy prints a draw fingerprint (the sum of the kit's threshold shifts of NAND A's 128 matched devices, the tiles extracted) at every step of both bisections and in the agreement run, and fails if it changes (nominal: must be 0); regen prints its own | every entropy run of the CI run kept one fingerprint per seed |
+| D12 | Noise taken as open-loop output noise | entropy integrates the input-referred density at the cross-coupled node from 1.25 MHz to 1/(4 tau), variance doubled for the pair; at tt it also runs the transient S-curve (scurve.py: 500 noisy decisions at 5 imbalances on five units), row d12_scurve (probit sigma within 30% of the .noise figure), and prints the yield with the S-curve's sigma in place of the .noise figure | see the README table |
+| D13 | Systematic and random parts from different circuits | the entropy bench bisects the mismatch core and the nominal core (the kit's mismatch coefficients set to zero after the header; fingerprint 0) in one run, both falran_core with the extracted tiles and the real clock tree; random part = mismatch less nominal offset of the same unit; the nominal core through the same split prints nominal_random_max_mv, which must be 0; tests/test_entropy_split.py | nominal_random_max_mv = 0 in every entropy run (CI run); the pytest passes |
+| D14 | A 0.85-biased window alarms only when its first bit is the majority | cocotb cases apt_085_window_majority_first_alarms (a window starting on its majority value) and apt_085_stream_alarms_within_3_windows (a long 0.85 stream starting on its minority value) in health.misses; the APT counts the window's first bit (cutoff 793 from tools/apt_cutoff.py) | both pass: the window alarms at its bit 946 (856 ones); the stream's first window passes and it alarms at bit 1,980, inside three windows (`signoff sim signoff/falran.toml health --corner tt`; CI run: README table) |
 | D15 | CI time of the sign-off | `make signoff` prints its wall time; the budget is 45 minutes on 8 cores | see the README |
 
 ## Second review of the plan (by reading)
@@ -30,7 +30,7 @@ signoff/falran.toml. Rows not met, and parts not built yet, are on signoff/pendi
 |---|---|---|---|
 | 1 | Re-enabling soon after power-down starts the latches on an old rail_ok | falran_aon clears both rail_ok flops and rail_good whenever asleep is high; the wake deck re-enables 0.5 us after the header opens; row reenable_first_edge (VDDS at the first gclk edge after it >= 0.95 vdd, ss_cold) and row wake_runts | see the README table |
 | 2 | The cycles bench ended before any bit after the wake-up | the cycles run lasts until four bits are handed over after the wake-up; rows bits_before and bits_after (>= 4, every corner, two seeds); with fewer, unsettled and xor_errors are printed as nan | see the README table |
-| 3 | ready can rise, and stay high, while the alarm is set | the rule is written into the health logic's description in the datasheet: a passing window is one with no alarm from either test, and any alarm clears ready until the next wake-up or reset; the cocotb alarm cases are to check ready | not built: the health logic (signoff/pending) |
+| 3 | ready can rise, and stay high, while the alarm is set | rtl/falran_health.sv: a passing window has no alarm from either test; ready rises after the first passing window after wake-up; any alarm clears ready and holds it low, with alarm, until the next power-down (an edge that samples rdy low) or reset. Every cocotb case checks ready, and that ready is low whenever alarm is high, edge by edge against a reference of the tests | all 13 cases pass (health.misses = 0): e.g. rct_41_across_window_end_alarms, ready rises at the window's end and the alarm clears it 17 bits later; after a power-down ready rises again 1,024 bits into the next wake |
 
 ## Review of the first landing (D16 to D21) and one reader on the revised plan (D22 to D26)
 
@@ -42,7 +42,7 @@ configurations), whose figures are in the README's results table.
 |---|---|---|---|
 | D16 | tau at ss_cold out of reach by sizing | falran_nwbias forward-biases the units' PMOS n-well; regen on the extracted tile at every corner (signoff/falran_tile.toml, locked row tau); the bias at every corner (nwbias bench rows); the n-well's current at ff_hot (nwbias.well_na); vnw at the first gclk edge (wake, row vnw_first_edge); active power at tt | see the README table (CI run). Hand runs: `signoff sim signoff/falran_tile.toml regen --corner ss_cold`, extracted tile, first-cut generator: tau 67.1 ps (was 113.6 ps on the schematic without bias); tt 37.3 ps |
 | D17 | The clocked NAND latch carries its clock devices' mismatch | weight table, one 10 mV shift a device, before and after (Design failures, "Unit resized for tau and R"); R at every corner on both seeds (imbalance, row imbalance_ratio at four corners) | footer weight 1.38 (first cut, tt) and 2.25 (chosen, tt) at a sigma(Vt) of 10.8 and 3.9 mV: its term falls from 14.9 to 8.8 mV; `signoff sim signoff/falran.toml imbalance --corner tt`: R = 11.8 and 14.3 (was 21.5 and 26.8); other corners: README table |
-| D18 | The worst corner of the entropy budget is unmeasured | imbalance at tt, ss_cold, ff_cold and ff_hot on two seeds: sigma_offset, sigma_noise, R, every unit's offset | README table (CI run) |
+| D18 | The worst corner of the entropy budget is unmeasured | entropy at tt, ss_cold, ff_cold and ff_hot on two seeds: sigma_offset (random parts), sigma_noise, R, every unit's offset, and the yield from them | README table (CI run) |
 | D19 | Power-down with the clock stopped is simulated at one corner only | the sleep deck with the clock stopped high and low at all four corners: d3_clock_stopped (idd_na, ff_hot) and d3_clock_stopped_rdy (rdy, every corner) | open (signoff/pending, D19): a fast clear removed the clr/clrb overlap, but its clock-held-high runs stopped ngspice at all four corners in the CI run; held back, the rows stay at ff_hot |
 | D20 | CI time grows past the plan | `make signoff` prints the wall time of both configurations, run side by side | README (CI run) |
 | D21 | Benches that do not read as decks | sffhold.sp and xorsettle.sp are short plain decks with a .control loop; their generators are gone (tools/ keeps gen_xortree.py, which writes the 63-cell tree, and gen_nominal_asym.py) | done; hand runs `signoff sim ... sffhold --corner ff_cold`: hold margin 837 ps (836 before), ff_hot 921 (924); xorsettle ss_cold 2.279 ns (2.279) |
@@ -50,4 +50,4 @@ configurations), whose figures are in the README's results table.
 | D23 | The bias window, the tau budget and the power budget may not meet | one table of matched width, footer area and bias with tau at ss_cold and power at tt, before the tile was drawn (Design failures, "Unit resized for tau and R") | chosen: matched 2 x 0.18 um, footers 2 x 0.5 um: tau 65.7 ps at 0.40 V and 63.0 ps at 0.45 V (hand-run estimate), 64.7 ps on the schematic tile in regen at 0.45 V; power at tt: README table |
 | D24 | D17's larger first buffer makes R and tau worse | the weight table with the first buffer at 1x, at 4x and skewed | the first buffer weighs 0.001 (1x), 0.022 (4x), 0.003 (skewed) against the matched NMOS's 0.57: it stays at 1x; the 0.13 reported in the first landing came from a bench node (Design failures) |
 | D25 | Decoupling sized for the first cut's charge per edge | wake at ss_cold (droop_pct from the first gclk edge, ready_ns) and sleep at ff_hot on the revised cells | the wake bench's droop was measured from the rail's own 95% crossing, so it could not exceed 5% (4.45 to 4.96% read the ramp, not an edge); from the first gclk edge a hand run at ss_cold gave 2.05% with 130 pF; 90 pF is kept: README table (CI run) |
-| D26 | The CI budget does not close | imbalance's offsets to sigma_noise / 10 (12 steps at tt), regen's balance points to sigma_noise / 100 (13 steps); both printed as bisection_steps | README (CI run wall time) |
+| D26 | The CI budget does not close | entropy's offsets to sigma_noise / 10 (12 steps of the mismatch core from +-100 mV, 7 of the nominal core from +-3.2 mV, the two bisections side by side, one 4 ns transient a step), regen's balance points to sigma_noise / 100 (13 steps); printed as bisection_steps | one entropy run at ss_cold, both seeds side by side: 17.5 min (`signoff sim signoff/falran.toml entropy --corner ss_cold`, beside other runs); wall time of both sign-off runs: README (CI run) |
