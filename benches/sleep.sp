@@ -17,7 +17,9 @@
 * a numerical aid: 1 pA/V from every node to ground (below any device's leakage here), and steps of at
 * most 1 ns: with the resized units the run with the clock held high stopped at the timer's clear
 * at ff_hot (5 ns steps, no shunt), and with the extracted tiles at 2 ns steps (at 4.82 us, CI run);
-* at 1 ns, with the shunt, it ran through (hand run of the sign-off's deck: 39.7 nA, rdy 0)
+* at 1 ns, with the shunt, every run ran through (`signoff sim signoff/falran.toml sleep`: 39.7 nA,
+* rdy 0 with the clock held high). A step limit set from clkmode by .param did not take (the run
+* stopped again at 4.81 us), so all runs take 1 ns.
 .option rshunt=1e12
 
 .param vdd=1.2

@@ -61,8 +61,8 @@ signoff/pending with their reasons.
 | Position offsets of the extracted tile (D22) | <= 4.5 sigma | largest 0.091 sigma (ff_cold); 0.062 (tt), 0.018 (ss_cold), 0.059 (ff_hot) | regen: each corner |
 | tau at the power bench's droop, VDDS 3.1% low (D22) | <= 80 ps | 77.5 ps | tile configuration, regen_droop: ss_cold |
 | Bits compared before / after the power-down (second review, case 2) | >= 4 each | 4 / 4 or 5 | cycles: all four corners, 2 seeds each |
-| N-well bias at ss_cold: settled, lowest from the first edge, largest | >= 0.40 V, >= 0.40 V, <= 0.50 V | 0.456 to 0.461 V; 0.403 V; 0.478 V | nwbias, hand run after the CI run: ss_cold, 2 seeds, 1x and 3x well load |
-| vnw settled by the nwbias bench's first edge | <= 800 ns | **at least 834 ns** at ss_cold (12.3 mV off at the edge) | nwbias, hand run after the CI run: ss_cold |
+| N-well bias: settled and lowest from the first edge at ss_cold; largest at any corner | >= 0.40 V, >= 0.40 V; <= 0.50 V | 0.456 to 0.461 V, 0.403 V; largest 0.478 V (ss_cold), 0.453 V or less at tt, ff_cold and ff_hot (3x well load: 0.459 V) | nwbias, hand runs after the CI run: each corner, 2 seeds, 1x and 3x well load |
+| vnw settled by the nwbias bench's first edge | <= 800 ns | **at least 834 ns** at ss_cold (12.3 mV off at the edge); 152 to 565 ns at tt, ff_cold, ff_hot | nwbias, hand runs after the CI run: each corner |
 | vnw at the first gclk edge against two edges later; bias in the macro's wake | <= 10 mV; 0.40 to 0.50 V | 0.3 to 3.8 mV; bias 0.445 to 0.483 V | wake, hand run after the CI run: ss_cold, five en phases |
 | D1: XOR equal, en falling at 8 phases; rail >= 95% | = 0; >= 95% | 0 at all eight phases; lowest rail 97.1% | cycles: tt, nominal with fixed imbalance |
 | D1: 20 ns glitch on en | = 0 | 0 | cycles: tt |

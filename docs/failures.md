@@ -546,7 +546,10 @@ falran_power, 530 fF of well to VDDS).
   of the two failing decks ran through at 1 ns and at 0.5 ns steps.
 - Fix: both decks at steps of at most 1 ns. `signoff sim signoff/falran.toml sleep wake`, after
   the CI run: every sleep and wake run ran through (sleep 39.7 nA with the clock held high, 40.2 nA
-  running; wake 68.4 to 68.5 ns).
+  running; wake 68.4 to 68.5 ns). The sleep runs at the slow corners take about twice as long
+  (ff_cold 22 minutes beside other runs). A step limit chosen by a .param from clkmode, to keep the
+  other sleep runs at 2 ns, did not take: the run with the clock held high stopped again at 4.81 us
+  (`signoff sim signoff/falran.toml sleep --corner ff_hot`), so it was dropped.
 
 ### The health logic's flow hung in ABC (flow bench; worked round)
 - Failed: CI run of .ci/run: the flow bench had not finished after 10 minutes; its Yosys log ends at
@@ -566,7 +569,10 @@ falran_power, 530 fF of well to VDDS).
   which voided every nwbias figure at ss_cold (four runs). `signoff sim signoff/falran.toml nwbias
   --corner ss_cold` after it: vnw 12.3 mV from its clock-stopped settled value at the first clock
   edge (1,000 ns; VDDS at 95% at 166 ns), so settle_ns is at least 834 ns against 800; the bias
-  rows hold (settled 0.456 to 0.461 V, at least 0.403 V from the first edge, at most 0.478 V).
+  rows hold (settled 0.456 to 0.461 V, at least 0.403 V from the first edge, at most 0.478 V; the
+  0.5010 V of the run before, on the schematic tiles, is gone). At tt, ff_cold and ff_hot
+  (`signoff sim signoff/falran.toml nwbias --corner tt,ff_cold,ff_hot`) vnw settles in 152 to 565 ns
+  and the bias is at most 0.453 V.
 - Cause: the extracted tiles carry the n-well's own capacitance and the wire capacitance from the
   units' nodes to vnw, which the schematic tiles did not; the well now also moves up to 46 mV at
   the clock edges (bounce_mv) and settles more slowly after the ramp.

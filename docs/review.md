@@ -41,7 +41,7 @@ configurations), whose figures are in the README's results table.
 | ID | Finding | Test or run | Result today |
 |---|---|---|---|
 | D16 | tau at ss_cold out of reach by sizing | falran_nwbias forward-biases the units' PMOS n-well; regen on the extracted tile at every corner (signoff/falran_tile.toml, locked row tau); the bias at every corner (nwbias bench rows); the n-well's current at ff_hot (nwbias.well_na); vnw at the first gclk edge (wake, row vnw_first_edge); active power at tt | see the README table (CI run). Hand runs: `signoff sim signoff/falran_tile.toml regen --corner ss_cold`, extracted tile, first-cut generator: tau 67.1 ps (was 113.6 ps on the schematic without bias); tt 37.3 ps |
-| D17 | The clocked NAND latch carries its clock devices' mismatch | weight table, one 10 mV shift a device, before and after (Design failures, "Unit resized for tau and R"); R at every corner on both seeds (imbalance, row imbalance_ratio at four corners) | footer weight 1.38 (first cut, tt) and 2.25 (chosen, tt) at a sigma(Vt) of 10.8 and 3.9 mV: its term falls from 14.9 to 8.8 mV; `signoff sim signoff/falran.toml imbalance --corner tt`: R = 11.8 and 14.3 (was 21.5 and 26.8); other corners: README table |
+| D17 | The clocked NAND latch carries its clock devices' mismatch | weight table, one 10 mV shift a device, before and after (Design failures, "Unit resized for tau and R"); R at every corner on both seeds (the imbalance bench, now the entropy bench; row imbalance_ratio at four corners) | footer weight 1.38 (first cut, tt) and 2.25 (chosen, tt) at a sigma(Vt) of 10.8 and 3.9 mV: its term falls from 14.9 to 8.8 mV; `signoff sim signoff/falran.toml imbalance --corner tt` (schematic tiles, then): R = 11.8 and 14.3 (was 21.5 and 26.8); on the extracted tiles, every corner: README table (CI run, entropy; 12.9 and 17.0 at tt) |
 | D18 | The worst corner of the entropy budget is unmeasured | entropy at tt, ss_cold, ff_cold and ff_hot on two seeds: sigma_offset (random parts), sigma_noise, R, every unit's offset, and the yield from them | README table (CI run) |
 | D19 | Power-down with the clock stopped is simulated at one corner only | the sleep deck with the clock stopped high and low at all four corners: d3_clock_stopped (idd_na, ff_hot) and d3_clock_stopped_rdy (rdy, every corner) | open (signoff/pending, D19): a fast clear removed the clr/clrb overlap, but its clock-held-high runs stopped ngspice at all four corners in the CI run; held back, the rows stay at ff_hot |
 | D20 | CI time grows past the plan | `make signoff` prints the wall time of both configurations, run side by side | README (CI run) |
