@@ -92,7 +92,8 @@ def running_ic(vdd):
 
 def hierarchy(netlist_text):
     """falran_tile_0 .. falran_tile_7 (and, for the schematic tile, falran_unit_0 .. 63) with the
-    series offset sources, and falran_core using them. Returns (text, [(matched device's path, kind)])."""
+    series offset sources, and falran_core using them. Returns (text, [(matched device's path, kind)],
+    whether the tile is the flat extracted one)."""
     tile = halfnoise.subckt(netlist_text, "falran_tile")
     parts, probes = [], []
     extracted = not any(line.split()[-1:] == ["falran_unit"] for line in tile)
@@ -126,7 +127,7 @@ def hierarchy(netlist_text):
             line = " ".join(words[:-1] + [f"falran_tile_{words[0][2:]}"])
         core.append(line)
     parts.append("\n".join(core))
-    return "\n".join(parts), probes
+    return "\n".join(parts), probes, extracted
 
 
 def core_deck(header, netlist, vdd, offsets, title, copies, probes, nominal, clock, t_stop, t_max, measures):
@@ -157,10 +158,7 @@ def main():
     text = netlist.read_text()
 
     # the half-circuit noise uses the schematic falran_unit, also when the tiles are extracted
-    cells = netlist
-    if ".subckt falran_unit" not in text.lower():
-        cells = work / "entropy_cells.spice"
-        cells.write_text(text + "\n" + (ROOT / "cells/falran_unit.spice").read_text())
+    cells = halfnoise.with_schematic_unit(netlist, work / "entropy_cells.spice")
     noise = halfnoise.measure(header, cells, vdd, work)
     sigma_n = noise["sigma_noise"]
     print(f"trip_v = {noise['vm']:.6f}")
@@ -170,10 +168,10 @@ def main():
     print(f"noise_band_ghz = {noise['f_hi'] * 1e-9:.4f}")
     print(f"sigma_noise_mv = {sigma_n * 1e3:.5f}")
 
-    copies_text, probes = hierarchy(text)
+    copies_text, probes, extracted = hierarchy(text)
     copies = work / "entropy_copies.spice"
     copies.write_text(copies_text)
-    print(f"tiles_extracted = {0 if 'falran_unit_0' in copies_text else 1}")
+    print(f"tiles_extracted = {int(extracted)}")
 
     edge = f"pwl(0 0 {T_EDGE} 0 {T_EDGE + 200e-12} {{vdd}})"
     one_edge = [f"meas tran q{k} find v(xcore.q{k}) at={T_SAMPLE}" for k in range(64)]

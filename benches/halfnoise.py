@@ -92,6 +92,19 @@ def series_unit(unit_lines, name, a_source, b_source=None):
     return "\n".join(out)
 
 
+def with_schematic_unit(netlist, path):
+    """The run's leaf cells with the schematic falran_unit. Where the tile is extracted (flat, no
+    falran_unit), the leaf cells and cells/falran_unit.spice are written to path and path is returned:
+    the half-circuit noise, the S-curve and regen's calibration pair use the schematic unit."""
+    netlist = Path(netlist)
+    text = netlist.read_text()
+    if ".subckt falran_unit" in text.lower():
+        return netlist
+    path = Path(path)
+    path.write_text(text + "\n" + (Path(__file__).resolve().parents[1] / "cells/falran_unit.spice").read_text())
+    return path
+
+
 def series_tile(tile_lines, name, a_sources):
     """A copy of the flat falran_tile extracted from the layout, named name, with a voltage source in
     series with NAND A's matched gates of each unit u in a_sources (they see xu<u>_n2 + va) and a 0 V

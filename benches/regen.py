@@ -56,7 +56,6 @@ DROOP_PCT = float(sys.argv[sys.argv.index("--droop-pct") + 1]) if "--droop-pct" 
 RAIL = VDD * (1 - DROOP_PCT / 100)
 
 
-ROOT = Path(__file__).resolve().parents[1]
 # The tile under test is the schematic (falran_tile with falran_unit inside) or, in the tile's own
 # configuration, the flat netlist extracted from its layout, whose unit nodes are xu<k>_n1 (signoff
 # names x1/n as x1_n). The half-circuit noise (step count, sigma unit) and the calibration pair use
@@ -73,11 +72,7 @@ def tnode(k, n):
 def unit_cells():
     """A netlist file that holds the schematic falran_unit (and the leaf cells of the run); written
     once a run."""
-    if not EXTRACTED:
-        return NETLIST
-    path = WORK / "regen_cells.spice"
-    path.write_text(NETLIST.read_text() + "\n" + (ROOT / "cells/falran_unit.spice").read_text())
-    return path
+    return halfnoise.with_schematic_unit(NETLIST, WORK / "regen_cells.spice")
 
 
 CAL_OFFSET = 2e-3                  # planted gate offset of the calibration copy (V)

@@ -33,7 +33,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import falran_meas as meas  # noqa: E402
 import halfnoise  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 CYCLES = 500
 PILOT_CYCLES = 100
 PILOT_K = [-3.0, -1.5, 0.0, 1.5, 3.0]
@@ -110,22 +109,13 @@ def probit(p):
     return (lo + hi) / 2
 
 
-def schematic_cells(netlist, work):
-    """The leaf cells with the schematic falran_unit: where the tile is extracted (flat), the check
-    runs on the schematic unit, the circuit whose half the .noise estimate is taken from."""
-    netlist = Path(netlist)
-    if ".subckt falran_unit" in netlist.read_text().lower():
-        return netlist
-    cells = Path(work) / "scurve_cells.spice"
-    cells.write_text(netlist.read_text() + "\n" + (ROOT / "cells/falran_unit.spice").read_text())
-    return cells
-
-
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     work = Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    netlist = schematic_cells(Path(os.environ["SIGNOFF_NETLIST"]).resolve(), work)
+    # where the tile is extracted, the check runs on the schematic unit, whose half the .noise
+    # estimate is taken from
+    netlist = halfnoise.with_schematic_unit(Path(os.environ["SIGNOFF_NETLIST"]).resolve(), work / "scurve_cells.spice")
     noise = halfnoise.measure(header, netlist, vdd, work)
     print(f"sigma_noise_mv = {noise['sigma_noise'] * 1e3:.5f}")
     measure(header, netlist, vdd, work, noise)
@@ -133,7 +123,7 @@ def main():
 
 def measure(header, netlist, vdd, work, noise, say=print):
     """The transient S-curve on the schematic unit; prints its figures and returns sigma_transient (V).
-    netlist must hold falran_unit (schematic_cells)."""
+    netlist must hold falran_unit (halfnoise.with_schematic_unit)."""
     sigma_v = noise["sigma_noise"]
     ts = 1 / (2 * noise["f_hi"])
     noise_std = noise["sigma_single"] / math.sqrt(in_band_share())
