@@ -1,6 +1,6 @@
 # Falran: set-up, the project's own tests, and the sign-off run.
 #   make signoff   set up, then run the whole sign-off, both configurations (prints the wall times and the pending list)
-#   make test      the project's own tests (measurement code)
+#   make test      the project's own tests (model, measurement code, cocotb cases, the tile's drawn diffusion)
 #   make layout    the drawn tile, build/gds/falran_tile.gds (layout/tile.py)
 
 SHELL := bash
@@ -18,8 +18,13 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
-test: setup
-	$(VENV)/bin/python -m pytest -q tests
+# The tests read the drawn tile and its extraction (design-review D38: tests/test_diffusion.py).
+test: setup layout build/extracted/falran_tile.spice
+	$(VENV)/bin/python -m pytest -q -rx tests
+
+# The tile as signoff extracts it (Magic, capacitance only), for the diffusion count's comparison.
+build/extracted/falran_tile.spice: build/gds/falran_tile.gds signoff/falran_tile.toml
+	signoff extract signoff/falran_tile.toml falran_tile
 
 # The sign-off: only a last line of SIGNOFF PASS is signed off; OPEN means every miss is on signoff/pending.
 # Both configurations at once, so that the tile's runs fill the cores that the macro's long tail leaves
@@ -33,8 +38,10 @@ signoff: setup layout
 	wait; tile=$$(cat build/signoff-tile.rc); \
 	echo "--- signoff run signoff/falran_tile.toml ---"; cat build/signoff-tile.log; \
 	echo "signoff wall time, both: $$(( $$(date +%s) - start )) s"; \
+	echo "--- each bench's share (tools/shares.py, from the run folders) ---"; \
+	$(VENV)/bin/python tools/shares.py build/signoff/falran build/signoff/falran_tile; shares=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
-	[ $$status -eq 0 ] && [ "$$tile" = 0 ]
+	[ $$status -eq 0 ] && [ "$$tile" = 0 ] && [ $$shares -eq 0 ]
 
 # The drawn tile: klayout.db with the kit's technology, no user settings needed (CI runs it with an empty HOME).
 layout: build/gds/falran_tile.gds

@@ -9,6 +9,8 @@ import math
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -50,6 +52,25 @@ def run_ngspice(deck, log=None, timeout_s=3600):
     if found := errors(text):
         raise MeasureError(f"{deck.name}: {found[0]}; see {log}")
     return text
+
+
+class Tally:
+    """The ngspice runs of one bench and their seconds (each run is one thread, so the seconds are
+    core-seconds), for the sign-off's share table. run() is run_ngspice, counted; safe across threads."""
+
+    def __init__(self):
+        self.runs = 0
+        self.seconds = 0.0
+        self._lock = threading.Lock()
+
+    def run(self, deck, log=None, timeout_s=3600):
+        start = time.monotonic()
+        try:
+            return run_ngspice(deck, log, timeout_s)
+        finally:
+            with self._lock:
+                self.runs += 1
+                self.seconds += time.monotonic() - start
 
 
 def values(text, wanted=()):

@@ -15,6 +15,10 @@ From one nominal deck (the kit's mismatch coefficients set to zero after the hea
 - the input-referred noise density at the cross-coupled node from .noise, integrated from half the
   clock rate to 1/(4 tau), its variance doubled for the differential pair.
 It is an estimate for a clocked circuit: the latch is not at a DC trip point while it resolves.
+
+measure() takes the schematic falran_unit (regen's step count and the S-curve's reference);
+measure_tile() the same half-circuit in each position of the flat tile extracted from the layout,
+with its drawn wires and its q loaded as in falran_core (the entropy bench's noise, D32).
 """
 
 import math
@@ -105,6 +109,21 @@ def with_schematic_unit(netlist, path):
     return path
 
 
+def _tile_side(words, u):
+    """Which matched pair of unit u of the flat extracted tile a MOS line belongs to: "a" for NAND A's
+    (gate xu<u>_n2, drain or source xu<u>_n1; Magic orders drain and source freely), "b" for NAND
+    B's (gate xu<u>_n1, drain or source xu<u>_n2), else None."""
+    if not (words and words[0][0].lower() == "x" and len(words) > 5):
+        return None
+    d, g, s = words[1:4]
+    n1, n2 = f"xu{u}_n1", f"xu{u}_n2"
+    if g == n2 and n1 in (d, s):
+        return "a"
+    if g == n1 and n2 in (d, s):
+        return "b"
+    return None
+
+
 def series_tile(tile_lines, name, a_sources):
     """A copy of the flat falran_tile extracted from the layout, named name, with a voltage source in
     series with NAND A's matched gates of each unit u in a_sources (they see xu<u>_n2 + va) and a 0 V
@@ -122,21 +141,68 @@ def series_tile(tile_lines, name, a_sources):
             for u, source in a_sources.items():
                 out += [f"va{u} xu{u}_n2s xu{u}_n2 {source}", f"vb{u} xu{u}_n1s xu{u}_n1 dc 0"]
             continue
-        if words and words[0][0].lower() == "x" and len(words) > 5:
-            d, g, s = words[1:4]
-            for u in a_sources:
-                n1, n2 = f"xu{u}_n1", f"xu{u}_n2"
-                if g == n2 and n1 in (d, s):
-                    words[2] = f"xu{u}_n2s"
-                    matched[u].append((words[0].lower(), "nmos" if "nmos" in words[5] else "pmos"))
-                elif g == n1 and n2 in (d, s):
-                    words[2] = f"xu{u}_n1s"
-                    moved_b[u] += 1
-            line = " ".join(words)
-        out.append(line)
+        for u in a_sources:
+            side = _tile_side(words, u)
+            if side == "a":
+                words[2] = f"xu{u}_n2s"
+                matched[u].append((words[0].lower(), "nmos" if "nmos" in words[5] else "pmos"))
+            elif side == "b":
+                words[2] = f"xu{u}_n1s"
+                moved_b[u] += 1
+        out.append(" ".join(words) if words and words[0][0].lower() == "x" else line)
     if any(len(devices) != 2 for devices in matched.values()) or any(n != 2 for n in moved_b.values()):
         raise meas.MeasureError(f"extracted tile: matched devices per unit {matched}, NAND B {moved_b}; not two each")
     return "\n".join(out), matched
+
+
+def open_tile(tile_lines, name, positions):
+    """A copy of the flat extracted falran_tile, named name, whose units in positions have their loop
+    opened: NAND A's matched gates moved from xu<u>_n2 to a new last port vin<u>. Everything else
+    (NAND B, the buffers, the other units, every wire capacitor) stays in place, so n1 of an opened
+    unit keeps its drawn load and n2 is driven by NAND B from it, as in the schematic half-circuit.
+
+    Ports: those of falran_tile, then vin<u> for each u in positions."""
+    out, moved = [], {u: 0 for u in positions}
+    for line in tile_lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if words[2:] != ["ck", *[f"q{k}" for k in range(8)], "vdds", "vnw", "vss"]:
+                raise meas.MeasureError(f"falran_tile has ports {words[2:]}, not ck q0 .. q7 vdds vnw vss")
+            out.append(" ".join([".subckt", name, *words[2:], *[f"vin{u}" for u in positions]]))
+            continue
+        for u in positions:
+            if _tile_side(words, u) == "a":
+                words[2] = f"vin{u}"
+                moved[u] += 1
+        out.append(" ".join(words) if words and words[0][0].lower() == "x" else line)
+    if any(n != 2 for n in moved.values()):
+        raise meas.MeasureError(f"extracted tile: NAND A devices moved to vin per unit {moved}; not two each")
+    return "\n".join(out)
+
+
+def renamed_tile(tile_lines, name, units):
+    """A copy of the schematic falran_tile named name, whose instance xu<u> uses the subcircuit
+    units[u] in place of falran_unit (a unit with series sources or a planted offset); the others
+    stay falran_unit. Raises when the tile does not hold eight units xu0 .. xu7."""
+    out, found = [], set()
+    for line in tile_lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = " ".join([".subckt", name, *words[2:]])
+        elif words and words[-1] == "falran_unit" and words[0].lower().startswith("xu"):
+            u = int(words[0][2:])
+            found.add(u)
+            if u in units:
+                line = " ".join(words[:-1] + [units[u]])
+        out.append(line)
+    if found != set(range(8)):
+        raise meas.MeasureError(f"falran_tile holds units {sorted(found)}, not xu0 .. xu7")
+    return "\n".join(out)
+
+
+def is_extracted(netlist_text):
+    """Whether the run's falran_tile is the flat one extracted from the layout (no falran_unit inside)."""
+    return not any(line.split()[-1:] == ["falran_unit"] for line in subckt(netlist_text, "falran_tile"))
 
 
 def xor_input_load(node, tag, supply="vdds", ground="0"):
@@ -226,47 +292,182 @@ wrdata {folder}/half_noise.txt inoise_spectrum
 """
 
 
-def analyse(folder, vm, text):
-    """gm, a0, f_pole, tau and the integrated noise from the tables the decks wrote."""
-    held = meas.values(text, ["v(n1)", "v(xu.n1)", "v(xu.n2)"])
-    if abs(held["v(n1)"] - vm) > 2e-3:
-        raise meas.MeasureError(f"the half-circuit's operating point {held['v(n1)']:.4f} V is not its trip point {vm:.4f} V")
-    if abs(held["v(xu.n1)"] - vm) > 2e-3 or abs(held["v(xu.n2)"] - vm) > 2e-3:
-        raise meas.MeasureError(f"the closed unit did not settle at its metastable point ({held['v(xu.n1)']:.4f} V, "
-                                f"{held['v(xu.n2)']:.4f} V against {vm:.4f} V)")
-    gm_rows = meas.read_table(Path(folder) / "half_gm.txt", 2)
+def first_below(rows, level):
+    """The first frequency of rows (f, magnitude) at or below level (the landed, coarse reading)."""
+    return next((f for f, g in rows if g <= level), None)
+
+
+def crossing_below(rows, level):
+    """The frequency where rows (f, magnitude) first fall to level, interpolated on log f between
+    the two points around it: the sweep's 40 points a decade would step tau by 6%."""
+    for (fa, ga), (fb, gb) in zip(rows, rows[1:]):
+        if ga > level >= gb:
+            return math.exp(math.log(fa) + (math.log(fb) - math.log(fa)) * (ga - level) / (ga - gb))
+    return first_below(rows[:1], level)
+
+
+def figures(vm, gm_rows, ac, closed, noise, below=first_below):
+    """gm, a0, f_pole, tau and the integrated noise of one half-circuit from its tables: the gm sweep
+    (vin, i(vhold)) of three points, the open-loop gain (f, |v(n1)/vin|), the closed unit's
+    differential impedance (f, |z|) and the input-referred density (f, V/sqrt(Hz))."""
     if len(gm_rows) != 3:
         raise meas.MeasureError(f"the gm sweep has {len(gm_rows)} points, not 3")
     gm = abs(gm_rows[2][1] - gm_rows[0][1]) / (gm_rows[2][0] - gm_rows[0][0])
-    ac = meas.read_table(Path(folder) / "half_ac.txt", 2)
     a0 = ac[0][1]
     if not a0 > 1.05:
         raise meas.MeasureError(f"the open-loop gain at the trip point is {a0:.3f}: no regeneration")
-    f_pole = next((f for f, g in ac if g <= a0 / math.sqrt(2)), None)
+    f_pole = below(ac, a0 / math.sqrt(2))
     if f_pole is None:
         raise meas.MeasureError("the open-loop gain never falls 3 dB below its low-frequency value")
-    closed = meas.read_table(Path(folder) / "unit_ac.txt", 2)
     z0 = closed[0][1]
-    f_regen = next((f for f, z in closed if z <= z0 / math.sqrt(2)), None)
+    f_regen = below(closed, z0 / math.sqrt(2))
     if f_regen is None:
         raise meas.MeasureError("the closed unit's differential impedance never falls 3 dB")
     tau = 1 / (2 * math.pi * f_regen)
-    noise = meas.read_table(Path(folder) / "half_noise.txt", 2)
     f_hi = 1 / (4 * tau)
     single = meas.integrate_density([f for f, _ in noise], [d for _, d in noise], F_CLOCK / 2, f_hi)
-    return {"gm": gm, "a0": a0, "f_pole": f_pole, "tau_open": 1 / (2 * math.pi * f_pole * (a0 - 1)), "tau": tau, "f_hi": f_hi,
-            "sigma_single": single, "sigma_noise": math.sqrt(2) * single}
+    return {"vm": vm, "gm": gm, "a0": a0, "f_pole": f_pole, "tau_open": 1 / (2 * math.pi * f_pole * (a0 - 1)),
+            "tau": tau, "f_hi": f_hi, "sigma_single": single, "sigma_noise": math.sqrt(2) * single}
 
 
-def measure(header, netlist, vdd, folder):
-    """Run both decks in folder; return the figures of analyse()."""
+def check_held(vm, half, closed_n1, closed_n2, where=""):
+    """The small-signal deck's operating point: the open half-circuit's n1 at its trip point vm, and
+    the closed unit's two nodes at its metastable point, each within 2 mV; else the figures would be
+    taken elsewhere on the curve."""
+    if abs(half - vm) > 2e-3:
+        raise meas.MeasureError(f"{where}the half-circuit's operating point {half:.4f} V is not its trip point {vm:.4f} V")
+    if abs(closed_n1 - vm) > 2e-3 or abs(closed_n2 - vm) > 2e-3:
+        raise meas.MeasureError(f"{where}the closed unit did not settle at its metastable point ({closed_n1:.4f} V, "
+                                f"{closed_n2:.4f} V against {vm:.4f} V)")
+
+
+def analyse(folder, vm, text):
+    """The figures of the schematic half-circuit from the tables its decks wrote."""
+    held = meas.values(text, ["v(n1)", "v(xu.n1)", "v(xu.n2)"])
+    check_held(vm, held["v(n1)"], held["v(xu.n1)"], held["v(xu.n2)"])
+    folder = Path(folder)
+    return figures(vm, meas.read_table(folder / "half_gm.txt", 2), meas.read_table(folder / "half_ac.txt", 2),
+                   meas.read_table(folder / "unit_ac.txt", 2), meas.read_table(folder / "half_noise.txt", 2))
+
+
+def measure(header, netlist, vdd, folder, run=meas.run_ngspice):
+    """The schematic falran_unit's half-circuit: run both decks in folder; return the figures of
+    figures(). run is the ngspice runner (meas.run_ngspice, or a Tally's run that counts)."""
     folder = Path(folder)
     first = folder / "half_dc.sp"
     first.write_text(deck(header, netlist, vdd, folder))
-    meas.run_ngspice(first)
+    run(first)
     vm = trip_point(meas.read_table(folder / "half_dc.txt", 2))
     second = folder / "half_ss.sp"
     second.write_text(small_signal_deck(header, netlist, vdd, vm, folder))
-    figures = analyse(folder, vm, meas.run_ngspice(second))
-    figures["vm"] = vm
-    return figures
+    return analyse(folder, vm, run(second))
+
+
+# The half-circuit on the extracted tile (design-review D32). The schematic falran_unit lost its wire
+# loads when the tile was drawn (the extracted tile carries about 3.8 fF on each cross-coupled node);
+# the offsets are bisected on the extracted tile, so the noise and tau that set their unit and the
+# model's noise come from the same drawn circuit.
+POSITIONS = range(8)
+OPEN_TILE = "falran_tile_half"
+
+
+def pairs(path, count):
+    """The count tables (x, y) of an ngspice `wrdata` of count vectors under wr_singlescale
+    (columns x y1 y2 ...)."""
+    rows = meas.read_table(path, count + 1)
+    return [[(row[0], row[1 + k]) for row in rows] for k in range(count)]
+
+
+def tile_q_loads(instance, supply="vdds", ground="0"):
+    """Each q of tile instance `instance` (nets <instance>q<k>) loaded as in falran_core: one XOR
+    input (drawn as the unit's own dummy, xor_input_load) and the core's 4 fF wire cwq."""
+    lines = []
+    for k in POSITIONS:
+        node = f"{instance}q{k}"
+        lines += [*xor_input_load(node, f"l{instance}{k}", supply, ground), f"cw{instance}q{k} {node} {ground} 4f"]
+    return lines
+
+
+def tile_instance(instance, vnw, model, extra=()):
+    return " ".join([instance, "ck", *[f"{instance}q{k}" for k in POSITIONS], "vdds", vnw, "0", *extra, model])
+
+
+def tile_dc_deck(header, netlist, vdd, folder):
+    """The eight half-circuits of the extracted tile, loops open, all vin<u> on one swept source."""
+    half = open_tile(subckt(Path(netlist).read_text(), "falran_tile"), OPEN_TILE, POSITIONS)
+    outputs = " ".join(f"v(xh.xu{u}_n1)" for u in POSITIONS)
+    return "\n".join([
+        "* falran tile half-circuits: trip point of each position (DC, ck high, loops open)",
+        f".include {header}", NOMINAL, f".include {netlist}", half,
+        f"vsup vdds 0 {vdd}", "xnw vdds vnw 0 falran_nwbias", f"vck ck 0 {vdd}", f"vin vin 0 dc {vdd / 2}",
+        tile_instance("xh", "vnw", OPEN_TILE, ["vin"] * len(POSITIONS)), *tile_q_loads("xh"),
+        # 1 pA/V from every node to ground, as in the whole-macro decks: without it the sweep stopped
+        # at vin = 0.6465 V at ff_cold on the second seed ("timestep too small", node xnw.vr; CI run),
+        # and with it the same deck swept through (Design failures)
+        ".option rshunt=1e12",
+        ".control", "set num_threads=1", "set wr_singlescale", f"dc vin 0 {vdd} 0.5m",
+        f"wrdata {folder}/tile_dc.txt {outputs}", ".endc", ""])
+
+
+def tile_small_signal_deck(header, netlist, vdd, vms, folder):
+    """gm, open-loop gain and noise of each position's half-circuit at its own trip point vms[u],
+    and the closed tile's regeneration pole, on the extracted tile with its q loads."""
+    text = Path(netlist).read_text()
+    half = open_tile(subckt(text, "falran_tile"), OPEN_TILE, POSITIONS)
+    step = 1e-3
+    lines = [f"* falran tile half-circuits at their trip points {' '.join(f'{v:.6f}' for v in vms)} V",
+             f".include {header}", NOMINAL, f".include {netlist}", half, f"vsup vdds 0 {vdd}",
+             # each copy has a generator of its own, as in the schematic deck: where the wells carry
+             # forward current (ff_hot) a shared vnw would tie the copies' trip points together
+             "xnw vdds vnw 0 falran_nwbias", "xnwg vdds vnwg 0 falran_nwbias", "xnwc vdds vnwc 0 falran_nwbias",
+             f"vck ck 0 {vdd}",
+             # free outputs, for the gain and the noise; each vin at its own position's trip point
+             *[f"vin{u} vh{u} 0 dc {vms[u]:.6f} ac 1" for u in POSITIONS],
+             tile_instance("xh", "vnw", OPEN_TILE, [f"vh{u}" for u in POSITIONS]), *tile_q_loads("xh"),
+             # outputs held at the trip points, for the transconductance; one source moves every vin
+             "vgd gd 0 dc 0",
+             *[f"vgin{u} vg{u} gd dc {vms[u]:.6f}" for u in POSITIONS],
+             *[f"vhold{u} xg.xu{u}_n1 0 dc {vms[u]:.6f}" for u in POSITIONS],
+             tile_instance("xg", "vnwg", OPEN_TILE, [f"vg{u}" for u in POSITIONS]), *tile_q_loads("xg"),
+             # the closed tile at its metastable points: a differential AC current into each unit gives
+             # its regeneration pole (units of a tile couple only through their buffers, by 15 aF, so
+             # the eight are driven at once)
+             tile_instance("xc", "vnwc", "falran_tile"), *tile_q_loads("xc"),
+             *[f"iacp{u} 0 xc.xu{u}_n1 dc 0 ac 0.5" for u in POSITIONS],
+             *[f"iacn{u} xc.xu{u}_n2 0 dc 0 ac 0.5" for u in POSITIONS],
+             ".nodeset " + " ".join(f"v(xc.xu{u}_n1)={vms[u]:.6f} v(xc.xu{u}_n2)={vms[u]:.6f}" for u in POSITIONS),
+             ".control", "set num_threads=1", "set wr_singlescale", "op",
+             *[f"print v(xh.xu{u}_n1) v(xc.xu{u}_n1) v(xc.xu{u}_n2)" for u in POSITIONS],
+             f"dc vgd {-step} {step} {step}",
+             f"wrdata {folder}/tile_gm.txt " + " ".join(f"i(vhold{u})" for u in POSITIONS),
+             "ac dec 40 1e5 1e12",
+             f"wrdata {folder}/tile_ac.txt " + " ".join(f"mag(v(xh.xu{u}_n1))" for u in POSITIONS),
+             f"wrdata {folder}/tile_closed.txt " + " ".join(f"mag(v(xc.xu{u}_n1)-v(xc.xu{u}_n2))" for u in POSITIONS)]
+    for u in POSITIONS:
+        # each noise analysis makes two plots: the density of run u is noise<2u + 1>
+        lines += [f"noise v(xh.xu{u}_n1) vin{u} dec 40 1e5 1e12", f"setplot noise{2 * u + 1}",
+                  f"wrdata {folder}/tile_noise{u}.txt inoise_spectrum"]
+    return "\n".join(lines + [".endc", ""])
+
+
+def measure_tile(header, netlist, vdd, folder, run=meas.run_ngspice):
+    """The half-circuit of every position of the extracted falran_tile (loops opened one NAND A
+    each, the other half, the other units and every wire in place, q loaded as in falran_core, ck
+    high): [figures() of position u for u in 0 .. 7], tau read between the sweep's points."""
+    folder = Path(folder)
+    first = folder / "tile_dc.sp"
+    first.write_text(tile_dc_deck(header, netlist, vdd, folder))
+    run(first)
+    sweeps = pairs(folder / "tile_dc.txt", len(POSITIONS))
+    vms = [trip_point(rows) for rows in sweeps]
+    second = folder / "tile_ss.sp"
+    second.write_text(tile_small_signal_deck(header, netlist, vdd, vms, folder))
+    text = run(second)
+    held = meas.values(text, [f"v(x{t}.xu{u}_{n})" for u in POSITIONS for t, n in (("h", "n1"), ("c", "n1"), ("c", "n2"))])
+    gm_rows, ac, closed = (pairs(folder / f"tile_{name}.txt", len(POSITIONS)) for name in ("gm", "ac", "closed"))
+    out = []
+    for u in POSITIONS:
+        check_held(vms[u], held[f"v(xh.xu{u}_n1)"], held[f"v(xc.xu{u}_n1)"], held[f"v(xc.xu{u}_n2)"], f"position {u}: ")
+        noise = meas.read_table(folder / f"tile_noise{u}.txt", 2)
+        out.append(figures(vms[u], gm_rows[u], ac[u], closed[u], noise, below=crossing_below))
+    return out

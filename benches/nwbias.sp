@@ -6,9 +6,9 @@
 *   1000 .. 2400 ns  four tile clock cycles at 2.5 MHz (ck rises at 1000, 1400, 1800, 2200 ns)
 *   2400 .. 4000 ns  clock stopped (ck low, units precharged), the well settles
 *   4000 ns          header off, discharge on: VDDS falls in about 0.2 us
-* Tile clocks: one leaf-sized inverter on VDDS per tile (as the clock tree's leaves), driven by a
-* source on VDD that idles high (ck low). The first ck edge comes 0.83 to 0.87 us after VDDS reaches
-* 95%; the macro's first gclk edge is never earlier than about 0.8 us after it (two synchroniser
+* Tile clocks: falran_clktree on VDDS, its gclk from a source on VDD that idles low (ck low), as
+* falran_aon's gclk; cks carries the flop's clock input and wire (10 fF). The first ck edge comes
+* 0.83 to 0.87 us after VDDS reaches 95%; the macro's first gclk edge is never earlier than about 0.8 us after it (two synchroniser
 * flops and two low phases of the 2.5 MHz clock; 1.18 us in a hand run of benches/wake.sp at ss_cold),
 * so the figures below take t95 + 800 ns to stand for the first gclk edge.
 * wl: the well load. wl = 1 is the present tiles; wl = 3 adds 16 more tiles (clocks held low) on
@@ -29,6 +29,7 @@
 .include ../cells/falran_tile.spice
 .include ../cells/falran_power.spice
 .include ../cells/falran_nwbias.spice
+.include ../cells/falran_clktree.spice
 
 .param wl=1
 .param wload={wl}
@@ -43,22 +44,12 @@ vgs vdds vdds_nw 0
 xnw vdds_nw vnw_g 0 falran_nwbias
 vwell vnw_g vnw 0
 
-* clock: ckb idles high; eight leaf inverters on VDDS (as falran_clktree's d stage: 2u / 4u)
-vck ckb 0 pwl(0 {vdd} 1000n {vdd} 1000.2n 0 1200n 0 1200.2n {vdd} 1400n {vdd} 1400.2n 0
-+ 1600n 0 1600.2n {vdd} 1800n {vdd} 1800.2n 0 2000n 0 2000.2n {vdd} 2200n {vdd} 2200.2n 0
-+ 2400n 0 2400.2n {vdd})
-.subckt leaf a y vdds vss
-xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xp y a vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-.ends leaf
-xl0 ckb ck0 vdds 0 leaf
-xl1 ckb ck1 vdds 0 leaf
-xl2 ckb ck2 vdds 0 leaf
-xl3 ckb ck3 vdds 0 leaf
-xl4 ckb ck4 vdds 0 leaf
-xl5 ckb ck5 vdds 0 leaf
-xl6 ckb ck6 vdds 0 leaf
-xl7 ckb ck7 vdds 0 leaf
+* clock: gclk idles low (ck low); the macro's clock tree on VDDS drives the eight tiles
+vck gclk 0 pwl(0 0 1000n 0 1000.2n {vdd} 1200n {vdd} 1200.2n 0 1400n 0 1400.2n {vdd}
++ 1600n {vdd} 1600.2n 0 1800n 0 1800.2n {vdd} 2000n {vdd} 2000.2n 0 2200n 0 2200.2n {vdd}
++ 2400n {vdd} 2400.2n 0)
+xck gclk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 cks vdds 0 falran_clktree
+ccks cks 0 10f
 xt0 ck0 q0 q1 q2 q3 q4 q5 q6 q7 vdds vnw 0 falran_tile
 xt1 ck1 q8 q9 q10 q11 q12 q13 q14 q15 vdds vnw 0 falran_tile
 xt2 ck2 q16 q17 q18 q19 q20 q21 q22 q23 vdds vnw 0 falran_tile

@@ -25,7 +25,8 @@ Prints every figure as 'name = number'; tau_ps is the worst position and sign. E
 a simulation fails or a measure is missing.
 """
 
-import functools
+import argparse
+import dataclasses
 import math
 import os
 import shutil
@@ -45,89 +46,78 @@ T_STOP = 5.0e-9                    # window: tree delay, a full decision at 2 nV
 T_MAX = 2e-12                      # largest time step (ps resolution of the resolution time)
 AGREE_PCT = 10.0                   # both signs' slopes agree within this
 GATE_RAMP = 50e-12                 # the injection turns on over 50 ps from the unit's ck crossing vdd/2
-
-HEADER = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-NETLIST = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-WORK = Path(os.environ["SIGNOFF_DIR"]).resolve()
-VDD = float(os.environ["SIGNOFF_VDD"])
-# --droop-pct P: VDDS (tile, clock tree, n-well generator) P % below vdd, as at the rail's droop after a
-# clock edge in the macro, while gclk (from the always-on block) still swings the full vdd (D22)
-DROOP_PCT = float(sys.argv[sys.argv.index("--droop-pct") + 1]) if "--droop-pct" in sys.argv else 0.0
-RAIL = VDD * (1 - DROOP_PCT / 100)
-
-
-# The tile under test is the schematic (falran_tile with falran_unit inside) or, in the tile's own
-# configuration, the flat netlist extracted from its layout, whose unit nodes are xu<k>_n1 (signoff
-# names x1/n as x1_n). The half-circuit noise (step count, sigma unit) and the calibration pair use
-# the schematic unit in both cases: they set resolutions and a conversion, not tau.
-EXTRACTED = ".subckt falran_unit" not in NETLIST.read_text().lower()
-
-
-def tnode(k, n):
-    """Node n (n1, n2, na, nb) of tile position k, in the schematic or the extracted tile."""
-    return f"xt.xu{k}_{n}" if EXTRACTED else f"xt.xu{k}.{n}"
-
-
-@functools.cache
-def unit_cells():
-    """A netlist file that holds the schematic falran_unit (and the leaf cells of the run); written
-    once a run."""
-    return halfnoise.with_schematic_unit(NETLIST, WORK / "regen_cells.spice")
-
-
 CAL_OFFSET = 2e-3                  # planted gate offset of the calibration copy (V)
 PLANT_OFFSET = 2e-3                # the asymmetry planted in one position with --plant (V)
-PLANT = int(sys.argv[sys.argv.index("--plant") + 1]) if "--plant" in sys.argv else None
 
 
-def calibration_cell():
+@dataclasses.dataclass(frozen=True)
+class Setup:
+    """One run's files, supplies and options, read in main.
+
+    The tile under test is the schematic (falran_tile with falran_unit inside) or, in the tile's own
+    configuration, the flat netlist extracted from its layout, whose unit nodes are xu<k>_n1 (signoff
+    names x1/n as x1_n). The half-circuit noise (step count, sigma unit) and the calibration pair use
+    the schematic unit in both cases (cells, a netlist that holds it): they set resolutions and a
+    conversion, not tau.
+    """
+    header: Path
+    netlist: Path
+    work: Path
+    vdd: float
+    rail: float            # VDDS: vdd less the droop of --droop-pct
+    plant: int | None      # the position given a planted offset with --plant, or None
+    extracted: bool
+    cells: Path
+
+    def tnode(self, k, n):
+        """Node n (n1, n2, na, nb) of tile position k, in the schematic or the extracted tile."""
+        return f"xt.xu{k}_{n}" if self.extracted else f"xt.xu{k}.{n}"
+
+    def n1(self, k):
+        """n1 of position k (k < UNITS) or of the calibration pair's unit k - UNITS."""
+        return self.tnode(k, "n1") if k < UNITS else f"xc{k - UNITS}.n1"
+
+    def n2(self, k):
+        return self.tnode(k, "n2") if k < UNITS else f"xc{k - UNITS}.n2"
+
+
+def calibration_cell(setup):
     """A copy of falran_unit whose NAND A sees n2 + CAL_OFFSET at its cross-coupled gates.
 
     Returns the subcircuit text (from the schematic unit, also when the tile under test is extracted),
     or None when no falran_unit can be found.
     """
     try:
-        unit = halfnoise.subckt(unit_cells().read_text(), "falran_unit")
+        unit = halfnoise.subckt(setup.cells.read_text(), "falran_unit")
     except MeasureError:
         return None
     return halfnoise.series_unit(unit, "falran_unit_cal", f"dc {CAL_OFFSET:g}")
 
 
-def planted_tile(position):
+def planted_tile(setup, position):
     """falran_tile_plant: the tile with unit `position` replaced by a copy that has PLANT_OFFSET of
     input offset (design-review D10: a planted asymmetry must leave tau unchanged)."""
-    text = NETLIST.read_text()
-    if EXTRACTED:
+    text = setup.netlist.read_text()
+    tile = halfnoise.subckt(text, "falran_tile")
+    if setup.extracted:
         # the flat extracted tile: the series source goes on NAND A's matched gates of that position
-        return halfnoise.series_tile(halfnoise.subckt(text, "falran_tile"), "falran_tile_plant",
-                                     {position: f"dc {PLANT_OFFSET:g}"})[0]
-    unit = halfnoise.series_unit(halfnoise.subckt(text, "falran_unit"), "falran_unit_plant", f"dc {PLANT_OFFSET:g}")
-    lines, moved = [], 0
-    for line in halfnoise.subckt(text, "falran_tile"):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            line = " ".join([".subckt", "falran_tile_plant", *words[2:]])
-        elif words and words[0] == f"xu{position}" and words[-1] == "falran_unit":
-            line, moved = " ".join(words[:-1] + ["falran_unit_plant"]), moved + 1
-        lines.append(line)
-    if moved != 1:
+        return halfnoise.series_tile(tile, "falran_tile_plant", {position: f"dc {PLANT_OFFSET:g}"})[0]
+    if position not in range(UNITS):
         raise MeasureError(f"falran_tile has no unit xu{position} to plant")
-    return unit + "\n" + "\n".join(lines)
+    unit = halfnoise.series_unit(halfnoise.subckt(text, "falran_unit"), "falran_unit_plant", f"dc {PLANT_OFFSET:g}")
+    return unit + "\n" + halfnoise.renamed_tile(tile, "falran_tile_plant", {position: "falran_unit_plant"})
 
 
-CAL = [None]
-
-
-def fixture(ck_source):
+def fixture(setup, ck_source):
     """Supply, clock tree or static clock, the tile under test and the loads it sees in falran_core."""
     lines = [
-        f".include {HEADER}",
-        f".include {unit_cells()}",
-        f"vdd vdds 0 {RAIL:.6f}",
+        f".include {setup.header}",
+        f".include {setup.cells}",
+        f"vdd vdds 0 {setup.rail:.6f}",
         "xnw vdds vnw 0 falran_nwbias  $ the units' n-well bias, from its generator on the same VDDS (D22)",
         ck_source,
-        *([planted_tile(PLANT)] if PLANT is not None else []),
-        "xt ck0 q0 q1 q2 q3 q4 q5 q6 q7 vdds vnw 0 " + ("falran_tile" if PLANT is None else "falran_tile_plant"),
+        *([planted_tile(setup, setup.plant)] if setup.plant is not None else []),
+        "xt ck0 q0 q1 q2 q3 q4 q5 q6 q7 vdds vnw 0 " + ("falran_tile" if setup.plant is None else "falran_tile_plant"),
         "cwck0 ck0 0 6f  $ core wire from the tree to the tile (as in falran_core)",
     ]
     for k in range(UNITS):
@@ -155,29 +145,29 @@ CAL_PAIR = "\n".join([
 ])
 
 
-def conversion():
+def conversion(setup):
     """Trip point and NAND transconductance per position, from DC with the loop held open."""
     step = 1e-3
 
     def deck(name, title, vms, control):
         lines = [f"* regen: {title}"]
-        lines += fixture(f"vck ck0 0 {RAIL:.6f}")
+        lines += fixture(setup, f"vck ck0 0 {setup.rail:.6f}")
         for k in range(UNITS):
             # n1 follows m<k>, n2 follows m<k> + del<k>: NAND A's output current against its
             # cross-coupled input, with the loop open
             lines += [f"vm{k} m{k} 0 dc {vms[k]:.6f}", f"vdel{k} m2{k} m{k} dc 0",
-                      f"e1_{k} {tnode(k, 'n1')} 0 m{k} 0 1", f"e2_{k} {tnode(k, 'n2')} 0 m2{k} 0 1"]
+                      f"e1_{k} {setup.tnode(k, 'n1')} 0 m{k} 0 1", f"e2_{k} {setup.tnode(k, 'n2')} 0 m2{k} 0 1"]
         lines += [".control", "set num_threads=1", "option reltol=1e-4"] + control + [".endc", ".end"]
-        path = WORK / name
+        path = setup.work / name
         path.write_text("\n".join(lines) + "\n")
         return run_ngspice(path)
 
     # trip point: where the current NAND A sources into n1 crosses zero, n1 = n2
     sweeps = []
     for k in range(UNITS):
-        sweeps += [f"dc vm{k} 0.05 {RAIL - 0.05:.3f} 0.002",
+        sweeps += [f"dc vm{k} 0.05 {setup.rail - 0.05:.3f} 0.002",
                    f"meas dc trip{k} when e1_{k}#branch=0 cross=1"]
-    text = deck("regen_trip.sp", "trip point of each position (DC, ck high)", [RAIL / 2] * UNITS, sweeps)
+    text = deck("regen_trip.sp", "trip point of each position (DC, ck high)", [setup.rail / 2] * UNITS, sweeps)
     got = values(text, [f"trip{k}" for k in range(UNITS)])
     vm = [got[f"trip{k}"] for k in range(UNITS)]
     # transconductance: NAND A's output current for n2 = vm +- step, n1 = vm
@@ -191,59 +181,62 @@ def conversion():
     return vm, [abs(got[f"ip{k}"] - got[f"in{k}"]) / (2 * step) for k in range(UNITS)]
 
 
-RUNS = [0]
-T_CK = [None, None]   # when ck0 and ck1 cross vdd/2 rising, from a first transient with no injection
-# cross-coupled nodes of the eight positions and of the calibration pair
-N1 = [tnode(k, "n1") for k in range(UNITS)] + ["xc0.n1", "xc1.n1"]
-N2 = [tnode(k, "n2") for k in range(UNITS)] + ["xc0.n2", "xc1.n2"]
+class Transients:
+    """The transients of the tree and tile, numbered in the order they run, with the draw
+    fingerprint of each (D11: one value in a run). cal is the calibration cell's text, or None."""
 
+    def __init__(self, setup, cal):
+        self.setup, self.cal = setup, cal
+        self.runs = 0
+        self.fingerprints = set()
 
-def transient(x, timing):
-    """One transient of the tree and tile with injections x[k] (A). Returns the printed values."""
-    RUNS[0] += 1
-    name = f"regen_{RUNS[0]:03d}"
-    lines = [f"* regen: step {RUNS[0]}, injections " + " ".join(f"{v:.6e}" for v in x)]
-    lines += fixture(TREE)
-    if CAL[0]:
-        lines += [CAL[0], CAL_PAIR]
-    else:
-        lines.append("cl1 ck1 0 201f")
-    for k, v in enumerate(x):
-        # switched on as the unit's clock crosses vdd/2: a current flowing in the precharge phase
-        # leaves an initial difference through the precharge devices' on-resistance, and its
-        # strength against a gate offset then hangs on that phase (see F2 in the notes)
-        t0 = T_CK[0] if k < UNITS else T_CK[1]
-        lines.append(f"ii{k} {N2[k]} {N1[k]} pwl(0 0 {t0:.6e} 0 {t0 + GATE_RAMP:.6e} {v:.9e})")
-    lines += [".control", "set num_threads=1", "option reltol=1e-4"]
-    # draw fingerprint: the operating point (clock low, injections still off); the stack nodes sit
-    # a threshold below the rail, so their sum moves with any device draw, and must not move here
-    lines += ["op", "let fpv = " + " + ".join(f"v({tnode(k, 'na')}) + v({tnode(k, 'nb')})" for k in range(UNITS)),
-              "print fpv"]
-    lines += [f"save v(ck0) v(ck1) v(gclk) " + " ".join(f"v({N1[k]}) v({N2[k]})" for k in range(len(x))),
-              f"tran {T_MAX:g} {T_STOP:g} 0 {T_MAX:g}",
-              "meas tran tree_rise trig v(gclk) val={} rise=1 targ v(ck0) val={} rise=1".format(VDD / 2, RAIL / 2),
-              f"meas tran tck0 when v(ck0)={RAIL / 2} rise=1",
-              f"meas tran tck1 when v(ck1)={RAIL / 2} rise=1"]
-    for k in range(len(x)):
-        lines += [f"let dd{k} = v({N1[k]}) - v({N2[k]})",
-                  f"meas tran end{k} find dd{k} at={T_STOP * 0.999:g}"]
-        if timing and k < UNITS:
-            lines += [f"let ad{k} = abs(dd{k})",
-                      f"meas tran tr{k} trig v(ck0) val={RAIL / 2} rise=1 targ ad{k} val={RAIL / 2} rise=1"]
-    lines += [".endc", ".end"]
-    deck = WORK / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    text = run_ngspice(deck)
-    wanted = ["fpv", "tree_rise", "tck0", "tck1"] + [f"end{k}" for k in range(len(x))]
-    if timing:
-        wanted += [f"tr{k}" for k in range(UNITS)]
-    got = values(text, wanted)
-    print(f"step {RUNS[0]}: fingerprint = {got['fpv']:.12e}", flush=True)
-    FINGERPRINTS.add(f"{got['fpv']:.12e}")
-    return got
-
-
-FINGERPRINTS = set()
+    def run(self, x, timing, t_ck):
+        """One transient with injections x[k] (A), switched on from t_ck[0] (the tile's units) and
+        t_ck[1] (the calibration pair), the times their clocks cross vdd/2. Returns the printed values."""
+        setup = self.setup
+        self.runs += 1
+        name = f"regen_{self.runs:03d}"
+        lines = [f"* regen: step {self.runs}, injections " + " ".join(f"{v:.6e}" for v in x)]
+        lines += fixture(setup, TREE)
+        if self.cal:
+            lines += [self.cal, CAL_PAIR]
+        else:
+            lines.append("cl1 ck1 0 201f")
+        for k, v in enumerate(x):
+            # switched on as the unit's clock crosses vdd/2: a current flowing in the precharge phase
+            # leaves an initial difference through the precharge devices' on-resistance, so its
+            # strength against a gate offset would hang on how long the precharge lasted (Design
+            # failures, "A constant injection current is no fixed measure of a gate offset")
+            t0 = t_ck[0] if k < UNITS else t_ck[1]
+            lines.append(f"ii{k} {setup.n2(k)} {setup.n1(k)} pwl(0 0 {t0:.6e} 0 {t0 + GATE_RAMP:.6e} {v:.9e})")
+        lines += [".control", "set num_threads=1", "option reltol=1e-4"]
+        # draw fingerprint: the operating point (clock low, injections still off); the stack nodes sit
+        # a threshold below the rail, so their sum moves with any device draw, and must not move here
+        lines += ["op", "let fpv = " + " + ".join(f"v({setup.tnode(k, 'na')}) + v({setup.tnode(k, 'nb')})"
+                                                   for k in range(UNITS)),
+                  "print fpv"]
+        lines += [f"save v(ck0) v(ck1) v(gclk) " + " ".join(f"v({setup.n1(k)}) v({setup.n2(k)})" for k in range(len(x))),
+                  f"tran {T_MAX:g} {T_STOP:g} 0 {T_MAX:g}",
+                  "meas tran tree_rise trig v(gclk) val={} rise=1 targ v(ck0) val={} rise=1".format(setup.vdd / 2, setup.rail / 2),
+                  f"meas tran tck0 when v(ck0)={setup.rail / 2} rise=1",
+                  f"meas tran tck1 when v(ck1)={setup.rail / 2} rise=1"]
+        for k in range(len(x)):
+            lines += [f"let dd{k} = v({setup.n1(k)}) - v({setup.n2(k)})",
+                      f"meas tran end{k} find dd{k} at={T_STOP * 0.999:g}"]
+            if timing and k < UNITS:
+                lines += [f"let ad{k} = abs(dd{k})",
+                          f"meas tran tr{k} trig v(ck0) val={setup.rail / 2} rise=1 targ ad{k} val={setup.rail / 2} rise=1"]
+        lines += [".endc", ".end"]
+        deck = setup.work / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        text = run_ngspice(deck)
+        wanted = ["fpv", "tree_rise", "tck0", "tck1"] + [f"end{k}" for k in range(len(x))]
+        if timing:
+            wanted += [f"tr{k}" for k in range(UNITS)]
+        got = values(text, wanted)
+        print(f"step {self.runs}: fingerprint = {got['fpv']:.12e}", flush=True)
+        self.fingerprints.add(f"{got['fpv']:.12e}")
+        return got
 
 
 def fit(xs, ys):
@@ -256,23 +249,46 @@ def fit(xs, ys):
     return slope, rms
 
 
-def main():
-    WORK.mkdir(parents=True, exist_ok=True)
+def read_setup(argv):
+    """The run's setup from signoff's environment and the options:
+    --droop-pct P: VDDS (tile, clock tree, n-well generator) P % below vdd, as at the rail's droop
+    after a clock edge in the macro, while gclk (from the always-on block) still swings the full vdd
+    (D22); --plant K: the bench's copy of the tile has position K replaced by a unit with a planted
+    2 mV input offset (D10)."""
+    parser = argparse.ArgumentParser(prog="regen")
+    parser.add_argument("--droop-pct", type=float, default=0.0)
+    parser.add_argument("--plant", type=int, default=None)
+    options = parser.parse_args(argv)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    work.mkdir(parents=True, exist_ok=True)
+    return Setup(header=Path(os.environ["SIGNOFF_HEADER"]).resolve(), netlist=netlist, work=work, vdd=vdd,
+                 rail=vdd * (1 - options.droop_pct / 100), plant=options.plant,
+                 extracted=".subckt falran_unit" not in netlist.read_text().lower(),
+                 # a netlist file that holds the schematic falran_unit (and the leaf cells of the run)
+                 cells=halfnoise.with_schematic_unit(netlist, work / "regen_cells.spice"))
+
+
+def main(argv=None):
+    setup = read_setup(sys.argv[1:] if argv is None else argv)
+    work = setup.work
     init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not (WORK / ".spiceinit").exists():
-        shutil.copy(init, WORK / ".spiceinit")  # loads the kit's PSP model (OSDI)
+    if not (work / ".spiceinit").exists():
+        shutil.copy(init, work / ".spiceinit")  # loads the kit's PSP model (OSDI)
     os.environ.setdefault("PDK", "ihp-sg13g2")
 
-    # the noise at the cross-coupled nodes (halfnoise.py, the same estimate as imbalance): it sets the
-    # bisection's step count and is the unit in which the positions' balance points are printed
-    noise = halfnoise.measure(HEADER, unit_cells(), RAIL, WORK)
-    print(f"extracted_tile = {1 if EXTRACTED else 0}")
-    print(f"vdds_v = {RAIL:.5f}")
+    # the noise at the cross-coupled nodes (halfnoise.measure, the schematic unit's half-circuit, as
+    # the entropy bench printed it before it took the extracted tile's): it sets the bisection's step
+    # count and is the unit in which the positions' balance points are printed, not tau
+    noise = halfnoise.measure(setup.header, setup.cells, setup.rail, work)
+    print(f"extracted_tile = {1 if setup.extracted else 0}")
+    print(f"vdds_v = {setup.rail:.5f}")
     sigma_n = noise["sigma_noise"]
     steps = math.ceil(math.log2(2 * BOUND_VOLTS / (sigma_n / RESOLUTION)))
     print(f"sigma_noise_mv = {sigma_n * 1e3:.5f}")
     print(f"bisection_steps = {steps}")
-    vm, gm = conversion()
+    vm, gm = conversion(setup)
     v_per_a = [2.0 / g for g in gm]        # differential offset (V) per ampere of injection
     for k in range(UNITS):
         print(f"pos{k}_trip_v = {vm[k]:.5f}")
@@ -280,22 +296,19 @@ def main():
         print(f"pos{k}_uv_per_na_dc = {v_per_a[k] * 1e-3:.4f}")
     print(f"uv_per_na_dc = {max(v_per_a) * 1e-3:.4f}")
 
-    cal = calibration_cell()
-    n_all = UNITS
-    if cal:
-        CAL[0] = cal
-        n_all = UNITS + 2
+    cal = calibration_cell(setup)
+    n_all = UNITS + 2 if cal else UNITS
     print(f"calibrated = {1 if cal else 0}")
+    transients = Transients(setup, cal)
 
     # when the units' clocks cross vdd/2 (injections are switched on from there)
-    T_CK[0] = T_CK[1] = T_STOP
-    got = transient([0.0] * n_all, timing=False)
-    T_CK[0], T_CK[1] = got["tck0"], got["tck1"]
-    print(f"ck_cross_ns = {T_CK[0] * 1e9:.4f}")
-    print(f"ck1_minus_ck0_ps = {(T_CK[1] - T_CK[0]) * 1e12:.3f}")
+    got = transients.run([0.0] * n_all, timing=False, t_ck=(T_STOP, T_STOP))
+    t_ck = (got["tck0"], got["tck1"])
+    print(f"ck_cross_ns = {t_ck[0] * 1e9:.4f}")
+    print(f"ck1_minus_ck0_ps = {(t_ck[1] - t_ck[0]) * 1e12:.3f}")
 
     def decide(x):
-        got = transient(x, timing=False)
+        got = transients.run(x, timing=False, t_ck=t_ck)
         return [got[f"end{k}"] > 0 for k in range(len(x))]
 
     gm_cal = gm[0]
@@ -330,7 +343,7 @@ def main():
     for sign in (1, -1):
         for dv in D_VOLTS:
             x = [b[k] + sign * dv / v_per_a[k] for k in range(UNITS)] + [0.0] * (n_all - UNITS)
-            got = transient(x, timing=True)
+            got = transients.run(x, timing=True, t_ck=t_ck)
             for k in range(UNITS):
                 if (got[f"end{k}"] > 0) != (sign > 0):
                     raise MeasureError(f"position {k} resolved the wrong way at {sign * dv:g} V")
@@ -356,18 +369,19 @@ def main():
         print(f"pos{k}_slope_mismatch_pct = {mismatch:.3f}")
         worst = max(worst, taus["pos"], taus["neg"])
         worst_mismatch = max(worst_mismatch, mismatch)
-    print(f"fingerprints_distinct = {len(FINGERPRINTS)}")
-    if len(FINGERPRINTS) != 1:
+    print(f"fingerprints_distinct = {len(transients.fingerprints)}")
+    if len(transients.fingerprints) != 1:
         raise MeasureError("the device draw changed between steps (D11)")
     print(f"slope_mismatch_pct = {worst_mismatch:.3f}")
     print(f"slopes_agree = {1 if worst_mismatch <= AGREE_PCT else 0}")
-    print(f"steps = {RUNS[0]}")
+    print(f"steps = {transients.runs}")
     print(f"tau_ps = {worst * 1e12:.3f}")
-    if PLANT is not None:
-        planted = max(pos_taus[PLANT])
-        others = max(t for k, pair in enumerate(pos_taus) if k != PLANT for t in pair)
-        print(f"plant_position = {PLANT}")
-        print(f"plant_balance_shift_uv = {(b[PLANT] - b[(PLANT + 1) % UNITS]) * v_per_a[PLANT] * 1e6:.4f}")
+    plant = setup.plant
+    if plant is not None:
+        planted = max(pos_taus[plant])
+        others = max(t for k, pair in enumerate(pos_taus) if k != plant for t in pair)
+        print(f"plant_position = {plant}")
+        print(f"plant_balance_shift_uv = {(b[plant] - b[(plant + 1) % UNITS]) * v_per_a[plant] * 1e6:.4f}")
         print(f"tau_planted_ps = {planted * 1e12:.3f}")
         print(f"tau_others_ps = {others * 1e12:.3f}")
         print(f"tau_shift_pct = {100 * abs(planted - others) / others:.4f}")

@@ -2,6 +2,12 @@
 
 Run by signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD); nominal devices.
 
+It runs on the schematic falran_unit, also where the tiles are extracted: it checks the .noise method
+(the half-circuit's density, its band and the doubling for the pair) against decisions of the same
+circuit, which five whole extracted tiles clocked 500 times would not do better for the cost. The
+entropy bench takes its noise figure from the extracted tile (halfnoise.measure_tile, D32) and runs
+this check beside it at tt, with the schematic unit's .noise figure as its reference.
+
 1. halfnoise.py gives the half-circuit's transconductance gm, the regeneration time constant tau and
    the input-referred noise at the cross-coupled node in the band from half the clock rate to
    1/(4 tau): sigma_single, and sigma_noise = sqrt(2) sigma_single for the pair.
@@ -121,9 +127,10 @@ def main():
     measure(header, netlist, vdd, work, noise)
 
 
-def measure(header, netlist, vdd, work, noise, say=print):
+def measure(header, netlist, vdd, work, noise, say=print, run=meas.run_ngspice):
     """The transient S-curve on the schematic unit; prints its figures and returns sigma_transient (V).
-    netlist must hold falran_unit (halfnoise.with_schematic_unit)."""
+    netlist must hold falran_unit (halfnoise.with_schematic_unit); noise is halfnoise.measure's on that
+    unit; run is the ngspice runner (meas.run_ngspice, or a Tally's run that counts)."""
     sigma_v = noise["sigma_noise"]
     ts = 1 / (2 * noise["f_hi"])
     noise_std = noise["sigma_single"] / math.sqrt(in_band_share())
@@ -137,7 +144,7 @@ def measure(header, netlist, vdd, work, noise, say=print):
         name = f"balance_{calls[0]:02d}"
         calls[0] += 1
         (work / f"{name}.sp").write_text(deck(header, netlist, vdd, points, 0, ts, 2, name))
-        meas.run_ngspice(work / f"{name}.sp")
+        run(work / f"{name}.sp")
         return [not d[-1] for d in decisions(work / f"{name}.txt", len(points), 2, vdd)]
 
     lo, hi = meas.bisect_all(decide, [-0.05], [0.05], STEPS)
@@ -146,7 +153,7 @@ def measure(header, netlist, vdd, work, noise, say=print):
 
     pilot = [balance + k * sigma_v for k in PILOT_K]
     (work / "pilot.sp").write_text(deck(header, netlist, vdd, pilot, noise_std, ts, PILOT_CYCLES, "pilot"))
-    meas.run_ngspice(work / "pilot.sp")
+    run(work / "pilot.sp")
     shares = [sum(got) / len(got) for got in decisions(work / "pilot.txt", len(PILOT_K), PILOT_CYCLES, vdd)]
     # P(q = 1) falls as the series offset rises: the centre is where it crosses 1/2
     crossings = [a + (b - a) * (pa - 0.5) / (pa - pb) for (a, pa), (b, pb) in zip(zip(pilot, shares), zip(pilot[1:], shares[1:]))
@@ -158,7 +165,7 @@ def measure(header, netlist, vdd, work, noise, say=print):
 
     offsets = [centre + k * sigma_v for k in K]
     (work / "noisy.sp").write_text(deck(header, netlist, vdd, offsets, noise_std, ts, CYCLES, "noisy"))
-    meas.run_ngspice(work / "noisy.sp")
+    run(work / "noisy.sp")
     picks = decisions(work / "noisy.txt", len(K), CYCLES, vdd)
     xs, ys = [], []
     for k, offset, got in zip(K, offsets, picks):

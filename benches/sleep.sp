@@ -12,7 +12,7 @@
 * idd_na: all of VDD in window A; aon_na through the core's 0 V tap on falran_aon; pwr_na through
 * the tap on falran_power (header leakage, its gates and the detector); rdy_end: rdy / vdd at the
 * end of window A (must be 0); tpd_us: the timer's delay T_pd, from en falling to its clear (the
-* architecture: at least 3 clock periods at the fastest corner, at most 10 us at the slowest).
+* see "Falran design", Modes: at least 3 clock periods at the fastest corner, at most 10 us at the slowest).
 .include core_cells.inc
 * a numerical aid: 1 pA/V from every node to ground (below any device's leakage here), and steps of at
 * most 1 ns: with the resized units the run with the clock held high stopped at the timer's clear

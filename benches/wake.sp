@@ -1,8 +1,10 @@
 * wake: from en to a ready rail, clock running (nominal), and a re-enable soon after a power-down
 *
 * Phase 1: the macro starts powered down (en low, VDDS discharged); en rises at tenr, at a phase
-* not aligned to the clock. ready_ns runs from en until rail_ok is high and VDDS stays at or above
-* 0.95 vdd at every later point of the phase (which runs on for two or more gated cycles).
+* not aligned to the clock. ready is the later of rail_ok's rise and VDDS's last rise through
+* 0.95 vdd before the power-down; ready_ns runs from en to ready. vdds_min_ready_pct is the lowest
+* VDDS from ready to the power-down (en falling at tenf), in % of vdd: "stays within 5%" is that
+* minimum, not a last crossing (design-review D34), so ready_ns is void (nan) when it is below 95.
 * trip_v is VDDS where rail_ok rises (the detector means "rail started", design-review D4);
 * vdds_first_edge is VDDS / vdd at the first gclk rising edge; droop_pct is the deepest dip of
 * VDDS below vdd from that edge to the power-down, in % of vdd (D8, D25: the clock edges' droop;
@@ -12,10 +14,16 @@
 * before the power-down at the latest en phase); bias_max_v is the largest
 * VDDS - vnw over the whole run (ramps, clock edges, power-down and re-enable); bias_min_v the
 * smallest from the first gclk edge to the power-down.
-* Phase 2 (the second review's case 1): en falls at tenf; once the last bit is handed over the
-* header opens and the rail discharges; en rises again tre after run_d has fallen. The first gclk
-* rising edge after that must find VDDS at 0.95 vdd or more: vdds_reedge is VDDS / vdd there, and
-* runts counts gclk pulses shorter than 150 ns over the whole run.
+* Phase 2 (the second review's case 1: a re-enable on a discharged rail, through the detector's
+* reset; D30): en falls at tenf; once the last bit is handed over hdr_on falls, the header opens
+* and the rail discharges. en rises again tre after hdr_on's fall, timed from the run itself by
+* the deck's re-enable timer below. reenable_after_hdr_off_ns is the time from hdr_on's fall to
+* en's rise (both at vdd/2), vdds_at_reenable is VDDS / vdd at en's rise, and
+* reenable_rail_ok_fell is 1 when rail_ok fell below vdd/2 between hdr_on's fall and en's rise
+* (0: the detector was never reset, the case did not happen, and its row fails). The first gclk
+* rising edge after the re-enable must find VDDS at 0.95 vdd or more: vdds_reedge is VDDS / vdd
+* there (nan when no gclk edge came), and runts counts gclk pulses that are not whole clock high
+* phases over the whole run.
 .include core_cells.inc
 * a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
 * nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
@@ -30,45 +38,72 @@
 .include nominal_asym.inc
 .param tenr=130n
 .param tenf=2670n
+* the re-enable comes tre after hdr_on's fall (design-review D30)
 .param tre=500n
-* en rises again tre after the header opened; the header opens at the rising edge where run_d
-* falls, two periods and a half after en falls at this phase (3.0 us here)
-.param tre_at={3000.1n + tre}
 vsup vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 200n 200p 200p 199.8n 400n)
 rclk clks clk 50
-ven en 0 pwl(0 0 {tenr} 0 {tenr+0.2n} {vdd} {tenf} {vdd} {tenf+0.2n} 0 {tre_at} 0 {tre_at+0.2n} {vdd})
+* phase 1's en: rises at tenr, falls at tenf
+ven1 pen1 0 pwl(0 0 {tenr} 0 {tenr+0.2n} {vdd} {tenf} {vdd} {tenf+0.2n} 0)
+* The re-enable timer, a stimulus of the deck (no part of the macro): ptm integrates 1 uA into
+* 1 pF (1 V a microsecond) from the moment hdr_on falls below vdd/2 after tenf, and keeps running
+* once started (ptm above 1 mV), so en's own rise, which sets hdr_on again, does not stop it. en
+* rises as a smooth step over 5 ns (5 mV of ptm, s = 3x^2 - 2x^3), through vdd/2 when ptm reaches
+* tre in microseconds. A 0.2 ns linear edge here, with no breakpoint for the integrator, stopped
+* the run at ss_cold at its corner ("timestep too small", trouble at a unit node; the sign-off's
+* deck, `signoff sim signoff/falran.toml wake --corner ss_cold`, and a 0.7 us hand run of it from
+* power-down); the smooth edge ran through.
+btm 0 ptm i = 1u * u(time - {tenf}) * max(u({0.5*vdd} - v(xcore.hdr_on)), u(v(ptm) - 1m))
+ctm ptm 0 1p
+bx px 0 v = min(max((v(ptm) - {tre*1e6} + 2.5m) / 5m, 0), 1)
+ben en 0 v = max(v(pen1), {vdd} * v(px) * v(px) * (3 - 2 * v(px)))
 vtr ptenr 0 {tenr}
 vtf ptenf 0 {tenf}
-vta ptre 0 {tre_at}
 xcore clk en raw rdy vdd 0 falran_core
 craw raw 0 5f
 crdy rdy 0 5f
-.tran 0.5n 5.6u 0 1n
+* 6 us: the re-enable lands near 3.9 us and its first gclk edge some 1.2 to 1.6 us later
+.tran 0.5n 6u 0 1n
 
 .control
 set num_threads=1
-save v(vdd) v(ptenr) v(ptenf) v(ptre) v(xcore.vdds) v(xcore.rail_ok) v(xcore.gclk) v(rdy) v(xcore.hdr_on) v(xcore.vnw)
+save v(vdd) v(ptenr) v(ptenf) v(en) v(xcore.vdds) v(xcore.rail_ok) v(xcore.gclk) v(rdy) v(xcore.hdr_on) v(xcore.vnw)
 run
 let vd = v(vdd)[0]
 let vth = 0.5 * vd
 let v95 = 0.95 * vd
 let ten = v(ptenr)[0]
 let toff = v(ptenf)[0]
-let tre = v(ptre)[0]
+* every measure starts from a sentinel (-1), as a failed meas keeps the old value; bad counts the
+* measures of phase 1 that failed, and voids its figures
+let bad = 0
 * phase 1
+let trok = -1
 meas tran trok when v(xcore.rail_ok)=$&vth rise=1
+let vtrip = -1
 meas tran vtrip find v(xcore.vdds) when v(xcore.rail_ok)=$&vth rise=1
+let t95 = -1
 meas tran t95 when v(xcore.vdds)=$&v95 rise=last from=$&ten to=$&toff
+let tg1 = -1
 meas tran tg1 when v(xcore.gclk)=$&vth rise=1
-meas tran vfirst find v(xcore.vdds) at=$&tg1
+let tg3 = -1
+meas tran tg3 when v(xcore.gclk)=$&vth rise=3
+if (trok < 0) | (vtrip < 0) | (t95 < 0) | (tg1 < 0) | (tg3 < 0)
+  let bad = 1
+  echo "wake: rail_ok, VDDS at 95% or three gclk edges missing in phase 1"
+  let tg1 = toff - 2e-9
+  let tg3 = toff - 1e-9
+end
 let tready = t95
 if trok > t95
   let tready = trok
 end
+* the lowest VDDS from ready to the power-down (D34)
+let vready = -1
+meas tran vready min v(xcore.vdds) from=$&tready to=$&toff
+meas tran vfirst find v(xcore.vdds) at=$&tg1
 meas tran vafter min v(xcore.vdds) from=$&tg1 to=$&toff
 * the n-well bias
-meas tran tg3 when v(xcore.gclk)=$&vth rise=3
 let tb1 = tg1 - 1e-9
 let tb3 = tg3 - 1e-9
 meas tran vnw1 find v(xcore.vnw) at=$&tb1
@@ -79,22 +114,43 @@ meas tran bmin min bias from=$&tb1 to=$&toff
 let vnw_first_edge_mv = abs(vnw1 - vnw3) * 1000
 let bias_max_v = bmax
 let bias_min_v = bmin
+let vdds_min_ready_pct = vready / vd * 100
 let ready_ns = (tready - ten) * 1e9
 let trip_v = vtrip
 let vdds_first_edge = vfirst / vd
 let droop_pct = (vd - vafter) / vd * 100
-* phase 2: the first gclk rising edge after the re-enable
-meas tran tgre when v(xcore.gclk)=$&vth rise=1 td=$&tre
-meas tran vre find v(xcore.vdds) at=$&tgre
-meas tran vlow min v(xcore.vdds) from=$&toff to=$&tre
+* phase 2: hdr_on's fall after tenf, en's rise after it (the timer's), rail_ok in between, and the
+* first gclk rising edge after the re-enable
+let thoff = -1
+meas tran thoff when v(xcore.hdr_on)=$&vth fall=1 from=$&toff
+let tre = -1
+meas tran tre when v(en)=$&vth rise=1 from=$&toff
+let vre0 = -1
+let tokf = -1
+let tgre = -1
+let vre = -1
+if (thoff > 0) & (tre > thoff)
+  meas tran vre0 find v(xcore.vdds) at=$&tre
+  meas tran tokf when v(xcore.rail_ok)=$&vth fall=1 from=$&thoff to=$&tre
+  meas tran tgre when v(xcore.gclk)=$&vth rise=1 from=$&tre
+  if tgre > tre
+    meas tran vre find v(xcore.vdds) at=$&tgre
+  end
+end
+let reenable_after_hdr_off_ns = (tre - thoff) * 1e9
+let vdds_at_reenable = vre0 / vd
+let reenable_rail_ok_fell = 0
+if tokf > 0
+  let reenable_rail_ok_fell = 1
+end
+let reedge_after_reenable_ns = (tgre - tre) * 1e9
 let vdds_reedge = vre / vd
-let vdds_at_reenable = vlow / vd
 * runts: in each high phase of clk, gclk is low throughout or high throughout (5 ns from the
 * edges); in each low phase it stays low. Anything else is a runt.
 let runts = 0
 let ngclk = 0
 let k = 0
-while k < 13
+while k < 14
   let th0 = 205.1e-9 + 400e-9 * k
   let th1 = th0 + 190e-9
   let tl0 = th1 + 10e-9
@@ -114,15 +170,44 @@ while k < 13
   end
   let k = k + 1
 end
-echo "ready_ns = $&ready_ns"
-echo "trip_v = $&trip_v"
-echo "vdds_first_edge = $&vdds_first_edge"
-echo "droop_pct = $&droop_pct"
-echo "vnw_first_edge_mv = $&vnw_first_edge_mv"
+echo "vdds_min_ready_pct = $&vdds_min_ready_pct"
+if (bad > 0) | (vready < v95)
+  echo "wake: VDDS below 95% after ready, or phase 1 incomplete: ready_ns is void"
+  echo "ready_ns = nan"
+else
+  echo "ready_ns = $&ready_ns"
+end
+if bad > 0
+  echo "trip_v = nan"
+  echo "vdds_first_edge = nan"
+  echo "droop_pct = nan"
+  echo "vnw_first_edge_mv = nan"
+  echo "bias_min_v = nan"
+else
+  echo "trip_v = $&trip_v"
+  echo "vdds_first_edge = $&vdds_first_edge"
+  echo "droop_pct = $&droop_pct"
+  echo "vnw_first_edge_mv = $&vnw_first_edge_mv"
+  echo "bias_min_v = $&bias_min_v"
+end
 echo "bias_max_v = $&bias_max_v"
-echo "bias_min_v = $&bias_min_v"
-echo "vdds_reedge = $&vdds_reedge"
-echo "vdds_at_reenable = $&vdds_at_reenable"
+if (thoff > 0) & (tre > thoff)
+  echo "reenable_after_hdr_off_ns = $&reenable_after_hdr_off_ns"
+  echo "vdds_at_reenable = $&vdds_at_reenable"
+else
+  echo "wake: no fall of hdr_on after tenf followed by a re-enable"
+  echo "reenable_after_hdr_off_ns = nan"
+  echo "vdds_at_reenable = nan"
+end
+echo "reenable_rail_ok_fell = $&reenable_rail_ok_fell"
+if tgre > tre
+  echo "reedge_after_reenable_ns = $&reedge_after_reenable_ns"
+  echo "vdds_reedge = $&vdds_reedge"
+else
+  echo "wake: no gclk edge after the re-enable"
+  echo "reedge_after_reenable_ns = nan"
+  echo "vdds_reedge = nan"
+end
 echo "gclk_pulses = $&ngclk"
 echo "runts = $&runts"
 .endc

@@ -1,6 +1,6 @@
 * falran_aon: always-on control of the Falran macro, on VDD (IHP SG13G2)
 * Clock entry, en and rail_ok synchronisers, rail_good, ICG latch (run), run_d, power-down
-* timer, header and discharge requests, output clamp. See the Falran architecture, Modes (D1 to D4, D6, D7).
+* timer, header and discharge requests, output clamp. See "Falran design", Modes (D1 to D4, D6, D7).
 *
 * Ports: en      in   macro enable, any phase
 *        clk     in   2.5 MHz clock (50 ohm, 200 ps edges)
@@ -25,9 +25,9 @@
 *   low phase after rail_good rises, i.e. the second low phase after rok_s2 rises.
 *   gclk = clk AND run (NOR of ckn and NOT run): run moves only while clk is low.
 *   run_d: flop on the rising clk edge of run, cleared by the timer. rdy = run_d, raw = sq AND run_d.
-*   Timer: while en is low a 80 um long PMOS charges a 32 um2 MOS capacitor; after T_pd (1.71 us
-*   ff_cold, 2.21 ff_hot, 2.81 tt, 3.52 ss_cold; >= 3 periods) clr rises and clears en_s1,
-*   en_s2, run and run_d,
+*   Timer: while en is low a 80 um long PMOS charges a 32 um2 MOS capacitor; after T_pd (at least
+*   3 clock periods at the fastest corner, at most 10 us at the slowest; measured at xpt1 below)
+*   clr rises and clears en_s1, en_s2, run and run_d,
 *   so the macro also powers down with the clock stopped at either level or after a VDD ramp
 *   (D3). No static current: every node rests at a rail.
 *   Entry edge: when en rises with clk low the NOR opens and makes an internal falling edge;
@@ -35,7 +35,7 @@
 *   rail_good is still 0, so no gclk can come before rail_good has been re-synchronised.
 *
 * Devices: every device is always on. PMOS L = 0.26 um, NMOS L = 0.13 um, W minimum 0.15 um
-* unless said. The architecture plans L >= 0.26 um for always-on devices, to leak less; on this kit
+* unless said. The design chapter ("Falran design", What it is) plans L >= 0.26 um for always-on devices, to leak less; on this kit
 * the lv NMOS does the opposite (narrow-width and reverse short-channel effects): off at ff_hot,
 * W = 0.15 um, it leaks 1.1 nA at L = 0.13 um, 5.5 nA at 0.26 um and 10.5 nA at 0.5 to 1 um. With
 * the NMOS at 0.26 um this block drew 64 nA in power-down at ff_hot (budget 30 nA); at 0.13 um,
@@ -107,7 +107,7 @@ cwckn ckn vss 3f  $ wire load, removed when drawn
 * ---- power-down timer: t rises while en is low; clr = (t high), clrb = NOT clr
 * one long PMOS, not a series stack: the inner nodes of a stack float while en is high, and the
 * gate's 1 V step couples their channel charge up to a forward-biased junction above VDD
-xpt1 t en vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ ~20 nA charge; T_pd measured 1.98 (ff_cold) .. 3.99 us (ss_cold), sleep bench
+xpt1 t en vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ ~20 nA charge; T_pd 1.98 us (ff_cold) to 3.99 us (ss_cold): sleep bench (signoff sim signoff/falran.toml sleep), README
 xnt1 t en nt vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ reset in ~10 ns when en is high; stack: t high in power-down
 xnt2 nt en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ stack
 xct vdd t vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 32 um2 timer capacitor, PMOS inverted; no field when t = vdd

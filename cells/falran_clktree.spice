@@ -2,70 +2,79 @@
 * Every leaf is four inverters deep (even: outputs in phase with gclk, units resolve on the rising
 * gclk edge). Stages: a (input) -> b (trunk) -> c<k> -> d<k> for ck0..ck7, and c_s -> d_s for cks.
 * Loads assumed: each ck<k> one falran_tile (16 NAND clock inputs, 195 fF as charge over swing at tt
-* with the footers of 2 um x 0.5 um, hand run) plus about 6 fF of core wire; cks the flop's clock input (about 4 fF) plus 6 fF of wire. cks's last stage
+* with the footers of 2 um x 0.5 um, hand run, and 28 fF of the drawn tile's ck wiring, 12 fF of it
+* coupled to the units' n1 and n2) plus about 6 fF of core wire; cks the flop's clock input (about 4 fF) plus 6 fF of wire. cks's last stage
 * equals the ck leaves' but its load is several times lighter, so it falls first at every corner.
+* Edge rate: the footers' weight in a unit's balance point falls as the clock edge at the units gets
+* faster (D17, D39). Every stage is twice the first cut's: `signoff sim signoff/falran.toml weights
+* --corner ss_cold` on the extracted tiles, first cut: ck 10-90% 301 ps, footer weight 1.94, threshold
+* terms 13.0 mV a unit; this tree (the same command): 184 ps, 1.52, 11.4 mV. Three times
+* the first cut is no better (193 ps, 1.58): the leaf's own drain junctions load ck. Cost: `signoff sim
+* signoff/falran.toml power --corner tt` 20.2 uW (first cut) to 21.8 and 22.1 uW, droop 3.15 to 3.36%.
+* R at ss_cold falls with it on the same draws (entropy bench: README; Design failures, "R grew
+* when the tile was extracted").
 * Junctions: ad = as = W*0.34u, pd = ps = 2*(W+0.34u).
 .subckt falran_clktree gclk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 cks vdds vss
-* a: input stage, small so gclk (driven from falran_aon) sees about 2 fF.
-xma_n a gclk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  $ light gclk load
-xma_p a gclk vdds vdds sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ 2x nmos, mid-rail trip
+* a: input stage, small so gclk (driven from falran_aon) sees about 4 fF.
+xma_n a gclk vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ light gclk load (about 4 fF)
+xma_p a gclk vdds vdds sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 2x nmos, mid-rail trip
 * b: trunk, drives nine c stages (about 30 fF with wire).
-xmb_n b a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fan-out ~5 from a; ~4.5 into the nine c stages
-xmb_p b a vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2x nmos
+xmb_n b a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ fan-out ~5 from a; ~4.5 into the nine c stages
+xmb_p b a vdds vdds sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2x nmos
 cwa a vss 1f  $ wire load, removed when drawn
 cwb b vss 4f  $ wire load, removed when drawn: trunk to the nine branches, equal taps
 * leaf ck0: c0 -> d0
-xmc0_n c0 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fan-out ~4 into d
-xmc0_p c0 b vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x nmos
-xmd0_n ck0 c0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ leaf driver: a tile (195 fF) and 6 fF of wire
-xmd0_p ck0 c0 vdds vdds sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2x nmos
+xmc0_n c0 b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fan-out ~4 into d
+xmc0_p c0 b vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2x nmos
+xmd0_n ck0 c0 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ leaf driver: a tile (195 fF of gates, 28 fF of drawn wiring) and 6 fF of core wire
+xmd0_p ck0 c0 vdds vdds sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 2x nmos
 cwc0 c0 vss 0.5f  $ wire load, removed when drawn
 * leaf ck1: c1 -> d1
-xmc1_n c1 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fan-out ~4 into d
-xmc1_p c1 b vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x nmos
-xmd1_n ck1 c1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ leaf driver: a tile (195 fF) and 6 fF of wire
-xmd1_p ck1 c1 vdds vdds sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2x nmos
+xmc1_n c1 b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fan-out ~4 into d
+xmc1_p c1 b vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2x nmos
+xmd1_n ck1 c1 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ leaf driver: a tile (195 fF of gates, 28 fF of drawn wiring) and 6 fF of core wire
+xmd1_p ck1 c1 vdds vdds sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 2x nmos
 cwc1 c1 vss 0.5f  $ wire load, removed when drawn
 * leaf ck2: c2 -> d2
-xmc2_n c2 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fan-out ~4 into d
-xmc2_p c2 b vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x nmos
-xmd2_n ck2 c2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ leaf driver: a tile (195 fF) and 6 fF of wire
-xmd2_p ck2 c2 vdds vdds sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2x nmos
+xmc2_n c2 b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fan-out ~4 into d
+xmc2_p c2 b vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2x nmos
+xmd2_n ck2 c2 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ leaf driver: a tile (195 fF of gates, 28 fF of drawn wiring) and 6 fF of core wire
+xmd2_p ck2 c2 vdds vdds sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 2x nmos
 cwc2 c2 vss 0.5f  $ wire load, removed when drawn
 * leaf ck3: c3 -> d3
-xmc3_n c3 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fan-out ~4 into d
-xmc3_p c3 b vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x nmos
-xmd3_n ck3 c3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ leaf driver: a tile (195 fF) and 6 fF of wire
-xmd3_p ck3 c3 vdds vdds sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2x nmos
+xmc3_n c3 b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fan-out ~4 into d
+xmc3_p c3 b vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2x nmos
+xmd3_n ck3 c3 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ leaf driver: a tile (195 fF of gates, 28 fF of drawn wiring) and 6 fF of core wire
+xmd3_p ck3 c3 vdds vdds sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 2x nmos
 cwc3 c3 vss 0.5f  $ wire load, removed when drawn
 * leaf ck4: c4 -> d4
-xmc4_n c4 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fan-out ~4 into d
-xmc4_p c4 b vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x nmos
-xmd4_n ck4 c4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ leaf driver: a tile (195 fF) and 6 fF of wire
-xmd4_p ck4 c4 vdds vdds sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2x nmos
+xmc4_n c4 b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fan-out ~4 into d
+xmc4_p c4 b vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2x nmos
+xmd4_n ck4 c4 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ leaf driver: a tile (195 fF of gates, 28 fF of drawn wiring) and 6 fF of core wire
+xmd4_p ck4 c4 vdds vdds sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 2x nmos
 cwc4 c4 vss 0.5f  $ wire load, removed when drawn
 * leaf ck5: c5 -> d5
-xmc5_n c5 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fan-out ~4 into d
-xmc5_p c5 b vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x nmos
-xmd5_n ck5 c5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ leaf driver: a tile (195 fF) and 6 fF of wire
-xmd5_p ck5 c5 vdds vdds sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2x nmos
+xmc5_n c5 b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fan-out ~4 into d
+xmc5_p c5 b vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2x nmos
+xmd5_n ck5 c5 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ leaf driver: a tile (195 fF of gates, 28 fF of drawn wiring) and 6 fF of core wire
+xmd5_p ck5 c5 vdds vdds sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 2x nmos
 cwc5 c5 vss 0.5f  $ wire load, removed when drawn
 * leaf ck6: c6 -> d6
-xmc6_n c6 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fan-out ~4 into d
-xmc6_p c6 b vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x nmos
-xmd6_n ck6 c6 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ leaf driver: a tile (195 fF) and 6 fF of wire
-xmd6_p ck6 c6 vdds vdds sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2x nmos
+xmc6_n c6 b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fan-out ~4 into d
+xmc6_p c6 b vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2x nmos
+xmd6_n ck6 c6 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ leaf driver: a tile (195 fF of gates, 28 fF of drawn wiring) and 6 fF of core wire
+xmd6_p ck6 c6 vdds vdds sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 2x nmos
 cwc6 c6 vss 0.5f  $ wire load, removed when drawn
 * leaf ck7: c7 -> d7
-xmc7_n c7 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fan-out ~4 into d
-xmc7_p c7 b vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x nmos
-xmd7_n ck7 c7 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ leaf driver: a tile (195 fF) and 6 fF of wire
-xmd7_p ck7 c7 vdds vdds sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2x nmos
+xmc7_n c7 b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fan-out ~4 into d
+xmc7_p c7 b vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2x nmos
+xmd7_n ck7 c7 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ leaf driver: a tile (195 fF of gates, 28 fF of drawn wiring) and 6 fF of core wire
+xmd7_p ck7 c7 vdds vdds sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 2x nmos
 cwc7 c7 vss 0.5f  $ wire load, removed when drawn
 * leaf cks: cs -> ds
-xmcs_n cs b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fan-out ~4 into d
-xmcs_p cs b vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x nmos
-xmds_n cks cs vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ same driver as the ck leaves on a lighter load (10 fF): falls first
-xmds_p cks cs vdds vdds sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2x nmos
+xmcs_n cs b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fan-out ~4 into d
+xmcs_p cs b vdds vdds sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2x nmos
+xmds_n cks cs vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ same driver as the ck leaves on a lighter load (10 fF): falls first
+xmds_p cks cs vdds vdds sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 2x nmos
 cwcs cs vss 0.5f  $ wire load, removed when drawn
 .ends falran_clktree

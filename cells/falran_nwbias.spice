@@ -16,9 +16,10 @@
 * falran_power's wake-up ramp (VDDS at 95% 30 to 65 ns after the header opens): the first cut's
 * chain (xpr 0.3u x 4u, 5.9 Mohm with about 45 fF of its own at each end) lagged the ramp, its
 * followers pulled vnw down, and the bias reached 0.52 V (tt) to 0.57 V (ff_cold) on the ramp.
-* Hand runs of the generator alone on falran_power (/work/runs/nwbias2/gen.sh, nominal), settled b
-* and power: 0.460 V, 0.26 uW (ss_cold); 0.432 V, 0.85 uW (tt); 0.426 V, 1.43 uW (ff_cold);
-* 0.407 V, 2.25 uW (ff_hot); xpr at w = 0.3u gave 0.476 V at ss_cold, 0.45u brings it to 0.46 V
+* Settled b and the block's power with the eight extracted tiles on vnw (the nwbias bench, nominal:
+* `signoff sim signoff/falran.toml nwbias --corner C --samples 0`): 0.460 V, 0.26 uW (ss_cold);
+* 0.432 V, 0.84 uW (tt); 0.426 V, 1.43 uW (ff_cold); 0.367 V, 1.73 uW (ff_hot, where the units'
+* well current lifts vnw). xpr at w = 0.3u gave about 16 mV more at ss_cold; 0.45u keeps b near 0.46 V
 * so that the first rising clock edge's kick (about 20 to 25 mV at ss_cold) stays under 0.50 V.
 * Well capacitors: xcc (VDDS to vnw, 1.75 pF) and xcg (vnw to vss, 1.25 pF). On falran_power's
 * ramp (30 to 65 ns) the output's nanoamps cannot move the well, so the split sets the bias on the

@@ -10,7 +10,7 @@
 * - tau = C / gm at the trip point (n1 = n2, ck high), near threshold at ss, 1.08 V, -40 C. The
 *   matched devices at L = 0.18 um have a lower threshold than at 0.13 um (the kit's halo devices):
 *   2 um devices 75 ps at 0.13 um, 60 to 67 ps at 0.18 um; 0.25 um gave 62 ps again.
-* - The footers (clock NMOS under the matched NMOS) weigh 1.3 to 3 times their threshold mismatch
+* - The footers (clock NMOS under the matched NMOS) weigh 1.3 to 2.5 times their threshold shift
 *   in the balance point (they decide which node starts to fall first); the weight grows about as
 *   W^0.75 and hardly with L, while tau wants W / L: so they are long (0.5 um) at W / L = 4.
 * - The buffers weigh nothing measurable (under 0.2% of their shift): their size is free.

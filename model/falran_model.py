@@ -1,4 +1,4 @@
-"""Falran's entropy model (architecture, "Model").
+"""Falran's entropy model ("Falran design", Model).
 
 For unit i of a macro, with untrimmed random offset r_i, the systematic offset s of its position in
 the tile, and the noise sigma_n at the cross-coupled nodes (all in the same unit, mV or sigmas):

@@ -1,6 +1,6 @@
-// falran_health: the SP800-90B health tests of Falran's raw bit (architecture, "Health logic").
+// falran_health: the SP800-90B health tests of Falran's raw bit ("Falran design", Health logic).
 //
-// Interface (architecture, "Modes"): at a rising clk edge where rdy is high, raw is the bit the macro
+// Interface ("Falran design", Modes): at a rising clk edge where rdy is high, raw is the bit the macro
 // captured at the previous falling edge; while rdy is low the macro clamps raw to 0. raw and rdy are
 // sampled together on the rising clk edge, with no synchroniser (design review D2), so a clamped 0 is
 // never marked valid: valid is the sampled rdy, bit the sampled raw.
@@ -22,7 +22,7 @@
 // change on the same edge that presents the bit deciding them on bit/valid. With the clock stopped in
 // power-down, alarm holds until the first edge that runs (the macro's rdy is then low) or rst_n.
 //
-// Port name: the architecture names the output `bit`, a SystemVerilog keyword. It is kept as the
+// Port name: the design chapter ("Falran design", Health logic) names the output `bit`, a SystemVerilog keyword. It is kept as the
 // escaped identifier `\bit ` (the space ends the name). It passes Icarus (-g2012), Yosys read_slang
 // and the lint of Verilator (a comment line must not start with that tool's name: it reads it as a
 // pragma). A netlist, a Verilog instance (.\bit (x)) and a cocotb handle (dut._id("bit",

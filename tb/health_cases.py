@@ -10,7 +10,7 @@ Streams come from Falran's entropy model (model/falran_model.py) with fixed seed
 
 A cycle is (raw, rdy, rst_n) as the logic samples them at one rising clk edge. The reference
 (Reference.step) is SP 800-90B, sections 4.4.1 and 4.4.2, written from the standard's pseudo-code
-with the interface and wake rules of the architecture ("Health logic", "Modes"); it gives, for each
+with the interface and wake rules of "Falran design" (Health logic, Modes); it gives, for each
 edge, the outputs (bit, valid, alarm, ready) after it.
 """
 

@@ -24,7 +24,7 @@ def test_random_part_is_mismatch_less_nominal_of_the_same_unit():
 
 
 # one unit of a flat tile as Magic writes it: drain and source in either order
-FLAT = """.subckt falran_tile ck q0 vdds vnw vss
+FLAT = """.subckt falran_tile ck q0 q1 q2 q3 q4 q5 q6 q7 vdds vnw vss
 X3 xu0_n1 xu0_n2 vdds vnw sg13_lv_pmos w=2u l=0.18u
 X19 vdds xu0_n1 xu0_n2 vnw sg13_lv_pmos w=2u l=0.18u
 X154 xu0_n1 xu0_n2 xu0_na vss sg13_lv_nmos w=2u l=0.18u

@@ -9,10 +9,12 @@ bench and OpenROAD flow, the benches, the measurement code and the sign-off conf
 
 Status: the whole macro works on transistors with its eight tiles as extracted from the drawn
 layout (layout/tile.py; DRC- and LVS-clean); the other blocks are schematics. The latch units' PMOS
-sit in an n-well forward-biased by falran_nwbias. The entropy bench measures every unit's offset
-and the noise on falran_core at every corner on two mismatch seeds and runs the model on them; the
-health logic passes its cocotb cases and its OpenROAD flow. What is not met, or found and not fixed,
-is on one list, signoff/pending.
+sit in an n-well forward-biased by falran_nwbias. The entropy bench measures every unit's offset on
+falran_core, and the noise on the extracted tile's unit, at every corner on two mismatch seeds and
+runs the model on them; the health logic passes its cocotb cases and its OpenROAD flow. Every
+locked row is met; the stretch row R <= 15 is not, at three corners on seed 1 (Design failures
+gives the cause). What is not met, not built yet, or found and not fixed, is on one list,
+signoff/pending. The blocks, ports, modes and budgets are in "Falran design" (docs/design.md).
 
 ## Block diagram
 
@@ -30,71 +32,81 @@ raw, rdy, clk ─► falran_health (SystemVerilog): RCT (41), APT (1024, 793), b
 
 ## Results
 
-Figures are from one run of `.ci/run` on a clean clone with an empty HOME ("CI run": `make test`,
-then `make signoff`, both configurations side by side on 8 cores; the macro's took 5,045 s, over
-the 60 minutes of design-review D20), unless a row names a hand run of `signoff sim` after it. The
-macro's benches simulate the eight tiles as extracted from the layout and the other blocks as
-schematics. After the CI run three benches changed, and their rows were rerun by hand with
-`signoff sim signoff/falran.toml BENCH --corner ...`: the sleep and wake decks take steps of at most
-1 ns (two runs had stopped ngspice at 2 ns), the nwbias bench no longer voids its figures when vnw
-has not settled by its first edge, and the flow bench reruns a flow that hangs in ABC (Design
-failures). "2 seeds" means the two fixed-seed mismatch instances. Rows not met are on
-signoff/pending with their reasons.
+Figures are from one run of `.ci/run` on a clean clone of commit ea29622 with an empty HOME ("CI
+run": `make test`, then `make signoff`, both configurations side by side on 8 cores, 3,427 s),
+unless a row names a hand run of `signoff sim` after it. That run ended in SIGNOFF FAIL: two
+runs stopped ngspice ("timestep too small"), cycles at ss_cold on seed 2 (26 ns after the
+re-enable) and the entropy bench's DC sweep at ff_cold on seed 2. Both decks were mended after it
+(Design failures) and rerun by hand: `signoff sim signoff/falran.toml cycles` (every row at its
+corners: all 19 runs met, ss_cold seed 2 with 0 unsettled, 0 XOR errors and 4 bits after) and `signoff sim signoff/falran.toml entropy --corner ff_cold`. The tile's tau at the droop
+was rerun by hand with VDDS 3.4% low, the droop the power bench now measures. The macro's benches
+simulate the eight tiles as extracted from the layout and the other blocks as schematics. "2
+seeds" means the two fixed-seed mismatch instances. Rows not met are on signoff/pending with their
+reasons; no configuration is signed off (SIGNOFF OPEN at best: the tile's rows wait for the drawn
+clock tree and n-well generator).
 
 | Row (specification or project) | Limit | Result | Run and corner |
 |---|---|---|---|
-| Regeneration time constant tau, extracted tile (locked) | <= 80 ps | 67.0 ps; 36.4, 23.2, 31.1 ps (with the clock-tree leaf and n-well generator as schematics: pending in the tile's configuration, not signed off) | regen, both configurations: ss_cold; tt, ff_cold, ff_hot |
-| Units settled before sampling, 12+ cycles with power-down and wake-up (locked) | = 0 | 0 unit-cycles | cycles: all four corners, 2 seeds each |
-| Sampled bit equals the XOR of the 64 units (locked) | = 0 | 0 cycles | cycles: all four corners, 2 seeds each |
-| Modelled macros at 0.5 bit or more (locked) | >= 80% | 86.8% and 95.6% (ss_cold); 94.3, 98.4 (tt); 90.2, 96.1 (ff_cold); 98.6, 99.4 (ff_hot) | entropy: each corner, 2 seeds |
-| Model agreement beyond three noise sigmas (locked) | >= 95% | 100% at every corner and seed (49 to 58 units compared) | entropy: each corner, 2 seeds |
-| Median modelled macro's min-entropy (locked, stretch) | >= 0.9 bit | 0.920 and 0.979 (ss_cold); 0.971, 0.993 (tt); 0.945, 0.981 (ff_cold); 0.994, 0.998 (ff_hot) | entropy: each corner, 2 seeds |
-| Active power (locked) | <= 25 uW | 20.2 and 20.2 uW | power: tt, 2 seeds |
+| Regeneration time constant tau, extracted tile (locked) | <= 80 ps | 66.96 ps (ss_cold); 37.0 (tt), 23.0 (ff_cold), 30.7 ps (ff_hot); measured with the clock-tree leaf and n-well generator as schematics: pending in the tile's configuration | regen, both configurations |
+| Units settled before sampling, 12+ cycles with power-down and wake-up (locked) | = 0 | 0 unit-cycles at every corner and seed; ss_cold seed 2: see the next row | cycles: all four corners, 2 seeds |
+| Sampled bit equals the XOR of the 64 units (locked) | = 0 | 0 cycles at every corner and seed; ss_cold seed 2 stopped in the CI run, 0 and 0 with 4 bits after in the mended deck | cycles; hand runs after the CI run |
+| Modelled macros at 0.5 bit or more (locked) | >= 80% | 88.4 and 96.0% (ss_cold); 95.5, 98.7 (tt); 92.3, 97.2 (ff_cold); 98.8, 99.5 (ff_hot) | entropy: each corner, 2 seeds (ff_cold seed 2: hand run) |
+| Model agreement beyond three noise sigmas (locked) | >= 95% | 100% at every corner and seed (47 to 60 units compared) | entropy |
+| Median modelled macro's min-entropy (locked, stretch) | >= 0.9 bit | 0.932 and 0.981 (ss_cold); 0.978, 0.995 (tt); 0.960, 0.987 (ff_cold); 0.996, 0.999 (ff_hot) | entropy |
+| Active power (locked) | <= 25 uW | 21.8 and 22.1 uW (8.7 and 8.8 pJ a bit) | power: tt, 2 seeds |
 | Power-down current (locked) | <= 100 nA | 40.2 nA (falran_aon 25.5) | sleep: ff_hot |
-| Wake-up: rail within 5% and detector flagged (locked) | <= 1000 ns | 68.5 ns | wake: ss_cold |
+| Wake-up: rail within 5% and detector flagged (locked) | <= 1000 ns | 68.7 ns; lowest VDDS from ready to the power-down 95.1% | wake: ss_cold |
 | Health-test alarms (locked) | = 0 misses | 0 of 13 cases | health: tt (logic, no corner) |
-| R = sigma_offset / sigma_noise, random parts (stretch, D17, D18) | <= 15 | 12.9 and **17.0** (tt); **22.3**, **16.0** (ss_cold); **19.9**, **15.5** (ff_cold); 12.3, 10.5 (ff_hot) | entropy: each corner, 2 seeds |
-| Largest position offset over the measured R, tiles in falran_core (D9, D22) | <= 0.3 | 0.024 at most (0.075 to 0.275 mV, 0.10 to 0.37 noise sigma) | entropy: each corner, 2 seeds |
-| D9: yield without the position offsets; with sigma_r at the top of its 90% interval | figures | 86.7 and 95.4% without (ss_cold); 81.0 and 91.9% with sigma_r high (ss_cold) | entropy: ss_cold, 2 seeds (every corner: datasheet) |
-| D12: yield with the S-curve's noise in place of the .noise figure | figure | 85.7 and 93.9% | entropy: tt, 2 seeds |
-| D13: random parts of the nominal core through the split | = 0 | 0 in every run | entropy: each corner, 2 seeds |
-| Position offsets of the extracted tile (D22) | <= 4.5 sigma | largest 0.091 sigma (ff_cold); 0.062 (tt), 0.018 (ss_cold), 0.059 (ff_hot) | regen: each corner |
-| tau at the power bench's droop, VDDS 3.1% low (D22) | <= 80 ps | 77.5 ps | tile configuration, regen_droop: ss_cold |
-| Bits compared before / after the power-down (second review, case 2) | >= 4 each | 4 / 4 or 5 | cycles: all four corners, 2 seeds each |
-| N-well bias: settled and lowest from the first edge at ss_cold; largest at any corner | >= 0.40 V, >= 0.40 V; <= 0.50 V | 0.456 to 0.461 V, 0.403 V; largest 0.478 V (ss_cold), 0.453 V or less at tt, ff_cold and ff_hot (3x well load: 0.459 V) | nwbias, hand runs after the CI run: each corner, 2 seeds, 1x and 3x well load |
-| vnw settled by the nwbias bench's first edge | <= 800 ns | **at least 834 ns** at ss_cold (12.3 mV off at the edge); 152 to 565 ns at tt, ff_cold, ff_hot | nwbias, hand runs after the CI run: each corner |
-| vnw at the first gclk edge against two edges later; bias in the macro's wake | <= 10 mV; 0.40 to 0.50 V | 0.3 to 3.8 mV; bias 0.445 to 0.483 V | wake, hand run after the CI run: ss_cold, five en phases |
-| D1: XOR equal, en falling at 8 phases; rail >= 95% | = 0; >= 95% | 0 at all eight phases; lowest rail 97.1% | cycles: tt, nominal with fixed imbalance |
-| D1: 20 ns glitch on en | = 0 | 0 | cycles: tt |
-| D3: clock stopped high / low before en falls | <= 100 nA, rdy = 0 | 39.7 nA (held high), rdy 0 | sleep, hand run after the CI run: ff_hot |
-| D3: after a VDD ramp, latches cleared / set | <= 100 nA, rdy = 0 | 40.2 nA, rdy 0 | vddramp: ff_hot |
-| D3: power-down timer T_pd | >= 1.2 us fast, <= 10 us slow | 1.98 us (ff_cold), 2.55 us (ff_hot), 3.99 us (ss_cold) | sleep: ff_cold, ff_hot, ss_cold |
-| D4: VDDS at the first gclk edge, en at 4 phases; case 1: re-enable | >= 0.95 vdd | 1.000 | wake, hand run after the CI run: ss_cold |
-| D5: sampling flop hold margin | >= 100 ps | 837 ps; 921 ps | sffhold: ff_cold; ff_hot |
+| R = sigma_offset / sigma_noise, random parts (stretch, D17, D18, D39) | <= 15 | **16.0** and 12.2 (tt); **21.1**, **15.5** (ss_cold); **18.4**, 14.3 (ff_cold); 12.0, 10.2 (ff_hot) | entropy |
+| Noise at the cross-coupled nodes, from the extracted unit (D32); its tau beside regen's | figures | 0.664 mV, tau_est 64.9 ps (ss_cold; regen 67.0 ps); 0.786 mV, 34.5 ps (tt; regen 37.0); 0.694 mV, 21.6 ps (ff_cold; regen 23.0); 0.929 mV, 28.1 ps (ff_hot; regen 30.7) | entropy; regen |
+| Largest position offset over the measured R, tiles in falran_core (D9, D22) | <= 0.3 | 0.018 at most (0.025 to 0.175 mV) | entropy |
+| D9: yield without the position offsets; with sigma_r at the top of its 90% interval | figures | 88.4 and 96.0% without (ss_cold); 83.0 and 92.6% with sigma_r high (ss_cold) | entropy: ss_cold |
+| D12: S-curve sigma over the .noise sigma; yield with the S-curve's noise | 0.7 to 1.3; figure | 0.737 and 0.743; 89.8 and 96.3% | entropy: tt, 2 seeds |
+| D13: random parts of the nominal core through the split | = 0 | 0 in every run | entropy |
+| Position offsets of the extracted tile (D22) | <= 4.5 sigma | largest 0.048 sigma (ss_cold); 0.017 (tt), 0.040 (ff_cold), 0.024 (ff_hot) | regen, the tile's configuration |
+| tau at the power bench's droop, VDDS 3.4% low (D22) | <= 80 ps | 78.8 ps (77.1 ps at 3.1% in the CI run) | regen_droop: ss_cold, hand run after the CI run (`signoff sim signoff/falran_tile.toml regen_droop --corner ss_cold`) |
+| Bits compared before / after the power-down (second review, case 2) | >= 4 each | 4 / 4 | cycles |
+| Active power by block (power bench, same runs) | 25 uW total | tiles 9.36 and 9.58, clock tree 9.20, n-well generator 0.81 and 0.86, XOR tree 1.99 and 1.97, flop 0.02, falran_aon 0.18, falran_power 0.30 and 0.31 uW; their sum 0.16 and 0.14% from active_uw | power: tt, 2 seeds |
+| N-well bias: settled and lowest from the first edge at ss_cold; largest at any corner | >= 0.40 V, >= 0.40 V; <= 0.50 V | 0.456 to 0.461 V; 0.402 V (3x well load), 0.439 V (1x); largest 0.476 V (ss_cold), 0.451 V or less elsewhere | nwbias: each corner, 2 seeds, 1x and 3x well load |
+| vnw settled by the nwbias bench's first edge | <= 800 ns | **833.6 ns** at ss_cold; 152 to 565 ns at tt, ff_cold, ff_hot | nwbias: each corner |
+| vnw at the first gclk edge against two edges later; bias in the macro's wake | <= 10 mV; 0.40 to 0.50 V | 0.3 to 3.8 mV; bias 0.444 to 0.482 V | wake: ss_cold, four en phases |
+| D30: re-enable 0.5 us after hdr_on falls, on a discharged rail | = 1; >= 0.95 vdd | rail_ok fell (1); re-enable 500.0 ns after hdr_on fell, VDDS 1e-4 vdd there; VDDS at the first gclk edge after it 1.000 vdd; no runt | wake: ss_cold |
+| D1, D33: XOR equal, en falling at 8 phases; rail from each capture to its hand-over | = 0; >= 95% | 0 at all eight phases; lowest rail 98.55% | cycles: tt, nominal with fixed imbalance |
+| D1: 20 ns glitch on en; D7: flop power-up state forced both ways | = 0 | 0; 0 and 0 | cycles: tt |
+| D3: clock stopped high / low before en falls | <= 100 nA, rdy = 0 | 39.7 and 40.2 nA, rdy 0 | sleep: ff_hot |
+| D3: after a VDD ramp, latches set / cleared | <= 100 nA, rdy = 0 | 40.2 nA, rdy 0 | vddramp: ff_hot |
+| D3: power-down timer T_pd | >= 1.2 us fast, <= 10 us slow | 1.98 us (ff_cold), 2.55 us (ff_hot), 3.99 us (ss_cold) | sleep |
+| D4: VDDS at the first gclk edge, en at 4 phases | >= 0.95 vdd | 1.000 | wake: ss_cold |
+| D5: sampling flop hold margin (real clock tree, tiles and XOR tree) | >= 100 ps | 966 ps (ff_cold); 1,061 ps (ff_hot) | sffhold |
 | D6: falran_aon in power-down; clock running vs stopped | <= 30 nA; <= 1 nA | 25.5 nA; 0.47 nA | sleep: ff_hot |
-| D8, D25: rail droop, active | <= 5% | 3.12% and 3.15% (tt); 3.09% from the first gclk edge (ss_cold) | power: tt, 2 seeds; wake: ss_cold |
-| D10: tau with 2 mV planted in one position of the extracted tile | <= 10% shift | 2.9% | regen_planted: tt |
-| D12: S-curve sigma over the .noise sigma | 0.7 to 1.3 | 0.737 and 0.743 (0.623 and 0.628 mV against 0.845 mV) | entropy: tt, 2 seeds |
+| D8, D25: rail droop, active | <= 5% | 3.31% and 3.36% (tt); 3.31% from the first gclk edge (ss_cold) | power: tt; wake: ss_cold |
+| D10: tau with 2 mV planted in one position of the extracted tile | <= 10% shift | 0.22% | regen_planted: tt |
+| D38: drawn diffusion on the supply nets against the schematic; the extraction | equal | p+ on vdds 30.46 um2 drawn, equal to the schematic units and dummies; the extraction's 151.6 um2: listed miss (tool) | `make test` (tests/test_diffusion.py) |
 | XOR tree settling | <= 5 ns | 2.28 ns | xorsettle: ss_cold |
 | Health logic: cases run | >= 13 | 13 | health: tt (logic) |
-| Health logic flow at 400 ns: setup / hold slack, DRC, antenna | >= 0; = 0 | 157.6 ns / 0.12 ns; 0; 0 | flow, hand runs after the CI run (the CI run's flow hung in ABC): `signoff sim signoff/falran.toml flow --corner tt` |
-| Health logic area | reported | core 7,846 um2, cells 3,135 um2 (188 cells, 32 flops) | flow, same hand run |
-| Tile layout: DRC, LVS, area, wiring | 0 errors, match | DRC clean, LVS matched, 1,118 um2 (105.7 x 10.6 um), 136.1 fF of wiring | tile configuration |
+| Health logic flow at 400 ns: setup / hold slack, DRC, antenna | >= 0; = 0 | 157.6 ns / 0.12 ns; 0; 0 | flow |
+| Health logic area | reported | core 7,846 um2, cells 3,135 um2 | flow |
+| Tile layout: DRC, LVS, area | 0 errors, match | DRC clean, LVS matched, 1,118 um2 (105.7 x 10.6 um) | the tile's configuration |
+| Sign-off time, both configurations (D20, D36) | <= 60 min | 57.1 minutes; 539 core-minutes (cycles 179, entropy 145, sleep 46, nwbias 34); the next steps' estimate about 200 more (pending) | the CI run; `make signoff` prints the share table |
 
 The datasheet ("Falran datasheet") describes pins, modes and sizes, with the main curves.
 
 ## Commands
 
     make signoff    # set up (Python packages into build/venv) and run the whole sign-off, both configurations
-    make test       # the project's own tests: the model's known answers, the measurement code, the cocotb cases
-    make layout     # the drawn tile, build/gds/falran_tile.gds (layout/tile.py; docs/tile.png shows it)
+    make test       # the project's own tests: the model's known answers, the measurement code, the cocotb cases, the tile's drawn diffusion
 
-`make plots` writes the datasheet's plots from the last sign-off run's folders (it installs
-matplotlib into build/venv). `make sim BENCH=cycles CORNER=tt` runs one bench at one corner while designing
-(`signoff sim signoff/falran.toml BENCH --corner tt`). `.ci/run` installs what it uses, runs
-`make test`, then `make signoff`, which draws the tile (`make layout`), runs the macro's configuration
-(signoff/falran.toml) and the drawn tile's (signoff/falran_tile.toml: DRC, LVS, extraction and tau on
-the extracted tile) side by side, and prints both verdicts, the wall times and signoff/pending.
+`make test` draws the tile and extracts it first (`make layout`, then `signoff extract`), since
+tests/test_diffusion.py compares the drawn diffusion with both. `make layout` writes
+build/gds/falran_tile.gds (layout/tile.py; docs/tile.png shows it). `make plots` writes the
+datasheet's plots from the last sign-off run's folders (it installs matplotlib into build/venv).
+`make sim BENCH=cycles CORNER=tt` runs one bench at one corner while designing (`signoff sim
+signoff/falran.toml BENCH --corner tt`). `.ci/run` installs what it uses, runs `make test`, then
+`make signoff`, which draws the tile, runs the macro's configuration (signoff/falran.toml) and the
+drawn tile's (signoff/falran_tile.toml: DRC, LVS, extraction and tau on the extracted tile) side by
+side, and prints both verdicts, the wall times, each bench's share (runs, core-minutes, wall time,
+from the run folders: tools/shares.py) with an estimate of what the planned next steps add, and
+signoff/pending.
 
 ## Tools the project needs
 
@@ -108,8 +120,8 @@ the extracted tile) side by side, and prints both verdicts, the wall times and s
 - Icarus Verilog (13 is on this machine's PATH) for the cocotb bench of the health logic.
 - Yosys (read_slang built in), OpenROAD and the OpenROAD flow scripts (ORFS, at FLOW_HOME) for the
   health logic's flow on ihp-sg13g2 (flow/, bench `flow`).
-- KLayout with the kit's technology ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout) for `make layout`;
-  signoff runs the kit's DRC deck and Magic and Netgen for LVS and extraction.
+- KLayout with the kit's technology ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout) for `make layout` and
+  the diffusion count; signoff runs the kit's DRC deck and Magic and Netgen for LVS and extraction.
 
 ## Layout of the repository
 
@@ -118,17 +130,20 @@ the extracted tile) side by side, and prints both verdicts, the wall times and s
   tools/gen_xortree.py), falran_sff, falran_power, falran_aon, and the top level falran_core.
 - benches/: plain ngspice decks (cycles, power, sleep, wake, vddramp, xorsettle, sffhold, and the
   block benches nwbias, wakeblk and sleepblk) and the command benches in Python (regen; entropy, with
-  the S-curve of scurve.py at tt; health, the cocotb cases; flow, the health logic's OpenROAD flow;
-  with halfnoise.py and falran_meas.py).
+  the S-curve of scurve.py at tt; weights, the units' weight table on the extracted tiles; health, the
+  cocotb cases; flow, the health logic's OpenROAD flow; with halfnoise.py and falran_meas.py).
 - model/falran_model.py: the entropy model, p = Phi(imbalance / noise), the piling-up product and
   the min-entropy of 10,000 fixed-seed macros.
 - rtl/falran_health.sv: the SP800-90B health tests; tb/: its cocotb cases on Icarus, with streams
   from the model; flow/: its ORFS configuration (400 ns clock, ihp-sg13g2).
-- layout/tile.py: the drawn tile (klayout.db; GDS to build/gds, never committed).
+- layout/tile.py: the drawn tile (klayout.db; GDS to build/gds, never committed); layout/diffusion.py:
+  each net's drawn diffusion, counted with klayout.db.
 - signoff/: the two configurations (falran.toml for the macro, falran_tile.toml for the drawn tile),
   the locked limits of each, the pending list, and falran_skew.toml (the sf and fs corners, run by hand).
-- tests/: pytest: the model's known answers, the entropy bench's split, the measurement code, the
-  health logic's cutoffs and its cocotb cases. tools/: gen_xortree.py (writes cells/falran_xortree.spice),
-  gen_nominal_asym.py (writes benches/nominal_asym.inc), apt_cutoff.py (prints the APT cutoff, 793)
-  and plots.py (the datasheet's plots).
-- docs/: datasheet, the design review table, the design failures.
+- tests/: pytest: the model's known answers, the entropy bench's split and netlists, the measurement
+  code, the share table, the health logic's cutoffs and its cocotb cases, the tile's drawn diffusion.
+  tools/: gen_xortree.py (writes cells/falran_xortree.spice), gen_nominal_asym.py (writes
+  benches/nominal_asym.inc), apt_cutoff.py (prints the APT cutoff, 793), shares.py (each bench's
+  share of the sign-off) and plots.py (the datasheet's plots).
+- docs/: "Falran design" (design.md: blocks, ports, cycle, modes, budgets, benches), the datasheet,
+  the design review table (review.md), the design failures (failures.md).
