@@ -1,87 +1,123 @@
-* vddramp: power-down after VDD ramps up with the always-on latches in unknown states (nominal)
+* vddramp: the whole macro powered up from zero, clock running (nominal; design-review D27, D31)
 *
-* Design-review D3: after a VDD ramp the synchronisers, the ICG latch and run_d may hold either
-* state, and with en low and the clock stopped only the timer can clear them. The run starts with
-* VDD up, en low and clk held low (no edge ever comes), the timer discharged (t = 0, as the ramp
-* leaves it at worst), and every always-on flop and the ICG latch forced by .ic: state = 1 gives
-* the running state (en_s, rail_ok synchronised, rail_good, run and run_d all 1, VDDS up), state = 0
-* the cleared one. Window: 8 to 10 us, after the timer (at most 3.8 us at the slowest corner).
-* idd_na: all of VDD in the window; rdy_end: rdy / vdd at the end; vdds_end_mv: VDDS at the end.
+* VDD rises from 0 to the corner's supply in tramp (1 us), en held high (en = 1) or low (en = 0)
+* through the ramp, the clock running from the start. en and the clock come from the host's logic on
+* the same VDD, so their high level follows the ramp. Every node starts at 0 V with VDD: the
+* always-on flops take whatever state the ramp gives them, and only falran_por's clear (design,
+* Power-up) defines it.
+* en = 1: the macro must wake up as from power-down: no rising clk edge samples rdy high before the
+*   first gclk edge, and that edge finds VDDS at 95% of vdd or more.
+*   rdy_early: rising clk edges at or before the first gclk edge at which rdy is high 1 ns before
+*     the edge (must be 0); over the whole run when no gclk edge comes.
+*   vdds_first_gclk: VDDS / vdd at the first gclk rising edge (through vdd/2); nan without one.
+*   first_gclk_us, vdd_first_gclk: the time of that edge and VDD there (the case happened: VDD up).
+*   rdy_sampled: rising clk edges after the first gclk edge at which rdy is high (the wake-up ended).
+* en = 0: the macro must end powered down.
+*   idd_na: all of VDD, mean over the last 2 us (to 1 ns before the end) (after the timer, at most 4 us at the slowest
+*     corner, and the rail's discharge); rdy_end: rdy / vdd at the end; hdr_on_end: the header
+*     request / vdd at the end; vdds_end_mv: VDDS at the end.
+* Both: por_release_v, VDD where falran_por's output falls through half of VDD (its release).
 .include core_cells.inc
-* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
-* nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
-* with it, or with 0.5 ns steps, the same deck ran through (hand runs of the sign-off's deck)
+* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here); see wake.sp
 .option rshunt=1e12
 
 .param vdd=1.2
 .param asymc=3f
 * nominal runs: a fixed imbalance on every unit (asymc; see tools/gen_nominal_asym.py)
 .include nominal_asym.inc
-.param state=1
-vsup vdd 0 {vdd}
-vclk clks 0 0
+.param en=1
+.param tramp=1u
+.param tstop={en > 0.5 ? 4.4u : 8.4u}
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vclkp clkp 0 pulse(0 1 200n 200p 200p 199.8n 400n)
+bclk clks 0 v = v(clkp) * v(vdd)
 rclk clks clk 50
-ven en 0 0
+ben en 0 v = {en} * v(vdd)
 xcore clk en raw rdy vdd 0 falran_core
 craw raw 0 5f
 crdy rdy 0 5f
-.ic v(xcore.xaon.t)=0
-.ic v(xcore.vdds)={vdd*state}
-.ic v(xcore.xaon.run)={vdd*state}
-.ic v(xcore.xaon.runb)={vdd*(1-state)}
-.ic v(xcore.xaon.xrun.l1)={vdd*state}
-.ic v(xcore.xaon.xens1.m1)={vdd*state}
-.ic v(xcore.xaon.xens1.mb)={vdd*(1-state)}
-.ic v(xcore.xaon.xens1.xm)={vdd*state}
-.ic v(xcore.xaon.xens1.xs)={vdd*(1-state)}
-.ic v(xcore.xaon.ens1s)={vdd*(1-state)}
-.ic v(xcore.xaon.ens1)={vdd*state}
-.ic v(xcore.xaon.xens2.m1)={vdd*state}
-.ic v(xcore.xaon.xens2.mb)={vdd*(1-state)}
-.ic v(xcore.xaon.xens2.xm)={vdd*state}
-.ic v(xcore.xaon.xens2.xs)={vdd*(1-state)}
-.ic v(xcore.xaon.ens2s)={vdd*(1-state)}
-.ic v(xcore.xaon.ens2)={vdd*state}
-.ic v(xcore.xaon.xrok1.m1)={vdd*state}
-.ic v(xcore.xaon.xrok1.mb)={vdd*(1-state)}
-.ic v(xcore.xaon.xrok1.xm)={vdd*state}
-.ic v(xcore.xaon.xrok1.xs)={vdd*(1-state)}
-.ic v(xcore.xaon.rok1s)={vdd*(1-state)}
-.ic v(xcore.xaon.rok1)={vdd*state}
-.ic v(xcore.xaon.xrok2.m1)={vdd*state}
-.ic v(xcore.xaon.xrok2.mb)={vdd*(1-state)}
-.ic v(xcore.xaon.xrok2.xm)={vdd*state}
-.ic v(xcore.xaon.xrok2.xs)={vdd*(1-state)}
-.ic v(xcore.xaon.rok2s)={vdd*(1-state)}
-.ic v(xcore.xaon.rok2)={vdd*state}
-.ic v(xcore.xaon.xrg.m1)={vdd*state}
-.ic v(xcore.xaon.xrg.mb)={vdd*(1-state)}
-.ic v(xcore.xaon.xrg.xm)={vdd*state}
-.ic v(xcore.xaon.xrg.xs)={vdd*(1-state)}
-.ic v(xcore.xaon.rgs)={vdd*(1-state)}
-.ic v(xcore.xaon.rg)={vdd*state}
-.ic v(xcore.xaon.xrund.m1)={vdd*state}
-.ic v(xcore.xaon.xrund.mb)={vdd*(1-state)}
-.ic v(xcore.xaon.xrund.xm)={vdd*state}
-.ic v(xcore.xaon.xrund.xs)={vdd*(1-state)}
-.ic v(xcore.xaon.run_db)={vdd*(1-state)}
-.ic v(rdy)={vdd*state}
-* Steps of at most 2 ns: with 20 ns steps ngspice stopped ("timestep too small") at the timer's
-* clear with the latches set (ff_hot), as clrb snapped through the Schmitt trigger; 5, 2 and 1 ns ran through.
-.tran 2n 10u 0 2n
+* the deck's parameters, read by the control block; por's distance from half of VDD
+vpen pen 0 {en}
+vpstop pstop 0 {tstop}
+bporh porh 0 v = v(xcore.por) - 0.5 * v(vdd)
+.tran 2n {tstop} 0 2n
 
 .control
 set num_threads=1
-save v(vdd) i(vsup) v(rdy) v(xcore.vdds)
+save v(vdd) v(pen) v(pstop) v(porh) i(vsup) v(rdy) v(xcore.vdds) v(xcore.gclk) v(xcore.hdr_on)
 run
-let vd = v(vdd)[0]
-meas tran itot avg i(vsup) from=8u to=10u
-meas tran rdyend find v(rdy) at=10u
-meas tran vddsend find v(xcore.vdds) at=10u
-let idd_na = - itot * 1e9
-let rdy_end = rdyend / vd
-let vdds_end_mv = vddsend * 1000
-echo "idd_na = $&idd_na"
-echo "rdy_end = $&rdy_end"
-echo "vdds_end_mv = $&vdds_end_mv"
+let npt = length(v(vdd))
+let vd = v(vdd)[npt - 1]
+let vh = 0.5 * vd
+let tend = v(pstop)[0]
+let en = v(pen)[0]
+* falran_por's release: VDD where por falls through half of VDD
+* every measure that decides starts from a sentinel (-1): a failed meas keeps the old value
+let trel = -1
+meas tran trel when v(porh)=0 fall=last
+if trel > 0
+  meas tran vrel find v(vdd) at=$&trel
+  echo "por_release_v = $&vrel"
+else
+  echo "vddramp: por never fell through half of VDD"
+  echo "por_release_v = nan"
+end
+if en > 0.5
+  let tg1 = -1
+  meas tran tg1 when v(xcore.gclk)=$&vh rise=1
+  let tlim = tend
+  let gclk_ok = 0
+  if tg1 > 0
+    let tlim = tg1
+    let gclk_ok = 1
+  end
+  let early = 0
+  let late = 0
+  let k = 0
+  let te = 200e-9
+  while te < tend
+    let ts = te - 1e-9
+    meas tran rk find v(rdy) at=$&ts
+    if rk > vh
+      if te <= tlim + 1e-9
+        let early = early + 1
+      else
+        let late = late + 1
+      end
+    end
+    let k = k + 1
+    let te = 200e-9 + k * 400e-9
+  end
+  echo "rdy_early = $&early"
+  echo "rdy_sampled = $&late"
+  if gclk_ok > 0
+    meas tran vsg find v(xcore.vdds) at=$&tg1
+    meas tran vdg find v(vdd) at=$&tg1
+    let vdds_first_gclk = vsg / vd
+    let first_gclk_us = tg1 * 1e6
+    echo "vdds_first_gclk = $&vdds_first_gclk"
+    echo "first_gclk_us = $&first_gclk_us"
+    echo "vdd_first_gclk = $&vdg"
+  else
+    echo "vddramp: no gclk edge with en high"
+    echo "vdds_first_gclk = nan"
+    echo "first_gclk_us = nan"
+    echo "vdd_first_gclk = nan"
+  end
+else
+  let ta1 = tend - 1e-9
+  let ta0 = ta1 - 2e-6
+  meas tran itot avg i(vsup) from=$&ta0 to=$&ta1
+  meas tran rdyend find v(rdy) at=$&ta1
+  meas tran hdrend find v(xcore.hdr_on) at=$&ta1
+  meas tran vddsend find v(xcore.vdds) at=$&ta1
+  let idd_na = - itot * 1e9
+  let rdy_end = rdyend / vd
+  let hdr_on_end = hdrend / vd
+  let vdds_end_mv = vddsend * 1000
+  echo "idd_na = $&idd_na"
+  echo "rdy_end = $&rdy_end"
+  echo "hdr_on_end = $&hdr_on_end"
+  echo "vdds_end_mv = $&vdds_end_mv"
+end
 .endc

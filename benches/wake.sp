@@ -24,6 +24,10 @@
 * rising edge after the re-enable must find VDDS at 0.95 vdd or more: vdds_reedge is VDDS / vdd
 * there (nan when no gclk edge came), and runts counts gclk pulses that are not whole clock high
 * phases over the whole run.
+* vnw_reedge_mv is how far vnw stands, 1 ns before that first gclk edge after the re-enable, from
+* its settled value of phase 1 (1 ns before the third gclk edge): the generator restarted on the
+* partly discharged rail (design-review D41). inrush_ma is the largest current from VDD within
+* 200 ns of en's first rise (the header's inrush into VDDS, design-review D29).
 .include core_cells.inc
 * a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
 * nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
@@ -67,7 +71,7 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(ptenr) v(ptenf) v(en) v(xcore.vdds) v(xcore.rail_ok) v(xcore.gclk) v(rdy) v(xcore.hdr_on) v(xcore.vnw)
+save i(vsup) v(vdd) v(ptenr) v(ptenf) v(en) v(xcore.vdds) v(xcore.rail_ok) v(xcore.gclk) v(rdy) v(xcore.hdr_on) v(xcore.vnw)
 run
 let vd = v(vdd)[0]
 let vth = 0.5 * vd
@@ -135,6 +139,8 @@ if (thoff > 0) & (tre > thoff)
   meas tran tgre when v(xcore.gclk)=$&vth rise=1 from=$&tre
   if tgre > tre
     meas tran vre find v(xcore.vdds) at=$&tgre
+    let tbre = tgre - 1e-9
+    meas tran vnwre find v(xcore.vnw) at=$&tbre
   end
 end
 let reenable_after_hdr_off_ns = (tre - thoff) * 1e9
@@ -144,6 +150,9 @@ if tokf > 0
   let reenable_rail_ok_fell = 1
 end
 let reedge_after_reenable_ns = (tgre - tre) * 1e9
+let ten2 = ten + 200e-9
+meas tran iinrush min i(vsup) from=$&ten to=$&ten2
+let inrush_ma = - iinrush * 1e3
 let vdds_reedge = vre / vd
 * runts: in each high phase of clk, gclk is low throughout or high throughout (5 ns from the
 * edges); in each low phase it stays low. Anything else is a runt.
@@ -203,11 +212,19 @@ echo "reenable_rail_ok_fell = $&reenable_rail_ok_fell"
 if tgre > tre
   echo "reedge_after_reenable_ns = $&reedge_after_reenable_ns"
   echo "vdds_reedge = $&vdds_reedge"
+  if bad > 0
+    echo "vnw_reedge_mv = nan"
+  else
+    let vnw_reedge_mv = abs(vnwre - vnw3) * 1000
+    echo "vnw_reedge_mv = $&vnw_reedge_mv"
+  end
 else
   echo "wake: no gclk edge after the re-enable"
   echo "reedge_after_reenable_ns = nan"
   echo "vdds_reedge = nan"
+  echo "vnw_reedge_mv = nan"
 end
+echo "inrush_ma = $&inrush_ma"
 echo "gclk_pulses = $&ngclk"
 echo "runts = $&runts"
 .endc
