@@ -7,5 +7,6 @@
 .include ../cells/falran_xortree.spice
 .include ../cells/falran_sff.spice
 .include ../cells/falran_power.spice
+.include ../cells/falran_por.spice
 .include ../cells/falran_aon.spice
 .include ../cells/falran_core.spice

@@ -13,6 +13,9 @@
 * the tap on falran_power (header leakage, its gates and the detector); rdy_end: rdy / vdd at the
 * end of window A (must be 0); tpd_us: the timer's delay T_pd, from en falling to its clear (the
 * see "Falran design", Modes: at least 3 clock periods at the fastest corner, at most 10 us at the slowest).
+* por_na: falran_por's current through its 0 V tap, window A; t_over_mv: the largest excursion of
+* falran_aon's timer node t above VDD over the whole run (en's edges, the clear), in mV (negative:
+* t never rose above VDD; design-review D19's waveforms found 520 mV at ff_cold in the first cut).
 .include core_cells.inc
 * a numerical aid: 1 pA/V from every node to ground (below any device's leakage here), and steps of at
 * most 1 ns: with the resized units the run with the clock held high stopped at the timer's clear
@@ -47,7 +50,7 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(ptenf) i(vsup) i(v.xcore.vtap_aon) i(v.xcore.vtap_pwr) v(rdy) v(xcore.vdds) v(xcore.xaon.clr)
+save v(vdd) v(ptenf) i(vsup) i(v.xcore.vtap_aon) i(v.xcore.vtap_pwr) i(v.xcore.vtap_por) v(rdy) v(xcore.vdds) v(xcore.xaon.clr) v(xcore.xaon.t)
 run
 let vd = v(vdd)[0]
 let ta0 = v(ptenf)[0] + 6e-6
@@ -57,6 +60,8 @@ let tb1 = tb0 + 2e-6
 meas tran itot avg i(vsup) from=$&ta0 to=$&ta1
 meas tran iaon avg i(v.xcore.vtap_aon) from=$&ta0 to=$&ta1
 meas tran ipwr avg i(v.xcore.vtap_pwr) from=$&ta0 to=$&ta1
+meas tran ipor avg i(v.xcore.vtap_por) from=$&ta0 to=$&ta1
+meas tran tmax max v(xcore.xaon.t)
 meas tran iaonb avg i(v.xcore.vtap_aon) from=$&tb0 to=$&tb1
 meas tran vddsmax max v(xcore.vdds) from=$&ta0 to=$&ta1
 meas tran rdyend find v(rdy) at=$&ta1
@@ -67,6 +72,8 @@ let tpd_us = (tclr - toff) * 1e6
 let idd_na = - itot * 1e9
 let aon_na = iaon * 1e9
 let pwr_na = ipwr * 1e9
+let por_na = ipor * 1e9
+let t_over_mv = (tmax - vd) * 1000
 let aon_stop_na = iaonb * 1e9
 let aon_delta_na = abs(aon_na - aon_stop_na)
 let vdds_mv = vddsmax * 1000
@@ -74,6 +81,8 @@ let rdy_end = rdyend / vd
 echo "idd_na = $&idd_na"
 echo "aon_na = $&aon_na"
 echo "pwr_na = $&pwr_na"
+echo "por_na = $&por_na"
+echo "t_over_mv = $&t_over_mv"
 echo "aon_stop_na = $&aon_stop_na"
 echo "aon_delta_na = $&aon_delta_na"
 echo "vdds_sleep_mv = $&vdds_mv"

@@ -9,8 +9,11 @@
 * Idle currents are averages over 8.4 to 10.0 us (four whole clock periods, so the clock coupling averages out) of the transient (not an operating point),
 * after the timer (~2 to 4 us) and the rail discharge (~0.2 us) have settled.
 * Core model on VDDS: 5 pF and 240 kohm; sq is a VDDS-domain bit (a source scaled by VDDS).
+* One falran_por, on its own ammeter (vpo), gives por to the three copies; VDD is held, so it
+* stays released (por_max_v: its largest output over the run).
 
 .include ../cells/falran_power.spice
+.include ../cells/falran_por.spice
 .include ../cells/falran_aon.spice
 
 vdd vdd 0 {vdd}
@@ -19,13 +22,17 @@ vclk clks 0 pulse(0 {vdd} 0 200p 200p 199.8n 400n)
 ven en 0 pwl(0 0 263n 0 263.2n {vdd} 2530n {vdd} 2530.2n 0)
 vpat pat 0 pulse(0 1 100n 1n 1n 399n 800n)
 
+* power-on clear, shared by the three copies
+vpo vdd vddpo 0
+xpor por vddpo vss falran_por
+
 * copy r: clock running
 vpr vdd vddpr 0
 var vdd vddar 0
 rclkr clks clkr 50
 bsqr sqr 0 v = v(vddsr)*v(pat)
 xpwrr hdr_onr dis_onr rail_okr vddpr vddsr vss falran_power
-xaonr en clkr rail_okr sqr gclkr hdr_onr dis_onr rawr rdyr vddar vss falran_aon
+xaonr en clkr rail_okr sqr gclkr hdr_onr dis_onr por rawr rdyr vddar vss falran_aon
 ccorer vddsr 0 5p
 rcorer vddsr 0 240k
 cgkr gclkr 0 10f
@@ -37,7 +44,7 @@ bclkh clksh 0 v = time < 2100n ? v(clks) : {vdd}
 rclkh clksh clkh 50
 bsqh sqh 0 v = v(vddsh)*v(pat)
 xpwrh hdr_onh dis_onh rail_okh vddph vddsh vss falran_power
-xaonh en clkh rail_okh sqh gclkh hdr_onh dis_onh rawh rdyh vddah vss falran_aon
+xaonh en clkh rail_okh sqh gclkh hdr_onh dis_onh por rawh rdyh vddah vss falran_aon
 ccoreh vddsh 0 5p
 rcoreh vddsh 0 240k
 cgkh gclkh 0 10f
@@ -49,14 +56,14 @@ bclkl clksl 0 v = time < 2300n ? v(clks) : 0
 rclkl clksl clkl 50
 bsql sql 0 v = v(vddsl)*v(pat)
 xpwrl hdr_onl dis_onl rail_okl vddpl vddsl vss falran_power
-xaonl en clkl rail_okl sql gclkl hdr_onl dis_onl rawl rdyl vddal vss falran_aon
+xaonl en clkl rail_okl sql gclkl hdr_onl dis_onl por rawl rdyl vddal vss falran_aon
 ccorel vddsl 0 5p
 rcorel vddsl 0 240k
 cgkl gclkl 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(en) i(vpr) i(var) i(vph) i(vah) i(vpl) i(val) v(vddsr) v(vddsh) v(vddsl) v(hdr_onr) v(hdr_onh) v(hdr_onl) v(rdyr) v(rdyh) v(rdyl) v(rawr) v(rawh) v(rawl) v(gclkr) v(gclkh) v(gclkl) v(xaonr.clr) v(xaonh.clr) v(xaonl.clr) v(xaonr.ck) v(xaonh.ck) v(xaonl.ck)
+save v(por) i(vpo) v(xaonr.t) v(xaonh.t) v(xaonl.t) v(vdd) v(en) i(vpr) i(var) i(vph) i(vah) i(vpl) i(val) v(vddsr) v(vddsh) v(vddsl) v(hdr_onr) v(hdr_onh) v(hdr_onl) v(rdyr) v(rdyh) v(rdyl) v(rawr) v(rawh) v(rawl) v(gclkr) v(gclkh) v(gclkl) v(xaonr.clr) v(xaonh.clr) v(xaonl.clr) v(xaonr.ck) v(xaonh.ck) v(xaonl.ck)
 tran 1n 10u
 let vd = v(vdd)[0]
 let half = 0.5*vd
@@ -119,6 +126,15 @@ let idd_stop_hi_na = (iph + iah)*1e9
 let idd_stop_lo_na = (ipl + ial)*1e9
 let aon_run_vs_stop_na = max(abs(iar - iah), abs(iar - ial))*1e9
 let aon_drift_na = (iar2 - iar)*1e9
+meas tran ipo avg i(vpo) from=8.4u to=10u
+let por_na = ipo*1e9
+meas tran por_max_v max v(por)
+* the timer node's largest excursion above VDD, over the three copies (en's edges, the clears)
+meas tran tor max v(xaonr.t)
+meas tran toh max v(xaonh.t)
+meas tran tol max v(xaonl.t)
+let t_over_mv = (max(max(tor, toh), tol) - vd)*1e3
+print por_na por_max_v t_over_mv
 print woke outs_low idd_na aon_na hdr_na aon_stop_hi_na aon_stop_lo_na idd_stop_hi_na idd_stop_lo_na aon_run_vs_stop_na aon_drift_na
 print t_pd_run_ns t_pd_hi_ns t_pd_lo_ns hdr_off_run_ns hdr_off_hi_ns hdr_off_lo_ns ck_swing_mv vsr vsh vsl
 .endc

@@ -24,6 +24,10 @@
 * rising edge after the re-enable must find VDDS at 0.95 vdd or more: vdds_reedge is VDDS / vdd
 * there (nan when no gclk edge came), and runts counts gclk pulses that are not whole clock high
 * phases over the whole run.
+* t_over_mv is the largest excursion of falran_aon's timer node t above VDD over the run, in mV
+* (negative: never above; en's edges at wake-up, power-down and re-enable). por_max_v is the largest
+* output of falran_por over the run, VDD held at the corner's supply through the wake-up's inrush and
+* the re-enable: the power-on clear must not fire (at most vdd/2).
 .include core_cells.inc
 * a numerical aid: 1 pA/V from every node to ground (below any device's leakage here). Without it a
 * nominal wake run at ss_cold stopped on the VDDS ramp ("timestep too small", 9 ns after en rose);
@@ -67,7 +71,7 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(ptenr) v(ptenf) v(en) v(xcore.vdds) v(xcore.rail_ok) v(xcore.gclk) v(rdy) v(xcore.hdr_on) v(xcore.vnw)
+save v(vdd) v(ptenr) v(ptenf) v(en) v(xcore.vdds) v(xcore.rail_ok) v(xcore.gclk) v(rdy) v(xcore.hdr_on) v(xcore.vnw) v(xcore.xaon.t) v(xcore.por)
 run
 let vd = v(vdd)[0]
 let vth = 0.5 * vd
@@ -208,6 +212,11 @@ else
   echo "reedge_after_reenable_ns = nan"
   echo "vdds_reedge = nan"
 end
+meas tran tmax max v(xcore.xaon.t)
+meas tran por_max_v max v(xcore.por)
+let t_over_mv = (tmax - vd) * 1000
+echo "t_over_mv = $&t_over_mv"
+echo "por_max_v = $&por_max_v"
 echo "gclk_pulses = $&ngclk"
 echo "runts = $&runts"
 .endc

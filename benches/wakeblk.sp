@@ -10,6 +10,7 @@
 * sq: a VDDS-domain bit pattern (a source scaled by VDDS, so it floats low when VDDS is off).
 
 .include ../cells/falran_power.spice
+.include ../cells/falran_por.spice
 .include ../cells/falran_aon.spice
 
 vdd vdd 0 {vdd}
@@ -23,8 +24,11 @@ ven en 0 pwl(0 0 263n 0 263.2n {vdd} 3430n {vdd} 3430.2n 0 4913n 0 4913.2n {vdd}
 vpat pat 0 pulse(0 1 100n 1n 1n 399n 800n)
 bsq sq 0 v = v(vdds)*v(pat)
 
+* power-on clear on its own ammeter; VDD is held, so it stays released
+vpor vddpo vdd 0
+xpor por vddpo vss falran_por
 xpwr hdr_on dis_on rail_ok vddp vdds vss falran_power
-xaon en clk rail_ok sq gclk hdr_on dis_on raw rdy vdda vss falran_aon
+xaon en clk rail_ok sq gclk hdr_on dis_on por raw rdy vdda vss falran_aon
 
 * core load: 5 pF of rail, ~5 uA steady, and a clock-tree proxy: two inverters on VDDS driven by
 * ideal buffers of gclk and of its complement (gclk itself sees only 10 fF), each charging

@@ -90,7 +90,7 @@ xtkp q ckn l1 vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 ad=0.051p as=0.051p pd=0.98u
 cwl1 l1 vss 0.5f  $ wire load, removed when drawn
 .ends falran_aon_lat
 
-.subckt falran_aon en clk rail_ok sq gclk hdr_on dis_on raw rdy vdd vss
+.subckt falran_aon en clk rail_ok sq gclk hdr_on dis_on por raw rdy vdd vss
 
 * ---- clock entry: ckn = NOR(clk, dis_on), asleep PMOS on the VDD side so the stack's middle
 * node is cut from VDD in power-down; ck = NOT ckn (stack: ck high in power-down)
@@ -104,26 +104,58 @@ xnc2 nc ckn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.98
 cwck ck vss 3f  $ wire load, removed when drawn
 cwckn ckn vss 3f  $ wire load, removed when drawn
 
-* ---- power-down timer: t rises while en is low; clr = (t high), clrb = NOT clr
+* ---- power-down timer: t rises while en is low; the trip is latched into c (clear), clrb = NOT c
+* xpt1's gate is at VSS and its source on enb, so its gate never moves: the timer charges while
+* enb is high (en low), and the edges of en find no channel charge to push into t. With the gate
+* on en (the first cut), en's rise pushed the inverted 12 um2 channel's charge into t while t sat
+* at VDD, where xct has no field (74 fF): t rose 0.52 V above VDD at ff_cold (aon_timer_overshoot).
 * one long PMOS, not a series stack: the inner nodes of a stack float while en is high, and the
 * gate's 1 V step couples their channel charge up to a forward-biased junction above VDD
-xpt1 t en vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ ~20 nA charge; T_pd 1.98 us (ff_cold) to 3.99 us (ss_cold): sleep bench (signoff sim signoff/falran.toml sleep), README
+xpt1 t vss enb vdd sg13_lv_pmos w=0.15u l=80u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ ~20 nA charge from enb; T_pd: sleep bench (tpd_us), README
 xnt1 t en nt vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ reset in ~10 ns when en is high; stack: t high in power-down
 xnt2 nt en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ stack
 xct vdd t vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 32 um2 timer capacitor, PMOS inverted; no field when t = vdd
-* clrb = NOT t through a half Schmitt trigger: as t crosses the trip, xpt7 pulls the pull-up
-* stack's middle node down and clrb falls in ~1 ns, so clr and clrb never sit at mid-rail together
-xpt5 ps t vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u  $ Schmitt pull-up
-xpt6 clrb t ps vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.98u  $ Schmitt pull-up
-xpt7 ps clrb vss vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ Schmitt feedback: regenerative fall of clrb as t rises
-xnt3 clrb t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ Schmitt pull-down (on in power-down)
-xpt8 t clrb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ once tripped, pulls t to vdd: no subthreshold path left; the en reset stack overpowers it 5:1
-xpcl clr clrb vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ clr = NOT clrb, drives 3 NOR inputs
+* Fast clear (D19): ta = NOT t feeds a NAND latch (c, cb), set by ta low and reset by enb low (en
+* high) once t has fallen. The latch's two nodes are small, so once ta crosses c's trip the pair
+* snaps in well under 1 ns and clrb and clr follow it through inverters: clr and clrb never sit at
+* mid-rail together (the first cut's half Schmitt drove the whole clrb net and took 10 to 30 ns).
+* por sets the latch through cb regardless of en (power-on clear, D27, D40); once por falls the
+* latch holds with en low (the macro stays powered down) and is released by en high.
+* No static current: every node rests at a rail, and xpt8 pulls t to VDD once tripped.
+xpta ta t vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ ta = NOT t; off in power-down, long: low leak
+xnta ta t vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ on in power-down; long: moves the trip up (T_pd)
+xpk1 c ta vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ latch c = NAND(ta, cb): set by ta low
+xpk2 c cb vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ latch feedback
+xnk1 c ta nk vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ stack: c high in power-down
+xnk2 nk cb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ stack
+* cb = NOT(c AND enb OR por): the latch's other half, reset by en (enb low), set by por
+xpcb3 pcb por vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u  $ por cuts the pull-up
+xpcb1 cb c pcb vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ off in power-down, long: low leak
+xpcb2 cb enb pcb vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ en high releases the latch; off in power-down
+xncb1 cb c ncb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ latch feedback
+xncb2 ncb enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ stack
+xncb3 cb por vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ por sets the latch (no drain voltage in power-down)
+xpt8 t cb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ once tripped, pulls t to vdd: no subthreshold path left in ta; off as soon as en rises
+xpclb clrb c vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ clrb = NOT c, drives 14 gates; off in power-down, L 0.5 um: low leak
+xnclb clrb c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ the clearing edge: strong
+xpcl clr clrb vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ clr = NOT clrb, drives 3 NOR inputs and clrb_r's NOR
 xncl1 clr clrb ncl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.98u  $ stack: clr high in power-down
 xncl2 ncl clrb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u  $ stack
-cwps ps vss 0.5f  $ wire load, removed when drawn
+cwc c vss 0.5f  $ wire load, removed when drawn
+cwcb cb vss 0.5f  $ wire load, removed when drawn
 cwclrb clrb vss 3f  $ wire load, removed when drawn (runs to 4 cells)
 cwclr clr vss 3f  $ wire load, removed when drawn (runs to 3 cells)
+* rail_ok's flops and rail_good: cleared while asleep (dis_on) or while clr (timer or por):
+* clrb_r = NOR(dis_on, clr) = hdr_on AND clrb, clr_r = NOT clrb_r
+xprr1 nrr dis_on vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u  $ NOR, series pair off in power-down
+xprr2 clrb_r clr nrr vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.98u  $ NOR
+xnrr1 clrb_r dis_on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ NOR, drives 12 gates
+xnrr2 clrb_r clr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ NOR
+xpcr clr_r clrb_r vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ clr_r = NOT clrb_r, drives 6 gates
+xncr1 clr_r clrb_r ncr vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ stack: clr_r high in power-down
+xncr2 ncr clrb_r vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ stack
+cwclrbr clrb_r vss 2f  $ wire load, removed when drawn
+cwclrr clr_r vss 2f  $ wire load, removed when drawn
 
 * ---- header request: hdr_on = NAND(enb, runb, run_db) = en OR run OR rdy; asleep = NOT hdr_on
 xpen enb en vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ enb = NOT en
@@ -144,14 +176,14 @@ cwas dis_on vss 2f  $ wire load, removed when drawn
 * ---- synchronisers (falling clk edge)
 xens1 en ens1 ens1s ck ckn clr clrb vdd vss falran_aon_dff  $ en, first flop
 xens2 ens1 ens2 ens2s ck ckn clr clrb vdd vss falran_aon_dff  $ en_s
-xrok1 rail_ok rok1 rok1s ck ckn dis_on hdr_on vdd vss falran_aon_dff  $ rail_ok, cleared while dis_on
-xrok2 rok1 rok2 rok2s ck ckn dis_on hdr_on vdd vss falran_aon_dff  $ rail_ok synchronised
+xrok1 rail_ok rok1 rok1s ck ckn clr_r clrb_r vdd vss falran_aon_dff  $ rail_ok, cleared while dis_on or clr
+xrok2 rok1 rok2 rok2s ck ckn clr_r clrb_r vdd vss falran_aon_dff  $ rail_ok synchronised
 * rail_good: D = rok_s2 OR rail_good = NAND(NOT rok_s2, NOT rail_good)
 xpg1 drg rok2s vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ set-and-hold NAND
 xpg2 drg rgs vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ set-and-hold NAND
 xng1 drg rok2s ng vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.68u  $ set-and-hold NAND
 xng2 ng rgs vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0285p as=0.051p pd=0.68u ps=0.98u  $ set-and-hold NAND
-xrg drg rg rgs ck ckn dis_on hdr_on vdd vss falran_aon_dff  $ rail_good
+xrg drg rg rgs ck ckn clr_r clrb_r vdd vss falran_aon_dff  $ rail_good
 
 * ---- run: D = en_s2 AND rail_good = NOR(NOT en_s2, NOT rail_good); latch open while clk low
 xpr1 nr ens2s vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u  $ NOR

@@ -9,11 +9,13 @@
 .subckt falran_core clk en raw rdy vdd vss
 * 0 V supply taps, ideal shorts: the benches read each block's supply current through them (the
 * sleep bench's aon_na, design-review D6; the power bench's shares of the active power). On VDD:
-* the always-on control and the power block (header, decoupling, discharge, detector); on VDDS,
+* the always-on control, the power block (header, decoupling, discharge, detector) and the
+* power-on clear (the sleep bench's por_na); on VDDS,
 * which keeps its name at the header's output: each of the eight tiles, the n-well generator, the
 * clock tree, the XOR tree and the flop.
 vtap_aon vdd vdd_aon 0
 vtap_pwr vdd vdd_pwr 0
+vtap_por vdd vdd_por 0
 vtap_nwbias vdds vdds_nwbias 0
 vtap_clktree vdds vdds_clktree 0
 vtap_tile0 vdds vdds_tile0 0
@@ -27,7 +29,7 @@ vtap_tile7 vdds vdds_tile7 0
 vtap_xortree vdds vdds_xortree 0
 vtap_sff vdds vdds_sff 0
 * Always-on control on VDD: clock entry, synchronisers, ICG, run_d, clamp, timer.
-xaon en clk rail_ok sq gclk hdr_on dis_on raw rdy vdd_aon vss falran_aon
+xaon en clk rail_ok sq gclk hdr_on dis_on por raw rdy vdd_aon vss falran_aon
 * Header switch, VDDS decoupling, discharge and rail detector.
 xpw hdr_on dis_on rail_ok vdd_pwr vdds vss falran_power
 * Forward bias of the units' PMOS n-well, made on VDDS (D16).
@@ -46,6 +48,10 @@ xt7 ck7 q56 q57 q58 q59 q60 q61 q62 q63 vdds_tile7 vnw vss falran_tile
 xx q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 x vdds_xortree vss falran_xortree
 * C2MOS sampling flop: captures x on the falling edge of cks.
 xff x cks sq vdds_sff vss falran_sff
+* Power-on clear on VDD (D27, D40): clears falran_aon's synchronisers, rail_good, run and run_d
+* until VDD has passed its release threshold. Last in the list, so that the blocks above keep
+* their place in the netlist's order (the mismatch draws follow it).
+xpor por vdd_por vss falran_por
 * Core routing, estimated (no core layout is planned): tile outputs to the tree, about 40 um of
 * Metal2 each at 0.1 fF/um; clock leaves to their tiles, about 60 um each; gclk across the macro.
 cwq0 q0 vss 4f
