@@ -85,11 +85,19 @@ meas tran por_min_ratio min pratio from=$&t04 to=$&trel1
 let st = max(max(v(rdy), v(xaon.run)), max(max(v(xaon.rg), v(xaon.ens2)), v(xaon.rok2))) / max(v(vdd), 1e-3)
 let state_at_release = -1
 meas tran state_at_release find st at=$&trel
-* rail_ok synchronised (rok_s2 rising after the release), else the end of the run
+* rail_ok synchronised (rok_s2 rising through VDD/2 after the release), else the end of the run;
+* every crossing is looked for only where a maximum shows it is there (a failed measure voids a run)
+let tend1 = tend - 1e-9
 let tsync = tend
 let ts = -1
-meas tran ts when v(xaon.rok2)=$&vd*0.5 rise=1 from=$&trel
-if ts > 0
+let prok = v(xaon.rok2) - 0.5 * v(vdd)
+let tfrom = t04
+if trel > t04
+  let tfrom = trel
+end
+meas tran rokmax max prok from=$&tfrom to=$&tend1
+if rokmax > 0
+  meas tran ts when prok=0 rise=1 from=$&tfrom
   let tsync = ts
 end
 * rdy above VDD/2 at a rising clk edge before tsync: only if rdy was ever above VDD/2 there
@@ -114,17 +122,17 @@ end
 * the first rising gclk edge (through VDD/2)
 let pg = v(gclk) - 0.5 * v(vdd)
 let tg1 = -1
-meas tran tg1 when pg=0 rise=1 from=$&t04
 let vdds_first_gclk = -1
 let vdd_first_gclk_v = -1
-if tg1 > 0
+meas tran gmax max pg from=$&t04 to=$&tend1
+if gmax > 0
+  meas tran tg1 when pg=0 rise=1 from=$&t04
   meas tran vsg find v(vdds) at=$&tg1
   meas tran vdg find v(vdd) at=$&tg1
   let vdds_first_gclk = vsg / vdg
   let vdd_first_gclk_v = vdg
 end
 * the end state (1 ns before the run's last point)
-let tend1 = tend - 1e-9
 meas tran rdye find v(rdy) at=$&tend1
 meas tran hdre find v(hdr_on) at=$&tend1
 let rdy_end = rdye / vd
