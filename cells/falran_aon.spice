@@ -1,6 +1,7 @@
 * falran_aon: always-on control of the Falran macro, on VDD (IHP SG13G2)
 * Clock entry, en and rail_ok synchronisers, rail_good, ICG latch (run), run_d, power-down
-* timer, header and discharge requests, output clamp. See "Falran design", Modes (D1 to D4, D6, D7).
+* timer, header and discharge requests, output clamp, the power-on clear's gates. See "Falran
+* design", Modes (D1 to D4, D6, D7, D19, D27, D40).
 *
 * Ports: en      in   macro enable, any phase
 *        clk     in   2.5 MHz clock (50 ohm, 200 ps edges)
@@ -9,6 +10,7 @@
 *        gclk    out  clk AND run, whole pulses only, full-swing VDD (to falran_clktree)
 *        hdr_on  out  en OR run OR run_d (to falran_power)
 *        dis_on  out  asleep = NOT hdr_on (to falran_power, which adds break before make)
+*        por     in   power-on clear from falran_por (1 = clear)
 *        raw     out  sq AND run_d (clamped low while run_d = 0)
 *        rdy     out  run_d
 *        vdd vss
@@ -16,20 +18,23 @@
 * Function:
 *   asleep = NOT(en OR run OR run_d); ckn = NOR(clk, asleep), ck = NOT ckn: in power-down the
 *   internal clock is parked at ck = 1 and no always-on node moves with clk (D6).
-*   en_s1, en_s2: two flops on the falling clk edge, cleared by the timer.
-*   rok_s1, rok_s2: two flops on the falling clk edge, cleared whenever asleep (review case 1:
-*   a re-enable never starts on an old rail_ok).
+*   en_s1, en_s2: two flops on the falling clk edge, cleared by clr (the timer or por).
+*   rok_s1, rok_s2: two flops on the falling clk edge, cleared whenever asleep or clr (review
+*   case 1: a re-enable never starts on an old rail_ok).
 *   rail_good: flop on the falling edge, D = rok_s2 OR rail_good: set by the synchronised rail_ok,
-*   held through any droop, cleared only by power-down (asleep) (D4).
+*   held through any droop, cleared only by power-down (asleep) or clr (D4).
 *   run: latch transparent while clk is low, D = en_s2 AND rail_good; it opens the clock on the
 *   low phase after rail_good rises, i.e. the second low phase after rok_s2 rises.
 *   gclk = clk AND run (NOR of ckn and NOT run): run moves only while clk is low.
-*   run_d: flop on the rising clk edge of run, cleared by the timer. rdy = run_d, raw = sq AND run_d.
+*   run_d: flop on the rising clk edge of run, cleared by clr. rdy = run_d, raw = sq AND run_d.
 *   Timer: while en is low a 80 um long PMOS charges a 32 um2 MOS capacitor; after T_pd (at least
 *   3 clock periods at the fastest corner, at most 10 us at the slowest; measured at xpt1 below)
-*   clr rises and clears en_s1, en_s2, run and run_d,
-*   so the macro also powers down with the clock stopped at either level or after a VDD ramp
-*   (D3). No static current: every node rests at a rail.
+*   a latch snaps, clr rises and clears en_s1, en_s2, run and run_d (and, through clr_r, the
+*   rail_ok flops and rail_good), so the macro also powers down with the clock stopped at either
+*   level (D3). No static current: every node rests at a rail.
+*   Power-on clear: por sets the same latch regardless of en, so from a VDD ramp every flop and
+*   the ICG latch are cleared until falran_por releases; with en low the latch then holds (the
+*   macro stays powered down), with en high en releases it and a whole wake-up follows (D27, D40).
 *   Entry edge: when en rises with clk low the NOR opens and makes an internal falling edge;
 *   the flops then take en (en_s1 only) and the present rail_ok; run stays 0 because
 *   rail_good is still 0, so no gclk can come before rail_good has been re-synchronised.
@@ -41,7 +46,8 @@
 * the NMOS at 0.26 um this block drew 64 nA in power-down at ff_hot (budget 30 nA); at 0.13 um,
 * 25 nA. A lone PMOS leaks 0.57 nA at L = 0.26 um. Every node that is high in power-down is
 * pulled down by a stack of two NMOS.
-* Power-down state: ck=1 ckn=0 clr=1 clrb=0 hdr_on=0 asleep=1, all flops 0 (q=0, qs=1).
+* Power-down state: ck=1 ckn=0 t=1 ta=0 c=1 cb=0 clr=1 clrb=0 clr_r=1 clrb_r=0 hdr_on=0 asleep=1
+* por=0, all flops 0 (q=0, qs=1).
 
 * ---- flop with clear: captures d at the falling edge of ck (swap ck and ckn for the rising edge)
 * master: m1 (transparent while ck high) -> mb = NAND(m1, clrb); keeper xm = NOT mb

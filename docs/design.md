@@ -47,13 +47,15 @@ are included by the decks (benches/core_cells.inc).
 | falran_xortree | no (written by tools/gen_xortree.py) | q0 .. q63 x vdds vss | 63 falran_xor in six levels, single-rail |
 | falran_sff | yes | d ck q vdds vss | C2MOS flip-flop, captures on the falling edge of ck |
 | falran_power | yes | hdr_on dis_on rail_ok vdd vdds vss | sg13_hv PMOS header, VDDS decoupling, discharge NMOS, skewed-inverter detector |
-| falran_aon | yes | en clk rail_ok sq gclk hdr_on dis_on raw rdy vdd vss | always-on control on VDD |
+| falran_por | yes | por vdd vss | power-on clear on VDD: high from the start of a VDD ramp until VDD passes the release threshold (sg13_hv NMOS detector), with hysteresis |
+| falran_aon | yes | en clk rail_ok sq gclk hdr_on dis_on por raw rdy vdd vss | always-on control on VDD |
 | falran_core | no (the top) | clk en raw rdy vdd vss | the macro |
 
 Instance names in falran_core are part of the benches' interface: tiles xt0 .. xt7 (unit u of tile
 t drives q(8t+u); in the extracted tile its cross-coupled nodes are xt<t>.xu<u>_n1 and
 xt<t>.xu<u>_n2, in the schematic xt<t>.xu<u>.n1 and .n2), clock tree xck, n-well generator xnw, XOR
-tree xx, flop xff, power xpw, always-on control xaon.
+tree xx, flop xff, power xpw, always-on control xaon, power-on clear xpor (last in the list, so
+that the blocks before it keep their place in the order of the mismatch draws).
 
 The XOR tree is single-rail on purpose: in the clock-low phase both NAND outputs are 1, so q and qb
 are not complements then, and a dual-rail tree would fight itself for 200 ns of every cycle.
@@ -82,13 +84,24 @@ path NAND, buffer and six XOR levels (a margin of 100 ps at ff_cold and ff_hot).
 - Timer: en held low longer than T_pd (three clock periods at the fastest corner, at most 10 us at
   the slowest) clears the synchronisers, run and run_d, so the macro powers down with the clock
   stopped at either level and after VDD ramps with unknown latch states; a running clock always
-  ends first. The timer draws no static current.
+  ends first. The timer draws no static current. Its charging PMOS has its gate at VSS and its
+  source on NOT en, so en's edges find no channel charge to push into the timer node (D19's
+  waveforms: 0.52 V above VDD at ff_cold when the gate was en). The trip is caught by a latch of
+  two small nodes, set by the timer and reset by en: clr and clrb switch within a nanosecond and
+  never sit at mid-rail together (D19).
 - Wake: en rises at any phase; the header turns on at once; the detector flags (it trips well below
   95% of VDD: it means "rail started"); two flops and two low phases later the first whole gclk pulse
   comes, on a rail at 95% or more. A re-enable soon after a power-down starts from a partly
   discharged rail: both rail_ok flops and rail_good are cleared whenever asleep is high.
-- Power-up from VDD = 0 with en high is not defined yet: a power-on clear (falran_por, on VDD) is
-  planned (signoff/pending).
+- Power-up (falran_por, D27, D40): from VDD = 0, por follows VDD from about 0.35 V on and sets the
+  timer's latch, so en_s1, en_s2, rok_s1, rok_s2, rail_good, run and run_d stay cleared while the
+  clock runs; it falls once VDD passes the release threshold, set by an sg13_hv NMOS (about 0.75 to
+  0.8 V at ss_cold, 0.5 V at ff_hot: above the VDD where the lv gates switch fully, below the
+  supply's 1.08 V). With en low the latch holds and the macro stays powered down; with en high en
+  releases it and a whole wake-up follows (rail_ok synchronised, the first gclk on a rail at 95% of
+  VDD or more). Once released, falran_por has no static path (a few nA of leakage at ff_hot); it
+  rises again only on a deep brown-out (below about 0.2 to 0.3 V). The pwrup bench ramps VDD over
+  100 us and 1 ms.
 
 ## 5. Budgets (tt unless named)
 
@@ -101,6 +114,7 @@ path NAND, buffer and six XOR levels (a margin of 100 ps at ff_cold and ff_hot).
 | falran_sff | 0.5 uW | 0 | hold margin at least 100 ps |
 | falran_power | 0.2 uW | header at most 30 nA | VDDS at least 0.95 vdd at all times from ready; decoupling for a droop of at most 4% at ss_cold; header at least 250 uA at ss_cold |
 | falran_aon | 0.3 uW | at most 30 nA, clock running or stopped | |
+| falran_por | 0 | at most 10 nA | release at most 1.0 V at ss_cold on both mismatch seeds, for ramps of 1 us to 1 ms |
 | margin | 2.0 uW | 30 nA | |
 | total | 25 uW | 100 nA | 10 pJ per raw bit |
 
@@ -150,8 +164,9 @@ shows the case happened.
 | regen | extracted tile, a falran_clktree leaf, falran_nwbias; nominal | tau_ps, the worst of eight positions and both signs; each position's balance point |
 | cycles | falran_core, mismatch | unsettled, xor_errors, bits before and after a power-down, the rail's lowest point to each hand-over |
 | power | falran_core, mismatch | active_uw, each block's share, droop_pct |
-| sleep | falran_core, nominal | idd_na, aon_na, T_pd |
-| wake | falran_core, nominal | ready_ns, VDDS at the first gclk edge, the detector's trip, droop, the n-well bias, the re-enable case |
+| sleep | falran_core, nominal | idd_na, aon_na, por_na, T_pd, the timer node's excursion above VDD (t_over_mv) |
+| wake | falran_core, nominal | ready_ns, VDDS at the first gclk edge, the detector's trip, droop, the n-well bias, the re-enable case, por_max_v (no clear through the inrush), t_over_mv |
+| pwrup | falran_por, falran_aon, falran_power, a lumped VDDS load; nominal and mismatch | release_v, the clear held and the flops cleared at the release, rdy_early, VDDS / VDD at the first gclk edge (en high); rdy, hdr_on and gclk at the end (en low) |
 | entropy | falran_core, mismatch and nominal, tiles extracted | every unit's offset, the noise, R, yield_pct, median_hmin, match_pct |
 | health | rtl, cocotb on Icarus | misses, cases |
 | flow | rtl, ORFS on ihp-sg13g2 | slack, DRC, antennas, area |

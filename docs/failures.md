@@ -177,6 +177,26 @@ The chosen unit keeps the macro within 25 uW with the tile clocks its footers lo
 - In the CI run the fast clear stopped all four clock-held-high sleep runs; falran_aon keeps the
   first cut's clear, and the clock-stopped rows run at ff_hot (signoff/pending, D19).
 
+### The timer node rose above VDD at each wake-up (fixed)
+- Seen: waveforms of the D19 block runs: at en's rise falran_aon's timer node t reached 1.84 V at
+  ff_cold (0.52 V above VDD) and 1.49 V at ss_cold, forward-biasing the drain junctions on t.
+- Cause: the timer's 80 um PMOS had its gate on en. In power-down its channel (12 um2 of gate) is
+  inverted with t at VDD, where the timer capacitor xct has no field (74 fF, against about 400 fF
+  below 0.6 V: hand run of its C-V at ff_cold); en's rise pushed that channel charge into t.
+- Fix: the PMOS's gate at VSS and its source on enb: it charges t while en is low as before, and
+  en's edges move no gate on t. `sim sleepblk ff_cold`: t never above VDD (t_over_mv -0.05);
+  `sim sleep ff_hot` (clock held high): -0.21 mV. T_pd moved with the new trip: 1.67 us at
+  ff_cold, 2.15 us at ff_hot (sleepblk; at least 1.2 us).
+
+### falran_por stayed low from the start of the ramp (fixed)
+- Seen: hand runs of the cell alone, 100 us ramp: por never rose; its detector node d sat at 0.
+- Cause: two. The hv NMOS's junction areas were written in m2 without the micro (0.34 x W): a
+  junction 10^12 times too large held d at 0. Then, with that mended, d's pull-up through xpf
+  (gated by x = NOT d) lost the power-up race to x's own pull-up: x rose with VDD and cut xpf.
+- Fix: x's pull-up 4 um long, its pull-down a wider stack, xpf shorter, and 4 um2 from d to VDD
+  and 2 um2 from x to VSS: por follows VDD from about 0.35 V at ss_cold on 1 us, 100 us and 1 ms
+  ramps and releases at 0.75 to 0.81 V (ss_cold), 0.47 to 0.57 V (ff_hot) (hand runs of the cell).
+
 ## Whole macro
 
 ### Timestep too small on the whole macro (fixed)
