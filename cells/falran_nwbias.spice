@@ -1,54 +1,60 @@
-* falran_nwbias: forward bias of the units' PMOS n-well, vnw = VDDS - b (design-review D16, D22, D23).
+* falran_nwbias: forward bias of the units' PMOS n-well, vnw = VDDS - b (design-review D16, D22, D23,
+* D28, D41).
 * Ports: vdds (the switched rail: the block draws nothing in power-down), vnw (the units' n-well),
 * vss.
 *
 * b is the source-gate drop of a narrow lv PMOS diode (xpr) at a small current: a threshold drop,
 * so it is largest at ss and cold (where the latch needs it) and falls with temperature and at ff.
-* The current is set by a high-resistance poly resistor at the foot of a two-diode chain:
-*   VDDS -> xpr (diode, b) -> vr -> xpg (diode) -> vg -> xr (rhigh) -> vss
-* The output is a class-AB replica of that chain: xpu1, xpu2 are two copies of xpr, diode-connected
-* from VDDS to vnw (they pull vnw up exponentially when the bias is above b), and xpd1, xpd2 are two
-* copies of xpg as source followers from vnw (gate vg, drain vss; they pull vnw down exponentially
-* when it is above vr). With equal currents in each pair, vnw sits at vr. The well current of the
-* units' forward-biased p+ junctions flows into vnw and is sunk by xpd (vnw rises a little, the bias
-* falls: it is self-limiting at ff_hot).
-* Speed: the chain is short and fast (xpr 1 um long, a 1.5 Mohm resistor) so that vr and vg follow
-* falran_power's wake-up ramp (VDDS at 95% 30 to 65 ns after the header opens): the first cut's
-* chain (xpr 0.3u x 4u, 5.9 Mohm with about 45 fF of its own at each end) lagged the ramp, its
-* followers pulled vnw down, and the bias reached 0.52 V (tt) to 0.57 V (ff_cold) on the ramp.
-* Settled b and the block's power with the eight extracted tiles on vnw (the nwbias bench, nominal:
-* `signoff sim signoff/falran.toml nwbias --corner C --samples 0`): 0.460 V, 0.26 uW (ss_cold);
-* 0.432 V, 0.84 uW (tt); 0.426 V, 1.43 uW (ff_cold); 0.367 V, 1.73 uW (ff_hot, where the units'
-* well current lifts vnw). xpr at w = 0.3u gave about 16 mV more at ss_cold; 0.45u keeps b near 0.46 V
-* so that the first rising clock edge's kick (about 20 to 25 mV at ss_cold) stays under 0.50 V.
-* Well capacitors: xcc (VDDS to vnw, 1.75 pF) and xcg (vnw to vss, 1.25 pF). On falran_power's
-* ramp (30 to 65 ns) the output's nanoamps cannot move the well, so the split sets the bias on the
-* ramp: about 0.38 VDDS with half and half (0.498 V at ff_cold, nwbias bench, hand run), about
-* 0.35 VDDS with this split (0.460 V at ff_cold); at ss_cold vnw then comes down to vr from below
-* (settle_ns 366 ns with wl = 1, 647 ns with wl = 3, hand runs). They hold the well against the
-* kick of the clock edges: 90 mV at the first rising edge without them (first cut, hand run at tt,
-* 0.53 pF of well), 30 mV at ss_cold with them.
-* Both are lv PMOS in accumulation (gate above the n-well), as falran_power's decoupling, which
-* gives 10 fF/um2 and 0.2 pA/um2 of gate leakage.
-* Bootstrap capacitors xcvr and xcvg (VDDS to vr and vg) carry the reference nodes up with the ramp
-* from below, so that the chain's diodes need not charge them alone.
-* Junctions: ad = as = W*0.34u, pd = ps = 2*(W+0.34u).
+* The current does not follow VDDS: it comes from a self-biased loop (beta multiplier) in weak
+* inversion, I = n*Vt*ln(4) / R, set by a threshold difference across a resistor (xr), not by
+* VDDS. The previous chain's current, (VDDS - b - Vsg) / R, followed VDDS: at ss_cold b rose from
+* 0.46 V at 1.08 V to 0.49 V at 1.32 V settled and to 0.51 V at the first clock edge (D28, D41).
+*   reference: xmn1 (diode, vbn), xmn2 = 4 x xmn1 with xr in its source; PMOS mirror xmp3 (diode,
+*              vbp) over xmn2 and xmp4 over xmn1. Loop: xr * I = n*Vt*ln(4).
+*   chain:     VDDS -> xpr (diode, b) -> vr -> xpg (diode) -> vg -> xmn5 (2 x xmn1's current) -> vss
+*   output:    xpu = 6 copies of xpr, diode-connected from VDDS to vnw (pull vnw up exponentially
+*              when the bias is above b); xpd = 6 copies of xpg as source followers from vnw (gate
+*              vg, drain vss; pull vnw down exponentially when it is above vr). With equal
+*              currents in each pair, vnw sits at vr. The units' well current flows into vnw and is
+*              sunk by xpd (vnw rises a little, the bias falls: self-limiting at ff_hot).
+* Supply: the two mirror outputs whose drain moves with VDDS are self-cascoded (xmp4a/b, xmn5/xmn5t):
+* the lower device sits at a nearly fixed drain voltage, the upper one takes the VDDS swing (the
+* kit's lv devices lose 13 to 23% of current ratio over 0.2 V of drain swing at ss_cold, even at
+* L = 8 um). Hand run of the block alone on a slow 1.08 -> 1.32 V sweep (ss_cold): b 0.448 -> 0.454 V.
+* Start-up: the loop also rests at zero current (vbp = VDDS, vbn = 0). Two capacitors act on every
+* VDDS rise, also a re-enable onto a partly discharged rail: xcst (VDDS to vbn) lifts vbn and xcsp
+* (vbp to vss) holds vbp down, so both mirrors conduct as the rail rises and the loop regenerates to
+* its operating point. They draw nothing once the rail stands. Sized for the ramp: larger kicks start
+* the loop sooner at 1.08 V but overshoot at 1.32 V, where the chain then pulls vnw down on the ramp.
+* Well capacitor: xcg (vnw to vss, 1.25 pF). The extracted tiles' well couples to VDDS through the
+* units' p+ junctions, so on falran_power's ramp vnw follows VDDS; xcg holds it back to a bias of
+* about 0.35 VDDS at the end of the ramp, from where the output settles (from below: b rises).
+* Settled b and the block's power on the eight extracted tiles (nwbias bench, nominal, hand runs of
+* `signoff sim signoff/falran.toml nwbias --corner C --samples 0`): see "Falran design", Budgets, and
+* Design failures, "n-well bias generator".
+* Junctions: ad = as = W*0.34u, pd = ps = 2*(W+0.34u) for one finger; fingered devices share their
+* inner diffusions.
 .subckt falran_nwbias vdds vnw vss
-* reference chain
-xpr vr vr vdds vdds sg13_lv_pmos w=0.45u l=1u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u  $ sets b: 0.46 V at ss_cold at about 80 nA (240 nA at tt)
+* reference (beta multiplier in weak inversion): about 34 nA at ss_cold, 68 nA at tt
+xmn1 vbn vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ reference diode; 1 um2 for its mismatch against xmn5 (enters b 1:1)
+xmn2 vbp vbn ns vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u  $ 4 x xmn1: xr * I = n*Vt*ln(4)
+xr ns vss vss rhigh w=0.5u l=239u  $ about 1.0 Mohm at ss_cold (wcs, -40 C), 0.7 Mohm at tt
+xmp3 vbp vbp vdds vdds sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror diode, long for its output resistance
+xmp4a m4 vbp vdds vdds sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror output into xmn1, copy of xmp3
+xmp4b vbn vbp m4 vdds sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ self-cascode of xmp4a (8 x its W/L): holds m4 near vbp's drop
+* start-up: acts on every VDDS rise, draws nothing after it
+xcst vbn vdds vbn vbn sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ kick of vbn on the rise (accumulation, ~10 fF); 1 um2 started the loop sooner at 1.08 V but the overshoot took b to 0.505 V at 1.32 V
+xcsp vss vbp vss vss sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ holds vbp down on the rise (~40 fF): the PMOS mirror conducts; without it the loop rose from a low state in ~1 us
+* chain: b = Vsg of xpr at twice the reference current (about 70 nA at ss_cold)
+xpr vr vr vdds vdds sg13_lv_pmos w=0.3u l=1.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ sets b: 0.448 V at ss_cold (the window's middle: +30 mV at the first edge, -20 mV at the rail's droop)
 xpg vg vg vr vr sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ level shift for the followers' gate; own well at its source (no body effect), as xpd
-xr vg vss vss rhigh w=0.5u l=500u  $ about 1.5 Mohm (typ): the chain's current, about 80 nA at ss_cold and 240 nA at tt
-xcvr vr vdds vr vr sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ bootstrap of vr to VDDS (accumulation, ~40 fF)
-xcvg vg vdds vg vg sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ bootstrap of vg to VDDS (accumulation, ~20 fF)
-* output: two copies of each chain device (separate devices, each with its own mismatch); the
-* output carries twice the chain's current
-xpu1 vnw vnw vdds vdds sg13_lv_pmos w=0.45u l=1u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u  $ pull-up: copy 1 of xpr
-xpu2 vnw vnw vdds vdds sg13_lv_pmos w=0.45u l=1u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u  $ pull-up: copy 2 of xpr
-xpd1 vss vg vnw vnw sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ pull-down follower: copy 1 of xpg
-xpd2 vss vg vnw vnw sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ pull-down follower: copy 2 of xpg
-* well capacitors (accumulation PMOS)
-xcc1 vnw vdds vnw vnw sg13_lv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ VDDS to vnw, ~1 pF at 10 fF/um2
-xcc2 vnw vdds vnw vnw sg13_lv_pmos w=10u l=7.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ VDDS to vnw, ~0.75 pF
+xmn5 m5 vbn vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u  $ chain sink: 2 x xmn1
+xmn5t vg vbn m5 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  $ self-cascode of xmn5 (8 x its W/L): vg swings 0.23 to 0.46 V over the supply at ss_cold
+* output: six copies of each chain device in one fingered device each; the output carries six times
+* the chain's current (settling of the well: about 5.5 pF with the extracted tiles)
+xpu vnw vnw vdds vdds sg13_lv_pmos w=1.8u l=1.2u ng=6 ad=0.306p as=0.408p pd=3.84u ps=5.12u  $ pull-up: 6 x xpr
+xpd vss vg vnw vnw sg13_lv_pmos w=6u l=1u ng=6 ad=1.02p as=1.36p pd=8.04u ps=10.72u  $ pull-down follower: 6 x xpg
+* well capacitor (accumulation PMOS, 10 fF/um2)
 xcg1 vss vnw vss vss sg13_lv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ vnw to vss, ~1 pF (its n-well on vss)
 xcg2 vss vnw vss vss sg13_lv_pmos w=10u l=2.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ vnw to vss, ~0.25 pF
 .ends falran_nwbias
