@@ -1,30 +1,53 @@
 * nwbias: falran_nwbias on the n-well of eight falran_tile (64 units), VDDS from falran_power
 *
-* Wake-up, four clock cycles, the clock stopped, then power-down:
+* Wake-up, four clock cycles, the clock stopped, a short power-down, a re-enable onto the partly
+* discharged rail, then power-down:
 *   0 .. 100 ns      power-down (discharge on, header off; VDDS at 0)
 *   100 ns           header on: VDDS ramps through falran_power's header into its 90 pF
 *   1000 .. 2400 ns  four tile clock cycles at 2.5 MHz (ck rises at 1000, 1400, 1800, 2200 ns)
 *   2400 .. 4000 ns  clock stopped (ck low, units precharged), the well settles
-*   4000 ns          header off, discharge on: VDDS falls in about 0.2 us
+*   4000 ns          header off, discharge on: VDDS falls
+*   4140 ns          header on again, discharge off, with VDDS partly discharged (vdds_re_v): the
+*                    generator's reference may rest at zero current there, and its start-up must
+*                    act on this rise, as on the first
+*   5700 ns          header off, discharge on: VDDS falls in about 0.2 us
 * Tile clocks: falran_clktree on VDDS, its gclk from a source on VDD that idles low (ck low), as
 * falran_aon's gclk; cks carries the flop's clock input and wire (10 fF). The first ck edge comes
 * 0.83 to 0.87 us after VDDS reaches 95%; the macro's first gclk edge is never earlier than about 0.8 us after it (two synchroniser
 * flops and two low phases of the 2.5 MHz clock; 1.18 us in a hand run of benches/wake.sp at ss_cold),
-* so the figures below take t95 + 800 ns to stand for the first gclk edge.
+* so the figures below take t95 + 800 ns to stand for the first gclk edge. After the re-enable the
+* same holds (falran_aon clears both rail_ok flops and rail_good whenever asleep is high), and the
+* clock stays stopped here.
 * wl: the well load. wl = 1 is the present tiles; wl = 3 adds 16 more tiles (clocks held low) on
 * the same vnw and VDDS, for the resized units' junction area and capacitance (about three times
 * the present). The n-well's own junction to the substrate is not in the tile netlist, nor here.
+* pnp (design-review D29; 0 by default): 1 adds the kit's vertical PNP pnpMPA at the tiles' well,
+* emitter on vdds, base on vnw, collector on vss, sized from the tiles' drawn p+ on vdds (30.464 um2
+* a tile, emitter area) and their n-well (427.5 um2 a tile, the collector junction), both counted with
+* klayout.db (layout/diffusion.py for the p+), times the tiles on vnw (8 wl). The units' MOS junction
+* diodes stay: they carry the same p+ / n-well junction's current into the well, so the PNP adds its
+* collector current to the substrate on top of them (an upper bound on the emitter side).
 * Every unit gets 3 fF on n1 or n2 (below), so that nominal runs resolve at the clock edges.
 * Figures:
 *   bias_v          VDDS - vnw, settled (mean over 3700..3950 ns, clock stopped)
-*   bias_max_v      largest VDDS - vnw while VDDS > 0.3 V (ramp up, run, power-down)
+*   bias_max_v      largest VDDS - vnw from VDDS's first rise through 0.3 V to its last fall through
+*                   it: ramp up, run, power-down, re-enable, power-down
 *   bias_min_edge_v smallest VDDS - vnw from t95 + 800 ns (the first gclk edge) to the power-down
 *   settle_ns       from VDDS at 95% until vnw stays within 10 mV of its settled value (before
-*                   the first clock edge); nan if it is not within 10 mV by the first clock edge
+*                   the first clock edge); a lower bound if it is not within 10 mV by the first
+*                   clock edge (settle_ok = 0)
 *   well_na         current the well takes from the units' junctions, settled, clock stopped
 *   bounce_mv       vnw's largest move at a clock edge (within 100 ns of each of the 8 edges)
 *   nwbias_uw       falran_nwbias's power from VDDS, settled, clock stopped
 *   well_uw         the well current's power (VDDS times well_na), same window
+*   vdds_re_v       VDDS at the re-enable (the partly discharged rail)
+*   bias_re_v       VDDS - vnw settled after the re-enable (mean over 5400..5650 ns)
+*   settle_re_ns    as settle_ns, after the re-enable: from VDDS at 95% (its second rise) until vnw
+*                   stays within 10 mV of its settled value, judged at t95 + 800 ns (the first gclk
+*                   edge that the macro could give); a lower bound if not within 10 mV there
+*                   (settle_re_ok = 0)
+*   bias_min_re_v   smallest VDDS - vnw from that edge time to the final power-down
+*   pnp_c_na        the PNP's collector current into the substrate, settled (0 when pnp = 0)
 .include ../cells/falran_unit.spice
 .include ../cells/falran_tile.spice
 .include ../cells/falran_power.spice
@@ -33,9 +56,13 @@
 
 .param wl=1
 .param wload={wl}
+.param pnp=0
+.param pnpon={pnp}
 vsup vdd 0 {vdd}
-vhdr hdr_on 0 pwl(0 0 100n 0 100.2n {vdd} 4000n {vdd} 4000.2n 0)
-vdis dis_on 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 4000n 0 4000.2n {vdd})
+vhdr hdr_on 0 pwl(0 0 100n 0 100.2n {vdd} 4000n {vdd} 4000.2n 0 4140n 0 4140.2n {vdd} 5700n {vdd}
++ 5700.2n 0)
+vdis dis_on 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 4000n 0 4000.2n {vdd} 4140n {vdd} 4140.2n 0 5700n 0
++ 5700.2n {vdd})
 xpw hdr_on dis_on rail_ok vdd vdds 0 falran_power
 crok rail_ok 0 2f
 
@@ -43,6 +70,12 @@ crok rail_ok 0 2f
 vgs vdds vdds_nw 0
 xnw vdds_nw vnw_g 0 falran_nwbias
 vwell vnw_g vnw 0
+
+* the vertical PNP of the tiles' p+ on vdds (pnp = 1): emitter vdds, base vnw, collector vss
+vpc pnp_c 0 0
+.if (pnpon > 0)
+xqv pnp_c vnw vdds pnpMPA a={30.464e-12*8*wload} p={266.24e-6*8*wload} ac={427.5e-12*8*wload} pc={219.2e-6*8*wload}
+.endif
 
 * clock: gclk idles low (ck low); the macro's clock tree on VDDS drives the eight tiles
 vck gclk 0 pwl(0 0 1000n 0 1000.2n {vdd} 1200n {vdd} 1200.2n 0 1400n 0 1400.2n {vdd}
@@ -154,11 +187,11 @@ xtxe 0 xe0 xe1 xe2 xe3 xe4 xe5 xe6 xe7 vdds vnw 0 falran_tile
 xtxf 0 xf0 xf1 xf2 xf3 xf4 xf5 xf6 xf7 vdds vnw 0 falran_tile
 .endif
 
-.tran 0.2n 4600n 0 2n
+.tran 0.2n 6100n 0 2n
 
 .control
 set num_threads=1
-save v(vdds) v(vnw) v(ck0) i(vgs) i(vwell) v(xnw.vr) v(xnw.vg)
+save v(vdds) v(vnw) v(ck0) i(vgs) i(vwell) i(vpc) v(xnw.vr) v(xnw.vg)
 run
 let vd = v(vdds)
 let vnw = v(vnw)
@@ -168,7 +201,7 @@ meas tran vddv find v(vdds) at=3900n
 let thr95 = 0.95 * vddv
 meas tran t95 when v(vdds)=$&thr95 rise=1
 meas tran t03r when v(vdds)=0.3 rise=1
-meas tran t03f when v(vdds)=0.3 fall=1
+meas tran t03f when v(vdds)=0.3 fall=last
 meas tran bias_v avg bias from=3700n to=3950n
 meas tran vnw_set avg v(vnw) from=3700n to=3950n
 meas tran bias_max_v max bias from=$&t03r to=$&t03f
@@ -208,6 +241,28 @@ meas tran ig avg i(vgs) from=3700n to=3950n
 let well_na = -iw * 1e9
 let nwbias_uw = ig * vddv * 1e6
 let well_uw = well_na * vddv * 1e-3
+* the re-enable onto the partly discharged rail
+meas tran vdds_re_v find v(vdds) at=4140n
+meas tran t95r when v(vdds)=$&thr95 rise=1 from=4140n
+meas tran bias_re_v avg bias from=5400n to=5650n
+meas tran vnw_re_set avg v(vnw) from=5400n to=5650n
+let tedger = t95r + 800e-9
+let tedger0 = tedger - 5e-9
+let errr = abs(vnw - vnw_re_set)
+meas tran err_re_edge max errr from=$&tedger0 to=$&tedger
+let err_re_edge_mv = err_re_edge * 1000
+meas tran bias_min_re_v min bias from=$&tedger to=5700n
+let settle_re_ok = 1
+if err_re_edge > 0.01
+  let settle_re_ok = 0
+  let settle_re_ns = 800
+  echo "note: vnw not within 10 mV of its settled value 800 ns after the re-enable's 95% point; settle_re_ns is a lower bound"
+else
+  meas tran t_last_re when errr=0.01 cross=last from=$&t95r to=$&tedger
+  let settle_re_ns = (t_last_re - t95r) * 1e9
+end
+meas tran ipc avg i(vpc) from=3700n to=3950n
+let pnp_c_na = ipc * 1e9
 echo "bias_v = $&bias_v"
 echo "bias_max_v = $&bias_max_v"
 echo "bias_min_edge_v = $&bias_min_edge_v"
@@ -218,5 +273,12 @@ echo "well_na = $&well_na"
 echo "bounce_mv = $&bounce_mv"
 echo "nwbias_uw = $&nwbias_uw"
 echo "well_uw = $&well_uw"
+echo "vdds_re_v = $&vdds_re_v"
+echo "bias_re_v = $&bias_re_v"
+echo "settle_re_ns = $&settle_re_ns"
+echo "settle_re_ok = $&settle_re_ok"
+echo "err_re_edge_mv = $&err_re_edge_mv"
+echo "bias_min_re_v = $&bias_min_re_v"
+echo "pnp_c_na = $&pnp_c_na"
 .endc
 .end
