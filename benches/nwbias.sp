@@ -193,6 +193,31 @@ xtxf 0 xf0 xf1 xf2 xf3 xf4 xf5 xf6 xf7 vdds vnw 0 falran_tile
 set num_threads=1
 save v(vdds) v(vnw) v(ck0) i(vgs) i(vwell) i(vpc) v(xnw.vr) v(xnw.vg)
 run
+* a run that stopped short of its end (ngspice: "timestep too small") gives no figure: each
+* figure is printed as nan and the deck ends here
+let tend_run = 6100e-9
+let tlast = time[length(time) - 1]
+if tlast < tend_run - 1e-10
+  echo "nwbias: the run stopped at $&tlast s, before its end"
+  echo "bias_max_v = nan"
+  echo "bias_min_edge_v = nan"
+  echo "bias_min_re_v = nan"
+  echo "bias_re_v = nan"
+  echo "bias_v = nan"
+  echo "bounce_mv = nan"
+  echo "err_edge_mv = nan"
+  echo "err_re_edge_mv = nan"
+  echo "nwbias_uw = nan"
+  echo "pnp_c_na = nan"
+  echo "settle_ns = nan"
+  echo "settle_ok = nan"
+  echo "settle_re_ns = nan"
+  echo "settle_re_ok = nan"
+  echo "vdds_re_v = nan"
+  echo "well_na = nan"
+  echo "well_uw = nan"
+  quit
+end
 let vd = v(vdds)
 let vnw = v(vnw)
 let bias = vd - vnw

@@ -60,6 +60,23 @@ crdy rdy 0 5f
 set num_threads=1
 save v(vdd) v(ptramp) v(por) v(rdy) v(gclk) v(clk) v(vdds) v(hdr_on) v(xaon.run) v(xaon.rg) v(xaon.ens2) v(xaon.rok2) v(en)
 run
+* a run that stopped short of its end (ngspice: "timestep too small") gives no figure: each
+* figure is printed as nan and the deck ends here
+let tend_run = v(ptramp)[0] + 5e-6
+let tlast = time[length(time) - 1]
+if tlast < tend_run - 1e-10
+  echo "pwrup: the run stopped at $&tlast s, before its end"
+  echo "gclk_enlow = nan"
+  echo "hdr_on_end = nan"
+  echo "por_min_ratio = nan"
+  echo "rdy_early = nan"
+  echo "rdy_end = nan"
+  echo "release_v = nan"
+  echo "state_at_release = nan"
+  echo "vdd_first_gclk_v = nan"
+  echo "vdds_first_gclk = nan"
+  quit
+end
 let vd = v(vdd)[length(v(vdd)) - 1]
 let tr = v(ptramp)[0]
 let tend = tr + 5e-6

@@ -52,6 +52,24 @@ crdy rdy 0 5f
 set num_threads=1
 save v(vdd) v(ptenf) i(vsup) i(v.xcore.vtap_aon) i(v.xcore.vtap_pwr) i(v.xcore.vtap_por) v(rdy) v(xcore.vdds) v(xcore.xaon.clr) v(xcore.xaon.t)
 run
+* a run that stopped short of its end (ngspice: "timestep too small") gives no figure: each
+* figure is printed as nan and the deck ends here
+let tend_run = 13.5e-6
+let tlast = time[length(time) - 1]
+if tlast < tend_run - 1e-10
+  echo "sleep: the run stopped at $&tlast s, before its end"
+  echo "aon_delta_na = nan"
+  echo "aon_na = nan"
+  echo "aon_stop_na = nan"
+  echo "idd_na = nan"
+  echo "por_na = nan"
+  echo "pwr_na = nan"
+  echo "rdy_end = nan"
+  echo "t_over_mv = nan"
+  echo "tpd_us = nan"
+  echo "vdds_sleep_mv = nan"
+  quit
+end
 let vd = v(vdd)[0]
 let ta0 = v(ptenf)[0] + 6e-6
 let ta1 = ta0 + 2e-6

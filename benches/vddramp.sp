@@ -46,6 +46,24 @@ bporh porh 0 v = v(xcore.por) - 0.5 * v(vdd)
 set num_threads=1
 save v(vdd) v(pen) v(pstop) v(porh) i(vsup) v(rdy) v(xcore.vdds) v(xcore.gclk) v(xcore.hdr_on)
 run
+* a run that stopped short of its end (ngspice: "timestep too small") gives no figure: each
+* figure is printed as nan and the deck ends here
+let tend_run = v(pstop)[0]
+let tlast = time[length(time) - 1]
+if tlast < tend_run - 1e-10
+  echo "vddramp: the run stopped at $&tlast s, before its end"
+  echo "first_gclk_us = nan"
+  echo "hdr_on_end = nan"
+  echo "idd_na = nan"
+  echo "por_release_v = nan"
+  echo "rdy_early = nan"
+  echo "rdy_end = nan"
+  echo "rdy_sampled = nan"
+  echo "vdd_first_gclk = nan"
+  echo "vdds_end_mv = nan"
+  echo "vdds_first_gclk = nan"
+  quit
+end
 let npt = length(v(vdd))
 let vd = v(vdd)[npt - 1]
 let vh = 0.5 * vd

@@ -77,6 +77,33 @@ crdy rdy 0 5f
 set num_threads=1
 save i(vsup) v(vdd) v(ptenr) v(ptenf) v(en) v(xcore.vdds) v(xcore.rail_ok) v(xcore.gclk) v(rdy) v(xcore.hdr_on) v(xcore.vnw) v(xcore.xaon.t) v(xcore.por)
 run
+* a run that stopped short of its end (ngspice: "timestep too small") gives no figure: each
+* figure is printed as nan and the deck ends here
+let tend_run = 6e-6
+let tlast = time[length(time) - 1]
+if tlast < tend_run - 1e-10
+  echo "wake: the run stopped at $&tlast s, before its end"
+  echo "bias_max_v = nan"
+  echo "bias_min_v = nan"
+  echo "droop_pct = nan"
+  echo "gclk_pulses = nan"
+  echo "inrush_ma = nan"
+  echo "por_max_v = nan"
+  echo "ready_ns = nan"
+  echo "reedge_after_reenable_ns = nan"
+  echo "reenable_after_hdr_off_ns = nan"
+  echo "reenable_rail_ok_fell = nan"
+  echo "runts = nan"
+  echo "t_over_mv = nan"
+  echo "trip_v = nan"
+  echo "vdds_at_reenable = nan"
+  echo "vdds_first_edge = nan"
+  echo "vdds_min_ready_pct = nan"
+  echo "vdds_reedge = nan"
+  echo "vnw_first_edge_mv = nan"
+  echo "vnw_reedge_mv = nan"
+  quit
+end
 let vd = v(vdd)[0]
 let vth = 0.5 * vd
 let v95 = 0.95 * vd
