@@ -20,7 +20,8 @@
 * Supply: the two mirror outputs whose drain moves with VDDS are self-cascoded (xmp4a/b, xmn5/xmn5t):
 * the lower device sits at a nearly fixed drain voltage, the upper one takes the VDDS swing (the
 * kit's lv devices lose 13 to 23% of current ratio over 0.2 V of drain swing at ss_cold, even at
-* L = 8 um). Hand run of the block alone on a slow 1.08 -> 1.32 V sweep (ss_cold): b 0.448 -> 0.454 V.
+* L = 8 um). Settled b at ss_cold on the eight extracted tiles: 0.45 to 0.46 V at 1.32 V (nwbias bench,
+* two seeds; the figures and their runs: README).
 * Start-up: the loop also rests at zero current (vbp = VDDS, vbn = 0). Two capacitors act on every
 * VDDS rise, also a re-enable onto a partly discharged rail: xcst (VDDS to vbn) lifts vbn and xcsp
 * (vbp to vss) holds vbp down, so both mirrors conduct as the rail rises and the loop regenerates to
@@ -35,20 +36,21 @@
 * Junctions: ad = as = W*0.34u, pd = ps = 2*(W+0.34u) for one finger; fingered devices share their
 * inner diffusions.
 .subckt falran_nwbias vdds vnw vss
-* reference (beta multiplier in weak inversion): about 34 nA at ss_cold, 68 nA at tt
-xmn1 vbn vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ reference diode; 1 um2 for its mismatch against xmn5 (enters b 1:1)
-xmn2 vbp vbn ns vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u  $ 4 x xmn1: xr * I = n*Vt*ln(4)
-xr ns vss vss rhigh w=0.5u l=239u  $ about 1.0 Mohm at ss_cold (wcs, -40 C), 0.7 Mohm at tt
-xmp3 vbp vbp vdds vdds sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror diode, long for its output resistance
-xmp4a m4 vbp vdds vdds sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror output into xmn1, copy of xmp3
+* reference (beta multiplier in weak inversion): about 18 nA at ss_cold, 52 nA at tt (the block's
+* power is 16 times it: two reference branches, the chain at 2 x, the output at 12 x)
+xmn1 vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ reference diode; 4 um2: its threshold against xmn2's sets the current (1 um2 gave half the current on one seed)
+xmn2 vbp vbn ns vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u  $ 4 x xmn1: xr * I = n*Vt*ln(4)
+xr ns vss vss rhigh w=0.5u l=185u  $ about 0.77 Mohm at ss_cold (wcs, -40 C), 0.54 Mohm at tt: the chain's current against the 1.0 uW at tt
+xmp3 vbp vbp vdds vdds sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ mirror diode, long for its output resistance; 8 um2: its mismatch against xmp4a enters the loop as n*Vt*ln(ratio)
+xmp4a m4 vbp vdds vdds sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ mirror output into xmn1, copy of xmp3
 xmp4b vbn vbp m4 vdds sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ self-cascode of xmp4a (8 x its W/L): holds m4 near vbp's drop
 * start-up: acts on every VDDS rise, draws nothing after it
-xcst vbn vdds vbn vbn sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ kick of vbn on the rise (accumulation, ~10 fF); 1 um2 started the loop sooner at 1.08 V but the overshoot took b to 0.505 V at 1.32 V
-xcsp vss vbp vss vss sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ holds vbp down on the rise (~40 fF): the PMOS mirror conducts; without it the loop rose from a low state in ~1 us
-* chain: b = Vsg of xpr at twice the reference current (about 70 nA at ss_cold)
-xpr vr vr vdds vdds sg13_lv_pmos w=0.3u l=1.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ sets b: 0.448 V at ss_cold (the window's middle: +30 mV at the first edge, -20 mV at the rail's droop)
+xcst vbn vdds vbn vbn sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ kick of vbn on the rise (accumulation, ~30 fF), in proportion to vbn's gate load; twice that ratio started the loop sooner at 1.08 V but the overshoot took b to 0.505 V at 1.32 V
+xcsp vss vbp vss vss sg13_lv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ holds vbp down on the rise (~100 fF, in proportion to vbp's gate load): the PMOS mirror conducts; without it the loop rose from a low state in ~1 us
+* chain: b = Vsg of xpr at twice the reference current
+xpr vr vr vdds vdds sg13_lv_pmos w=0.3u l=1.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ sets b near the window's middle at ss_cold: the first edge kicks it up to 30 mV, the 3x well load's settling takes up to 40 mV from it
 xpg vg vg vr vr sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ level shift for the followers' gate; own well at its source (no body effect), as xpd
-xmn5 m5 vbn vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u  $ chain sink: 2 x xmn1
+xmn5 m5 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  $ chain sink: 2 x xmn1
 xmn5t vg vbn m5 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  $ self-cascode of xmn5 (8 x its W/L): vg swings 0.23 to 0.46 V over the supply at ss_cold
 * output: six copies of each chain device in one fingered device each; the output carries six times
 * the chain's current (settling of the well: about 5.5 pF with the extracted tiles)

@@ -286,6 +286,28 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
   prints its lower bound. The generator is unchanged (signoff/pending, nwbias_settle). In the macro
   `sim wake ss_cold` finds vnw 0.3 to 3.8 mV from its value two edges later at the first gclk edge.
 
+### The bias followed VDDS (D28, D41; fixed)
+- Seen: `sim nwbias ss_cold --at vdd=1.32` on the chain of c4: the largest bias 0.513 and 0.511 V
+  (two seeds) at the first clock edge, settled 0.491 and 0.488 V, against 0.456 to 0.461 V at 1.08 V.
+- Cause: c4's current was (VDDS - b - Vsg) / R: about 2.2 times larger at 1.32 V than at 1.08 V.
+- Fix: a self-biased reference (beta multiplier in weak inversion, I = n Vt ln 4 / R) with
+  self-cascoded mirror outputs and a capacitive start-up on every VDDS rise; six output copies.
+  Attempts, each `signoff sim signoff/falran.toml nwbias` at ss_cold (two seeds) and tt (nominal):
+  - b1, the first cut of the reference (1 um2 reference devices, rhigh 239 um): at 1.32 V the
+    largest bias 0.5001 V on seed 1; at 1.08 V with the 3x well load the smallest from the first
+    edge 0.398 V on seed 2; its current differed 1.9 times between the seeds (0.46 and 0.24 uW).
+  - b2, reference devices 4 um2 and mirror 8 um2: the seeds' currents 1.27 times apart (0.27 and
+    0.21 uW), but the current fell: the smallest bias 0.406 and 0.391 V.
+  - b3, as b2 with rhigh 175 um: 0.420 and 0.405 V; the largest at 1.32 V 0.494 and 0.487 V; but
+    1.044 uW at tt (row 1.0).
+  - b4, the reference at a quarter of the chain's current (rhigh 360 um, the chain's sink 4 x):
+    0.944 uW at tt, 0.421 and 0.411 V, but the start-up overshot to a bias of 0.525 V at 1.32 V
+    (0.4995 V with a third of the kick) and vnw was not settled at the first edge at tt (822 ns).
+  - b5, the cell: b3 with rhigh 185 um: 0.990 uW at tt, settle_ns 566 at tt; at 1.32 V (ss_cold)
+    the largest bias 0.4925 and 0.4858 V; at 1.08 V (3x load) the smallest from the first edge
+    0.417 and 0.403 V. The seeds still differ by 14 mV there, most of it the reference's current
+    (0.35 and 0.28 uW); the 3x well load stands for units three times larger.
+
 ## Health logic
 
 ### A comment line read as a lint pragma (fixed)
