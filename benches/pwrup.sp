@@ -28,8 +28,10 @@
 .include ../cells/falran_power.spice
 .include ../cells/falran_por.spice
 .include ../cells/falran_aon.spice
-* a numerical aid as in the whole-macro decks: 1 pA/V from every node to ground
-.option rshunt=1e12
+* numerical aids: 1 pA/V from every node to ground, as in the whole-macro decks; and backward Euler
+* (maxord=1): with second-order steps the run at ss_cold stopped at por's release, where falran_aon's
+* latch snaps (Design failures, "Runs stopped at falran_aon's latch")
+.option rshunt=1e12 maxord=1
 
 .param vdd=1.2
 .param tramp=100u

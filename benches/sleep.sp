@@ -17,13 +17,13 @@
 * falran_aon's timer node t above VDD over the whole run (en's edges, the clear), in mV (negative:
 * t never rose above VDD; design-review D19's waveforms found 520 mV at ff_cold in the first cut).
 .include core_cells.inc
-* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here), and steps of at
-* most 1 ns: with the resized units the run with the clock held high stopped at the timer's clear
-* at ff_hot (5 ns steps, no shunt), and with the extracted tiles at 2 ns steps (at 4.82 us, CI run);
-* at 1 ns, with the shunt, every run ran through (`signoff sim signoff/falran.toml sleep`: 39.7 nA,
-* rdy 0 with the clock held high). A step limit set from clkmode by .param did not take (the run
-* stopped again at 4.81 us), so all runs take 1 ns.
-.option rshunt=1e12
+* numerical aids: 1 pA/V from every node to ground (below any device's leakage here); steps of at
+* most 1 ns (at 2 to 5 ns the runs with the clock held high stopped at the timer's clear; a step
+* limit set from clkmode by .param did not take, so all runs take 1 ns); and maxord=1 (backward
+* Euler): with the fast clear, second-order steps stopped those runs at the timer's latch at every
+* corner (NaN in every node, whatever the step limit, shunt or tolerance:
+* Design failures, "Runs stopped at falran_aon's latch"); the figures here are 2 us means and one crossing.
+.option rshunt=1e12 maxord=1
 
 .param vdd=1.2
 .param asymc=3f

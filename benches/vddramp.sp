@@ -18,8 +18,10 @@
 *     request / vdd at the end; vdds_end_mv: VDDS at the end.
 * Both: por_release_v, VDD where falran_por's output falls through half of VDD (its release).
 .include core_cells.inc
-* a numerical aid: 1 pA/V from every node to ground (below any device's leakage here); see wake.sp
-.option rshunt=1e12
+* numerical aids: 1 pA/V from every node to ground (below any device's leakage here; see wake.sp),
+* and backward Euler (maxord=1): with second-order steps the run at ss_cold with en low stopped at
+* por's release, where falran_aon's latch snaps (Design failures, "Runs stopped at falran_aon's latch")
+.option rshunt=1e12 maxord=1
 
 .param vdd=1.2
 .param asymc=3f

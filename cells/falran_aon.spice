@@ -147,8 +147,8 @@ xnclb clrb c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.2
 xpcl clr clrb vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ clr = NOT clrb, drives 3 NOR inputs and clrb_r's NOR
 xncl1 clr clrb ncl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.98u  $ stack: clr high in power-down
 xncl2 ncl clrb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u  $ stack
-cwc c vss 0.5f  $ wire load, removed when drawn
-cwcb cb vss 0.5f  $ wire load, removed when drawn
+cwc c vss 2f  $ wire load, removed when drawn: c runs to four gates, about 2 fF with its wire; at 0.5 fF the runs stopped at the latch's snap (Design failures, "Runs stopped at falran_aon's latch")
+cwcb cb vss 2f  $ wire load, removed when drawn: cb runs to three gates and the por pull-down, as c
 cwclrb clrb vss 3f  $ wire load, removed when drawn (runs to 4 cells)
 cwclr clr vss 3f  $ wire load, removed when drawn (runs to 3 cells)
 * rail_ok's flops and rail_good: cleared while asleep (dis_on) or while clr (timer or por):

@@ -27,7 +27,8 @@ def test_bisection_core_keeps_everything_before_the_xor_tree_in_order():
     before = instances(lines)
     kept = [name for name in instances(out) if not name.startswith("xlq")]
     assert kept == [name for name in before if name not in ("xx", "xff")]
-    assert kept[:4] == ["xaon", "xpw", "xnw", "xck"] and kept[4:] == [f"xt{t}" for t in range(8)]
+    # falran_por follows the flop in falran_core and is kept: it is always-on, not after the tiles' outputs
+    assert kept[:4] == ["xaon", "xpw", "xnw", "xck"] and kept[4:] == [f"xt{t}" for t in range(8)] + ["xpor"]
     # the tiles use their own copies; every other kept line is as drawn
     assert "xt3 ck3 q24 q25 q26 q27 q28 q29 q30 q31 vdds_tile3 vnw vss falran_tile_3" in out
     # (the supply taps of the XOR tree and the flop feed nothing kept, and go with them)

@@ -20,19 +20,12 @@ from pathlib import Path
 
 CORE_S = re.compile(r"^ngspice_core_s\s*=\s*([0-9.eE+-]+)\s*$", re.M)
 
-# What the planned next steps add (the power-up, the bias over the supply, the planted faults), as
-# (what, bench whose mean run it is like, added runs, its config).
-# Power-up (D27, D31, D43): the whole core on a 1 us ramp, en high and low, at four corners, like a
-# vddramp run (the whole core through a power-down), and the slow ramps on three small blocks, at
-# most like a vddramp run each (an upper bound: no block bench runs in the sign-off to measure by). Bias at the second supply end (D28, D41): the wake
-# bench's four en phases at 1.32 V (the nwbias rows at 1.32 V are in signoff/falran.toml). Planted faults (a [[fault]] reruns its row at
-# every corner of the row): the two health cutoffs (health), the n-well tied to VDDS (regen at four
-# corners, the tile's configuration), the clamp removed (one cycles run a corner), the power-on clear
-# cut (the power-up ramp, four corners), a longer cross-coupled wire (regen at four corners).
+# What the planned next steps add (the planted faults), as (what, bench whose mean run it is like,
+# added runs, its config). A [[fault]] reruns its row at every corner of the row: the two health
+# cutoffs (health), the n-well tied to VDDS (regen at four corners, the tile's configuration), the
+# clamp removed (one cycles run a corner), the power-on clear cut (the power-up ramp, four corners),
+# a longer cross-coupled wire (regen at four corners).
 NEXT = [
-    ("power-up: whole core, 1 us ramp, en high and low, 4 corners", "vddramp", 8, "falran"),
-    ("power-up: 100 us and 1 ms ramps on falran_por, falran_aon, falran_power (upper bound)", "vddramp", 6, "falran"),
-    ("bias at 1.32 V: wake at ss_cold, four en phases", "wake", 4, "falran"),
     ("fault: RCT cutoff, APT first bit", "health", 2, "falran"),
     ("fault: n-well tied to VDDS (tau, 4 corners)", "regen", 4, "falran_tile"),
     ("fault: clamp removed (4 corners)", "cycles", 4, "falran"),

@@ -163,19 +163,25 @@ The chosen unit keeps the macro within 25 uW with the tile clocks its footers lo
   the ramp (now from the first gclk edge); an average over 2.5 periods counted the clock's coupling
   (now four whole periods). In `let`, '>' and '<' redirect output: use gt and lt.
 
-### The timer's fast clear held back (D19; open)
-- Seen: waveforms of falran_power and falran_aon alone at 0.2 ns steps: the half Schmitt drove the
-  whole clrb net (14 gates), so clrb fell over 10 to 30 ns with clr and clrb near mid-rail together
-  (ff_cold: 0.74 and 0.64 V); no wrong state came of it, but it is the overlap D19 asked about.
-- Fix 1 (held back): the Schmitt drives a small node closed into a loop, opened by en; clrb falls in
-  0.4 ns at ss_cold. Runs at 1 ns steps (`sim sleep` at each corner, clock running, held high and
-  held low): tt and ff_cold all run; ss_cold and ff_hot with the clock held high stop at the snap
-  ("timestep too small", NaN in every node after one 2.5 ns step across the snap's onset).
-- Cause 2, numerical: small changes unrelated to the circuit (cshunt, the clock's source, trtol)
-  move or remove the stop. Suspects tried: the timer's MOS capacitor (an ideal 250 fF stops as
-  often). Next suspect: the Schmitt's feedback PMOS, bulk at VDD and drain at VSS.
-- In the CI run the fast clear stopped all four clock-held-high sleep runs; falran_aon keeps the
-  first cut's clear, and the clock-stopped rows run at ff_hot (signoff/pending, D19).
+### Runs stopped at falran_aon's latch (D19; fixed)
+- Seen: waveforms of falran_power and falran_aon alone at 0.2 ns steps: the first cut's half
+  Schmitt drove the whole clrb net (14 gates), so clrb fell over 10 to 30 ns with clr and clrb near
+  mid-rail together (ff_cold: 0.74 and 0.64 V); no wrong state came of it, but it is the overlap
+  D19 asked about. The fast clear (a NAND latch of two small nodes, set by the timer, reset by en)
+  stopped every sleep run with the clock held high ("timestep too small" at the latch's snap, NaN in
+  every node; ngspice names the netlist's first node, xcore.xt0.xu0_n1), in the CI run at all four
+  corners; with falran_por on the latch, vddramp at ss_cold with en low and pwrup at ss_cold on
+  seed 2 stopped the same way at por's release.
+- Attempts on the sleep run at ff_hot with the clock held high (each stopped at 4.419 to 4.424 us,
+  as the timer node crossed the latch's trip): steps of 0.5 ns; rshunt 1e11; cshunt 1e-15; both;
+  itl4 = 100; itl4 = 100 with vntol = 1e-5; method = trap; maxord = 1; the latch's nodes at 2 fF of
+  wire (0.5 fF before). The 2 fF let the stopped pwrup and vddramp runs through, but in
+  `signoff sim signoff/falran.toml pwrup` the nominal run at ss_cold with en high stopped at 70.4 us.
+- Fix: both of the last two: c and cb at 2 fF, the load a drawn latch of four and three gates has
+  (falran_aon), and backward Euler (maxord = 1) in the sleep, pwrup and vddramp decks, whose figures
+  are means over microseconds, crossings and levels. `signoff sim signoff/falran.toml sleep --at
+  clkmode=1`: every corner ran; idd_na 44.6 nA at ff_hot, rdy at most 4.4e-7 VDD, T_pd 1.67 us
+  (ff_cold) to 3.48 us (ss_cold); the pwrup run that had stopped ran (release at 0.756 V).
 
 ### The timer node rose above VDD at each wake-up (fixed)
 - Seen: waveforms of the D19 block runs: at en's rise falran_aon's timer node t reached 1.84 V at
@@ -307,6 +313,22 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
     the largest bias 0.4925 and 0.4858 V; at 1.08 V (3x load) the smallest from the first edge
     0.417 and 0.403 V. The seeds still differ by 14 mV there, most of it the reference's current
     (0.35 and 0.28 uW); the 3x well load stands for units three times larger.
+
+### The vertical PNP at the tiles' well (D29; open)
+- Run: `signoff sim signoff/falran.toml nwbias --samples 0 --at pnp=1` at ff_hot and at ss_cold
+  (1.08 V, eight tiles' well load): the kit's pnpMPA, emitter vdds, base vnw, collector vss, sized
+  from the drawn p+ on vdds (30.46 um2 a tile) and the tile's n-well (427.5 um2), against the same
+  runs without it.
+- ff_hot: 941 nA of the units' forward current goes to the substrate and 479 nA into vnw (1,028 nA
+  without the PNP), so the generator sinks less and the settled bias rises from 0.366 to 0.377 V;
+  the block and the PNP draw 2.87 uW from VDDS (2.63 uW without).
+- ss_cold: the PNP carries 1 nA, and the settled bias is 0.445 V with and without it (the units'
+  tau does not move), but the bias on the ramp reaches 0.575 V (0.467 V without) and vnw is 27.5 mV
+  from its settled value at the first edge: the n-well's junction to the substrate holds vnw down
+  while VDDS rises, and the extracted tile gives vnw only 3.7 fF to vss. At ff_hot the ramp's peak
+  is 0.532 V (0.471 V without).
+- Open (signoff/pending, D29_well_substrate): the generator's well capacitor and start-up are set
+  on benches without that junction; they are to be set again with it, with the drawn generator.
 
 ## Health logic
 
