@@ -127,9 +127,9 @@ signoff/pending.
 
 - cells/: one block a file, hand-written SPICE subcircuits with the reasons for their sizes beside
   the devices: falran_unit, falran_tile, falran_nwbias, falran_clktree, falran_xor, falran_xortree (written by
-  tools/gen_xortree.py), falran_sff, falran_power, falran_aon, and the top level falran_core.
+  tools/gen_xortree.py), falran_sff, falran_power, falran_por, falran_aon, and the top level falran_core.
 - benches/: plain ngspice decks (cycles, power, sleep, wake, vddramp, xorsettle, sffhold, and the
-  block benches nwbias, wakeblk and sleepblk) and the command benches in Python (regen; entropy, with
+  block benches nwbias, pwrup, wakeblk and sleepblk) and the command benches in Python (regen; entropy, with
   the S-curve of scurve.py at tt; weights, the units' weight table on the extracted tiles; health, the
   cocotb cases; flow, the health logic's OpenROAD flow; with halfnoise.py and falran_meas.py).
 - model/falran_model.py: the entropy model, p = Phi(imbalance / noise), the piling-up product and

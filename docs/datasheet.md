@@ -163,10 +163,13 @@ figure, not a better one.
   weighs nothing in the balance point); the qb buffer drives a dummy equal to one XOR input. Every
   PMOS of the unit sits in the n-well vnw. The design tables are in Design failures ("Unit resized
   for tau and R").
-- N-well bias (falran_nwbias): vnw about 0.43 to 0.46 V below VDDS (0.46 V at ss_cold, less hot and
-  fast, at most 0.5 V through ramps and clock edges): a short PMOS-diode reference chain on a rhigh
-  resistor, a class-AB copy of it driving the well, and 3 pF of well capacitors split between VDDS
-  and VSS. It is on VDDS, so it draws nothing in power-down.
+- N-well bias (falran_nwbias): vnw below VDDS by the source-gate drop of a narrow PMOS diode at a
+  small current (a threshold drop, largest at ss and cold, where the latch needs it). The current
+  comes from a self-biased loop in weak inversion (I = n Vt ln 4 / R, on a 185 um rhigh resistor),
+  not from VDDS, so the bias holds from 1.08 to 1.32 V; its reference devices are 4 to 8 um2 against
+  their mismatch; two capacitors start the loop on every VDDS rise and draw nothing after it; six
+  copies of the chain, a pull-up diode and a follower, drive the well; 1.25 pF from vnw to vss.
+  It is on VDDS, so it draws nothing in power-down.
 - Tile: eight units in a row, drawn by layout/tile.py (105.7 um by 10.6 um, 1,118 um2), each unit
   mirror-symmetric about its cross-coupled axis, n1 and n2 on equal Metal2 tracks either side of the
   clock spine, one n-well at vnw with its own tap strip, shorted dummies at the row ends.
@@ -179,8 +182,11 @@ figure, not a better one.
   accumulated thin-oxide PMOS on VDDS; a 1 um discharge NMOS; a skewed-inverter detector.
 - Always-on control: PMOS at L = 0.26 um; NMOS at L = 0.13 um, where this kit's NMOS leaks least
   (the design chapter's L >= 0.26 um rule for always-on devices would have cost 64 nA at ff_hot against a 30 nA budget);
-  the power-down timer's clear is the first cut's (a faster clear, which removes an overlap of
-  clr and clrb at mid-rail, is held back: see signoff/pending, D19).
+  the power-down timer's trip is caught by a latch of two small nodes (2 fF each), set by the timer
+  and reset by en, so clr and clrb switch within a nanosecond and never sit at mid-rail together
+  (D19); the timer's charging PMOS has its gate at VSS, so en's edges push no charge into it.
+- Power-on clear (falran_por): an sg13_hv NMOS sets the release threshold; por sets the timer's
+  latch while VDD rises, and once released the cell has no static path.
 
 ## Figures
 

@@ -313,6 +313,15 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
     the largest bias 0.4925 and 0.4858 V; at 1.08 V (3x load) the smallest from the first edge
     0.417 and 0.403 V. The seeds still differ by 14 mV there, most of it the reference's current
     (0.35 and 0.28 uW); the 3x well load stands for units three times larger.
+- Open (signoff/pending, falran:spec:nwbias_max): b5 overshoots on the start-up at tt and 1.32 V:
+  the largest bias 0.509 and 0.503 V (two seeds), 0.1 us after VDDS reaches 95%, where the loop's
+  kick (xcst) and the larger tt current pull vnw down too far (`signoff sim signoff/falran.toml nwbias
+  --corner tt --at vdd=1.32`). Attempts on the kick, hand runs of the same decks: xcst 1.0 um wide
+  (1.5 um in the cell): 0.493 V on seed 1, but then vnw is not within 10 mV at the first edge at
+  ss_cold (1.08 V, nominal; settle_ns prints its bound, 834 ns, against 800; 699 ns with the cell's
+  kick); 0.75 um: 0.486 V, not settled either. A kick
+  that is strong at 1.08 V and cold and weak at 1.32 V and tt is the next step (a start-up that
+  ends on the loop's own current, not on the rail's step).
 
 ### The vertical PNP at the tiles' well (D29; open)
 - Run: `signoff sim signoff/falran.toml nwbias --samples 0 --at pnp=1` at ff_hot and at ss_cold
