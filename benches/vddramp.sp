@@ -42,7 +42,9 @@ crdy rdy 0 5f
 vpen pen 0 {en}
 vpstop pstop 0 {tstop}
 bporh porh 0 v = v(xcore.por) - 0.5 * v(vdd)
-.tran 2n {tstop} 0 2n
+* steps of at most 1 ns: at 2 ns, with backward Euler, the run at ss_cold with en high stopped at por's
+* release in the CI run (Design failures, "Runs stopped at falran_aon's latch")
+.tran 1n {tstop} 0 1n
 
 .control
 set num_threads=1

@@ -32,6 +32,33 @@ Health logic (falran_health, synthesised standard cells on the same clock):
 | alarm | out | a test failed; held, with ready low, until the next power-down or reset |
 | ready | out | the first window after wake-up passed and no alarm has come since |
 
+## Operating conditions
+
+The macro is simulated at four corners (the specification's); the process corner applies to every
+MOS device, the resistors and capacitors take the kit's worst or best case with it.
+
+| Corner | MOS | Resistors, capacitors | VDD | Temperature | Used for |
+|---|---|---|---|---|---|
+| tt | typical | typical | 1.20 V | 27 C | typical figures; active power |
+| ss_cold | slow | worst case | 1.08 V | -40 C | regeneration, wake-up, the bias's lower end, T_pd's longest |
+| ff_cold | fast | best case | 1.32 V | -40 C | the flop's hold race, the largest offsets against the noise |
+| ff_hot | fast | best case | 1.32 V | 105 C | leakage: power-down current |
+
+The supply is 1.08 to 1.32 V; the bias rows also run at both ends of it at tt and ss_cold.
+
+Pins, as every bench drives and loads them (other levels, slopes and loads were not simulated):
+
+| Pin | Levels | Timing | Load or drive |
+|---|---|---|---|
+| clk | rail to rail | 2.5 MHz, 50% duty (200 ns high and low), 200 ps edges | one always-on NOR input; 50 ohm from an ideal source |
+| en | rail to rail | any phase of clk; 200 ps edges; held low longer than T_pd for power-down with the clock stopped | falran_aon's gates |
+| raw, rdy | rail to rail | change after the rising clk edge; sampled together at the next rising edge | 5 fF each |
+| vdd | 1.08 to 1.32 V | ramps from 0 of 1 us to 1 ms | inrush @INRUSH |
+
+| Figure | Min | Typ (tt) | Max | Run |
+|---|---|---|---|---|
+@OPTABLE
+
 ## Operation
 
 - Clock low: every unit's two NAND outputs are forced high; all unit outputs q are 1 and their XOR
@@ -51,6 +78,24 @@ Health logic (falran_health, synthesised standard cells on the same clock):
 - Clock stopped, or VDD ramped with unknown latch states: en held low longer than T_pd (a timer
   with no static current; 1.98 us at ff_cold to 3.99 us at ss_cold, sleep bench, CI run) clears the
   always-on state and powers the macro down.
+
+## Power-up
+
+falran_por (on VDD, its own leaf) holds falran_aon's timer latch set from about 0.35 V of VDD up to
+its release threshold, so the synchronisers, rail_good, run and run_d are cleared while the clock
+runs; above the release it has no static path. With en low the macro stays powered down; with en
+high en releases the latch and a whole wake-up follows.
+
+| Figure | Value | Run and corner |
+|---|---|---|
+| Release threshold, VDD rising in 1 us | @REL1US | CI run, vddramp: each corner |
+| Release threshold, 100 us and 1 ms ramps | @RELSLOW | CI run, pwrup: ss_cold, 2 seeds (row at most 1.0 V) |
+| Hysteresis | once released, por stays low through the wake-up's inrush with VDD at 1.08 V (@PORQUIET); it rises again only on a brown-out below about 0.2 to 0.3 V of VDD | CI run, wake: ss_cold; the re-arm level from hand runs of the cell alone (no row) |
+| State at the release | @STATE | CI run, pwrup: every corner, en high and low |
+| rdy before a whole wake-up | @RDYEARLY | CI run, vddramp and pwrup: every corner |
+| VDDS at the first gclk edge after power-up (en high) | @FIRSTG | CI run, vddramp (1 us) and pwrup (100 us): every corner |
+| After power-up with en low | @ENLOW | CI run, vddramp and pwrup |
+| falran_por's current in power-down | @PORNA | CI run, sleep: ff_hot (row at most 10 nA) |
 
 ## Power, timing and area
 

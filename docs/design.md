@@ -150,7 +150,14 @@ that bias on VDDS and draws nothing in power-down. The rail droops at each clock
 weakly driven well, does not follow: the droop takes bias away, so tau is judged with vnw from
 falran_nwbias and also with VDDS at its measured droop. The forward-biased p+ sources on vdds in
 the vnw well are also the emitters of the vertical PNP (p+ / n-well / p-substrate), so part of their
-forward current goes to the substrate.
+forward current goes to the substrate (at ff_hot about two thirds; the bench's pnp parameter adds the
+kit's PNP at the well, and with it the well's junction to the substrate, which the extracted tile
+omits: Design failures, "The vertical PNP at the tiles' well").
+
+The bias is a threshold drop at a small current that comes from a self-biased loop, not from VDDS, so
+it holds over the whole 1.08 to 1.32 V supply (D28). The loop also rests at zero current, so it has a
+start-up that acts on every VDDS rise, also a re-enable onto a partly discharged rail, and draws
+nothing after it (D41).
 
 ## 8. Benches
 

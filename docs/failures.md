@@ -182,6 +182,11 @@ The chosen unit keeps the macro within 25 uW with the tile clocks its footers lo
   are means over microseconds, crossings and levels. `signoff sim signoff/falran.toml sleep --at
   clkmode=1`: every corner ran; idd_na 44.6 nA at ff_hot, rdy at most 4.4e-7 VDD, T_pd 1.67 us
   (ff_cold) to 3.48 us (ss_cold); the pwrup run that had stopped ran (release at 0.756 V).
+- Then, in the CI run of that fix, vddramp at ss_cold with en high stopped at por's release (0.863
+  us, 2 ns steps, backward Euler); the other seven vddramp runs ran. Hand runs of that run's deck:
+  1 ns steps ran through (release at 0.816 V, rdy_early 0, VDDS 0.99997 of VDD at the first gclk
+  edge); method = trap at 2 ns ran through too; 0.5 ns steps were not run to the end. vddramp now
+  takes steps of at most 1 ns; no clean-clone run has checked that yet.
 
 ### The timer node rose above VDD at each wake-up (fixed)
 - Seen: waveforms of the D19 block runs: at en's rise falran_aon's timer node t reached 1.84 V at

@@ -43,7 +43,7 @@ configurations), whose figures are in the README's results table.
 | D16 | tau at ss_cold out of reach by sizing | falran_nwbias forward-biases the units' PMOS n-well; regen on the extracted tile at every corner (signoff/falran_tile.toml, locked row tau); the bias at every corner (nwbias bench rows); the n-well's current at ff_hot (nwbias.well_na); vnw at the first gclk edge (wake, row vnw_first_edge); active power at tt | see the README table (CI run). Hand runs: `signoff sim signoff/falran_tile.toml regen --corner ss_cold`, extracted tile, first-cut generator: tau 67.1 ps (was 113.6 ps on the schematic without bias); tt 37.3 ps |
 | D17 | The clocked NAND latch carries its clock devices' mismatch | weight table, one 10 mV shift a device, before and after (Design failures, "Unit resized for tau and R"); R at every corner on both seeds (the imbalance bench, now the entropy bench; row imbalance_ratio at four corners) | footer weight 1.38 (first cut, tt) and 2.25 (chosen, tt) at a sigma(Vt) of 10.8 and 3.9 mV: its term falls from 14.9 to 8.8 mV; `signoff sim signoff/falran.toml imbalance --corner tt` (schematic tiles, then): R = 11.8 and 14.3 (was 21.5 and 26.8); on the extracted tiles, every corner: README table (CI run, entropy; 12.9 and 17.0 at tt) |
 | D18 | The worst corner of the entropy budget is unmeasured | entropy at tt, ss_cold, ff_cold and ff_hot on two seeds: sigma_offset (random parts), sigma_noise, R, every unit's offset, and the yield from them | README table (CI run) |
-| D19 | Power-down with the clock stopped is simulated at one corner only | the sleep deck with the clock stopped high and low at all four corners: d3_clock_stopped (idd_na, ff_hot) and d3_clock_stopped_rdy (rdy, every corner) | open (signoff/pending, D19): a fast clear removed the clr/clrb overlap, but its clock-held-high runs stopped ngspice at all four corners in the CI run; held back, the rows stay at ff_hot |
+| D19 | Power-down with the clock stopped is simulated at one corner only | the sleep deck with the clock stopped high and low at all four corners: d3_clock_stopped (idd_na, ff_hot) and d3_clock_stopped_rdy (rdy, every corner) | fast clear landed, rows at all four corners: see the section "Power-up and the bias over the supply" |
 | D20 | CI time grows past the plan | `make signoff` prints the wall time of both configurations, run side by side, and each bench's share (tools/shares.py) | CI run: 57.1 minutes for both; no room yet for the next steps (signoff/pending, D20) |
 | D21 | Benches that do not read as decks | sffhold.sp and xorsettle.sp are short plain decks with a .control loop; their generators are gone (tools/ keeps gen_xortree.py, which writes the 63-cell tree, and gen_nominal_asym.py) | done; hand runs `signoff sim ... sffhold --corner ff_cold`: hold margin 837 ps (836 before), ff_hot 921 (924); xorsettle ss_cold 2.279 ns (2.279) |
 | D22 | tau judged on a tile that does not run as in the macro | regen powers vnw from falran_nwbias on the tile's VDDS (both configurations); regen_droop runs the extracted tile with VDDS 3.1% low, the droop the power bench measures (row tau_at_droop <= 80 ps, ss_cold); at 4% (the D25 budget) a hand run gave 81.9 ps; regen prints each position's balance point in mV and noise sigmas, row position_offsets <= 4.5 sigma on the extracted tile at every corner | hand runs, extracted tile: largest position offset 0.057 sigma (tt), 0.019 sigma (ss_cold); tau at the droop: README table (CI run) |
@@ -55,8 +55,8 @@ configurations), whose figures are in the README's results table.
 ## Review of the whole macro (D30 to D39, D42)
 
 The findings of "Falran design review of the plan", section "Review of the whole macro", that the
-benches, the entropy noise, the extraction's diffusion and the sign-off's time answer. D27 to D29,
-D31, D35 and D40 to D44 are not built yet (signoff/pending). "CI run" means `.ci/run` on a clean
+benches, the entropy noise, the extraction's diffusion and the sign-off's time answer. D35 and D44
+are not built yet (signoff/pending); D19, D27 to D29, D31, D40, D41 and D43 are in the next section. "CI run" means `.ci/run` on a clean
 clone, whose figures are in the README's results table.
 
 | ID | Finding | Test or run | Result today |
@@ -70,3 +70,19 @@ clone, whose figures are in the README's results table.
 | D38 | The extraction lumps a supply net's diffusion onto one shorted dummy | layout/diffusion.py counts each net's drawn diffusion with klayout.db; tests/test_diffusion.py (in `make test`) checks it against the schematic and against the extraction | drawn p+ on vdds 30.46 um2, equal to the schematic units and the 20 dummies; the extraction gives 151.6 um2 (one dummy 126.8 um2): a listed miss, signoff/pending extracted_dummy_junction (tool). At ff_hot the well takes 1,062 nA on the extracted tiles against 784 nA on the schematic ones (`signoff sim signoff/falran.toml nwbias --corner ff_hot --samples 0`, with and without --schematic) |
 | D39 | R grows by up to 60% when the tile is extracted | weight table on the extracted tile at ss_cold, the clock edge at the units on the schematic and the extracted tile, and the random parts unit by unit on one seed (Design failures, "R grew when the tile was extracted") | cause: about three quarters the extracted tile's other draws (Magic's device order), the rest the footers' weight from the tile's ck spine (1.94 against 1.70 on the schematic, `signoff sim signoff/falran.toml weights --corner ss_cold`); the clock tree twice as wide: footer 1.52, R at ss_cold 21.1 and 15.5 (CI run; 24.8 and 17.7 on the first-cut tree with the same noise), power 21.8 and 22.1 uW at tt; R <= 15 stays open (signoff/pending) |
 | D42 | D36's smaller entropy netlist changes the draws and the edge | entropy.bisection_core drops only what follows the tiles (the XOR tree, the flop and the supply taps that fed only them), with one XOR input and the core's 4 fF on each q, the flop's clock input on cks (4 fF) and sq held low in their place; falran_aon, falran_power, falran_nwbias and the clock tree stay; tests/test_bench_netlists.py | same seed, ss_cold: draw fingerprint 68,264.386570 uV, equal to the whole core's to 13 digits (hand run of the landed deck's first step); R on the old noise 22.267 and 15.951 against 22.272 and 15.952 on the whole core (five and one units moved, by one bisection step each) |
+
+## Power-up and the bias over the supply (D19, D27 to D29, D31, D40, D41, D43)
+
+The findings of "Falran design review of the plan", sections "Review of the whole macro" and "One
+reader on the revision", that the power-on clear, the VDD ramps and the n-well generator answer.
+
+| ID | Finding | Test or run | Result today |
+|---|---|---|---|
+| D27 | No power-on clear with en high | falran_por (por vdd vss) holds falran_aon's timer latch set while VDD rises, which clears en_s1, en_s2, rok_s1, rok_s2, rail_good, run and run_d; vddramp ramps the whole core from VDD = 0 in 1 us with the clock running, en high and low (rows d27_ramp_rdy_early, d27_ramp_first_gclk, d27_ramp_woke, d27_ramp_header_off at every corner); pwrup ramps falran_por, falran_aon and falran_power over 100 us and 1 ms (rows pwrup_* at every corner) | @D27 |
+| D31 | The VDD-ramp rows ran no ramp and passed on a failed operating point | vddramp is a PWL ramp of VDD from 0 (no .ic, no forced state); each run prints the figures that show the ramp and the wake-up happened (por_release_v, the first gclk edge, rdy_sampled) | @D31 |
+| D40 | The power-on clear did not fit falran_aon's 30 nA; its threshold was open | falran_por is its own leaf with its own tap (row por_current <= 10 nA at ff_hot); the gates that take por count to falran_aon's 30 nA (d6_aon_current); release at most 1.0 V at ss_cold on both seeds, 100 us and 1 ms (por_release); VDD held at 1.08 V through the wake-up's inrush gives no clear (por_quiet_through_wake, por below vdd/2) | @D40 |
+| D43 | Slow ramps cannot run on the whole core | the whole core on the 1 us ramp (vddramp); the 100 us and 1 ms ramps on falran_por, falran_aon and falran_power with a lumped VDDS load stated in benches/pwrup.sp | @D43 |
+| D19 | Power-down with the clock stopped, at every corner | the fast clear (a latch of two small nodes) in falran_aon; the sleep deck with the clock held high and low before en falls at all four corners (d3_clock_stopped at ff_hot, d3_clock_stopped_rdy everywhere); timer_overshoot (the timer node above VDD, <= 100 mV) in sleep at every corner and in wake | @D19 |
+| D28 | The bias followed VDDS | falran_nwbias's current from a self-biased loop (I = n Vt ln 4 / R); the nwbias rows at 1.08 and 1.32 V at tt and ss_cold, both seeds, both well loads; the wake rows at ss_cold at 1.32 V (wake_vdd132_*) | @D28 |
+| D41 | The reference needs a start-up, its rows margin | capacitive start-up on every VDDS rise; nwbias_settle and nwbias_settle_reenable at every corner; vnw_reenable_edge in wake after D30's re-enable; nwbias_power_tt (1.0 uW) | @D41 |
+| D29 | The vertical PNP of the forward-biased sources | one nwbias run at ff_hot and one at ss_cold with the kit's pnpMPA at the tiles' well (`signoff sim signoff/falran.toml nwbias --samples 0 --at pnp=1`), sized from the drawn p+ on vdds and the tile's n-well | ff_hot: 941 nA to the substrate, 479 nA into vnw (1,028 nA without), settled bias 0.377 V (0.366 V without); ss_cold: settled bias 0.445 V with and without (tau does not move), but 0.575 V on the ramp (0.467 V without) and vnw 27.5 mV off at the first edge: the well's junction to the substrate, which the extraction omits; open (signoff/pending, D29_well_substrate) |
