@@ -6,9 +6,11 @@ with a power-down mode, a defined wake-up and SP800-90B health tests in a separa
 sheet describes the macro as simulated on transistors, its eight tiles as extracted from the drawn
 layout and its other blocks as schematics, and the health logic as simulated and laid out by its
 flow. Every figure names the run that made it: "CI run" is one run of `.ci/run` on a clean clone
-(`make signoff`, both configurations); hand runs are `signoff sim signoff/falran.toml BENCH --corner
-...` after it (the CI run stopped in two runs, mended and rerun by hand: README). The results table
-in the README is the summary; signoff/pending lists what is not met.
+of commit eca0772 (`make signoff`, both configurations); it ended in SIGNOFF FAIL, its entropy bench
+stopped at its start and one vddramp run stopped ngspice (both mended since, README), so the entropy
+figures below are of the earlier CI run of commit ea29622, before falran_por and the reworked n-well
+generator. Hand runs are `signoff sim signoff/falran.toml BENCH --corner ...`. The results table in
+the README is the summary; signoff/pending lists what is not met.
 
 ## Pins
 
@@ -53,11 +55,21 @@ Pins, as every bench drives and loads them (other levels, slopes and loads were 
 | clk | rail to rail | 2.5 MHz, 50% duty (200 ns high and low), 200 ps edges | one always-on NOR input; 50 ohm from an ideal source |
 | en | rail to rail | any phase of clk; 200 ps edges; held low longer than T_pd for power-down with the clock stopped | falran_aon's gates |
 | raw, rdy | rail to rail | change after the rising clk edge; sampled together at the next rising edge | 5 fF each |
-| vdd | 1.08 to 1.32 V | ramps from 0 of 1 us to 1 ms | inrush @INRUSH |
+| vdd | 1.08 to 1.32 V | ramps from 0 of 1 us to 1 ms | inrush peak 0.79 mA (ss_cold) to 3.44 mA (ff_cold, 1.32 V) at wake-up |
 
 | Figure | Min | Typ (tt) | Max | Run |
 |---|---|---|---|---|
-@OPTABLE
+| Active power at 2.5 MHz | | 22.1 to 22.5 uW (2 seeds) | | CI run, power: tt only (the specification's corner) |
+| Power-down current, after T_pd | 0.65 nA (ss_cold) | 2.18 nA | 45.1 nA (ff_hot) | CI run, sleep: clock held, and clock running at ff_hot |
+| Power-down timer T_pd | 1.67 us (ff_cold) | 2.73 us | 3.48 us (ss_cold) | CI run, sleep |
+| Wake-up: en to rail within 5% and the detector flagged | | | 69.2 ns (ss_cold) | CI run, wake: ss_cold only (the specification's corner) |
+| Release threshold of the power-on clear (1 us ramp) | 0.568 V (ff_hot) | 0.707 V | 0.816 V (ss_cold) | CI run, vddramp |
+| n-well forward bias, settled | 0.363 V (ff_hot) | 0.403 to 0.414 V (1.08 V) | 0.460 V (ss_cold, 1.32 V) | CI run, nwbias, 2 seeds |
+| n-well forward bias, largest at any time | | 0.430 to 0.440 V (1.08 V) | 0.509 V (tt, 1.32 V: not met) | CI run, nwbias |
+| Regeneration time constant tau | 23.5 ps (ff_cold) | 37.4 ps | 67.8 ps (ss_cold); 79.5 ps with VDDS 3.4% low | CI run, regen and regen_droop, the tile's configuration |
+| Inrush peak from VDD at wake-up | 0.79 mA (ss_cold, 1.08 V) | | 3.44 mA (ff_cold, 1.32 V) | CI run, wake: ss_cold; hand run at ff_cold |
+| Substrate current (the units' vertical PNP) | 1 nA (ss_cold) | | 0.94 uA (ff_hot) | hand runs, nwbias with pnp = 1 |
+| Sampling flop hold margin | 968 ps (ff_cold) | | | CI run, sffhold: ff_cold and ff_hot (1,061 ps) |
 
 ## Operation
 
@@ -76,7 +88,7 @@ Pins, as every bench drives and loads them (other levels, slopes and loads were 
   bit, then opens the header (hdr_on = en OR run OR run_d) and, once the header gate is sensed off,
   discharges VDDS. Re-enabling at any time after that starts from a cleared rail_ok.
 - Clock stopped, or VDD ramped with unknown latch states: en held low longer than T_pd (a timer
-  with no static current; 1.98 us at ff_cold to 3.99 us at ss_cold, sleep bench, CI run) clears the
+  with no static current; 1.67 us at ff_cold to 3.48 us at ss_cold, sleep bench, CI run) clears the
   always-on state and powers the macro down.
 
 ## Power-up
@@ -88,44 +100,49 @@ high en releases the latch and a whole wake-up follows.
 
 | Figure | Value | Run and corner |
 |---|---|---|
-| Release threshold, VDD rising in 1 us | @REL1US | CI run, vddramp: each corner |
-| Release threshold, 100 us and 1 ms ramps | @RELSLOW | CI run, pwrup: ss_cold, 2 seeds (row at most 1.0 V) |
-| Hysteresis | once released, por stays low through the wake-up's inrush with VDD at 1.08 V (@PORQUIET); it rises again only on a brown-out below about 0.2 to 0.3 V of VDD | CI run, wake: ss_cold; the re-arm level from hand runs of the cell alone (no row) |
-| State at the release | @STATE | CI run, pwrup: every corner, en high and low |
-| rdy before a whole wake-up | @RDYEARLY | CI run, vddramp and pwrup: every corner |
-| VDDS at the first gclk edge after power-up (en high) | @FIRSTG | CI run, vddramp (1 us) and pwrup (100 us): every corner |
-| After power-up with en low | @ENLOW | CI run, vddramp and pwrup |
-| falran_por's current in power-down | @PORNA | CI run, sleep: ff_hot (row at most 10 nA) |
+| Release threshold, VDD rising in 1 us | 0.707 V (tt), 0.816 V (ss_cold), 0.664 V (ff_cold), 0.568 V (ff_hot) | CI run, vddramp: each corner |
+| Release threshold, 100 us and 1 ms ramps | 100 us: 0.769 and 0.757 V; 1 ms: 0.765 and 0.753 V | CI run, pwrup: ss_cold, 2 seeds (row at most 1.0 V) |
+| Hysteresis | once released, por stays low through the wake-up's inrush with VDD at 1.08 V (por at most 2.5 mV); it rises again only on a brown-out below about 0.2 to 0.3 V of VDD | CI run, wake: ss_cold; the re-arm level from hand runs of the cell alone (no row) |
+| State at the release | the cleared always-on state reads within 6e-7 of VDD of 0 (0.0018 at ff_hot with en high), por at least 99.9% of VDD until the release | CI run, pwrup: every corner, en high and low |
+| rdy before a whole wake-up | no rising clk edge samples rdy high before the wake-up has ended, at every corner, en high and low | CI run, vddramp and pwrup: every corner (vddramp at ss_cold with en high: hand run, below) |
+| VDDS at the first gclk edge after power-up (en high) | 1 us: 0.99993 (tt), 0.99997 (ff_cold), 0.99900 (ff_hot) of VDD; 100 us: 0.9932 to 0.9954 of VDD, with VDD still rising (0.49 to 0.78 V at that edge) | CI run, vddramp (1 us) and pwrup (100 us): every corner |
+| After power-up with en low | header off, rdy at most 4.4e-7 VDD, no gclk edge; 45.1 nA at ff_hot, 2.18 nA at tt after T_pd (vddramp) | CI run, vddramp and pwrup |
+| falran_por's current in power-down | 3.04 nA (falran_aon 27.4 nA beside it) | CI run, sleep: ff_hot (row at most 10 nA) |
+
+In the CI run, vddramp at ss_cold with en high stopped ngspice at por's release (a numerical stop:
+Design failures, "Runs stopped at falran_aon's latch"); with steps of at most 1 ns, as the deck now takes,
+`signoff sim signoff/falran.toml vddramp --corner ss_cold --samples 0 --at en=1` gave a release at 0.816 V, no early rdy, VDDS at 0.99997 of VDD at
+the first gclk edge (2.20 us) and rdy high at the five edges after it.
 
 ## Power, timing and area
 
 | Figure | Value | Run and corner |
 |---|---|---|
-| Active power at 2.5 MHz | 21.8 and 22.1 uW (two seeds), 8.7 and 8.8 pJ per raw bit | CI run, power: tt |
-| Rail droop at the clock edges | 3.31 and 3.36% (tt); 3.31% (ss_cold) | CI run, power: tt; wake: ss_cold |
-| Power-down current, clock running | 40.2 nA (falran_aon 25.5 nA) | CI run, sleep: ff_hot |
-| Power-down current, clock held high / low | 39.7 / 40.2 nA, rdy low | CI run, sleep: ff_hot |
-| Power-down current after a VDD ramp | 40.2 nA, rdy low | CI run, vddramp: ff_hot |
-| Wake-up: en to rail within 5% and the detector flagged | 68.7 ns; VDDS at least 95.1% from then to the power-down | CI run, wake: ss_cold |
+| Active power at 2.5 MHz | 22.5 and 22.1 uW (two seeds), 9.0 and 8.8 pJ per raw bit | CI run, power: tt |
+| Rail droop at the clock edges | 3.39 and 3.30% (tt); 3.30% (ss_cold) | CI run, power: tt; wake: ss_cold |
+| Power-down current, clock running | 45.1 nA (falran_aon 27.4 nA, falran_por 3.0 nA) | CI run, sleep: ff_hot |
+| Power-down current, clock held high / low | 44.6 / 45.1 nA, rdy low at every corner | CI run, sleep: every corner |
+| Power-down current after a VDD ramp from 0, en low | 45.1 nA, rdy low | CI run, vddramp: ff_hot |
+| Wake-up: en to rail within 5% and the detector flagged | 69.2 ns; VDDS at least 95.05% from then to the power-down | CI run, wake: ss_cold |
+| Power-down timer T_pd | 1.67 us (ff_cold), 2.15 us (ff_hot), 2.73 us (tt), 3.48 us (ss_cold) | CI run, sleep |
 | Re-enable 0.5 us after the header opens | VDDS 1e-4 vdd at the re-enable, the detector reset, VDDS 1.000 vdd at the next first gclk edge | CI run, wake: ss_cold |
-| Power-down timer T_pd | 1.98 us (ff_cold), 2.55 us (ff_hot), 3.99 us (ss_cold) | CI run, sleep |
 | XOR tree settling | 2.28 ns | CI run, xorsettle: ss_cold |
-| Sampling flop hold margin | 966 ps (ff_cold), 1,061 ps (ff_hot) | CI run, sffhold |
-| n-well forward bias VDDS - vnw | settled 0.456 to 0.461 V at ss_cold, 0.402 V at the least from the first edge (3x well load), 0.476 V at most | CI run, nwbias: ss_cold |
+| Sampling flop hold margin | 968 ps (ff_cold), 1,061 ps (ff_hot) | CI run, sffhold |
+| n-well forward bias VDDS - vnw, 1.08 and 1.32 V | settled 0.442 to 0.460 V at ss_cold, 0.403 V at the least from the first edge (3x well load), 0.493 V at most at ss_cold; 0.509 V at tt and 1.32 V on the start-up (not met) | CI run, nwbias |
 
 Active power by block, each through its own supply tap in falran_core (CI run, power: tt, seeds 1
-and 2; the sum is within 0.16% of the supply's):
+and 2; the sum is within 0.20% of the supply's):
 
 | Block | Power (uW) | Budget ("Falran design", Budgets) |
 |---|---|---|
-| eight tiles (64 units) | 9.36, 9.58 | 13 |
-| falran_clktree (it charges the tiles' clock inputs) | 9.20, 9.20 | 4 |
-| falran_nwbias | 0.81, 0.86 | 1.0 |
-| falran_xortree | 1.99, 1.97 | 4 |
-| falran_sff | 0.02, 0.02 | 0.5 |
+| eight tiles (64 units) | 9.57, 9.39 | 13 |
+| falran_clktree (it charges the tiles' clock inputs) | 9.21, 9.21 | 4 |
+| falran_nwbias | 1.08, 0.95 | 1.0 (nominal: 0.990, nwbias bench) |
+| falran_xortree | 2.17, 2.05 | 4 |
+| falran_sff | 0.04, 0.04 | 0.5 |
 | falran_aon | 0.18, 0.18 | 0.3 |
-| falran_power (header loss, gate drive, detector) | 0.30, 0.31 | 0.2 |
-| whole macro | 21.8, 22.1 | 25 |
+| falran_power (header loss, gate drive, detector) | 0.32, 0.31 | 0.2 |
+| whole macro | 22.5, 22.1 | 25 |
 
 The clock tree is twice as wide as its first cut, for a faster edge at the units that lowers the
 footers' weight in R (Design failures, "R grew when the tile was extracted"); with the tiles it
@@ -133,11 +150,10 @@ takes 18.6 to 18.8 uW against the 17 uW of their two budget lines, within the 25
 for the 8.7 pJ per raw bit is that edge: the tiles' clock inputs and the tree that drives them.
 
 Regeneration time constant tau of the extracted tile, worst of its eight positions and both signs
-(CI run, regen on the extracted tile with a clock-tree leaf and the n-well generator): 37.0 ps (tt),
-66.96 ps (ss_cold; 78.8 ps with VDDS 3.4% low, the power bench's droop, hand run
-`signoff sim signoff/falran_tile.toml regen_droop --corner ss_cold`), 23.0 ps (ff_cold), 30.7 ps
-(ff_hot), against 80 ps. The positions' systematic balance points are at most 0.048 noise sigma
-(ss_cold) in the tile alone, and 0.025 to 0.175 mV in falran_core (entropy, below).
+(CI run, regen on the extracted tile with a clock-tree leaf and the n-well generator): 37.4 ps (tt),
+67.81 ps (ss_cold; 79.5 ps with VDDS 3.4% low, the power bench's droop, regen_droop), 23.5 ps
+(ff_cold), 30.8 ps (ff_hot), against 80 ps. The positions' systematic balance points are at most
+0.042 noise sigma (ss_cold) in the tile alone.
 
 Area: the tile 1,118 um2 (105.7 by 10.6 um; eight for the macro, 8,945 um2 of tiles); the other
 blocks are not drawn yet. The health logic: cells 3,135 um2, core 7,846 um2.

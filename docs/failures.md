@@ -186,7 +186,9 @@ The chosen unit keeps the macro within 25 uW with the tile clocks its footers lo
   us, 2 ns steps, backward Euler); the other seven vddramp runs ran. Hand runs of that run's deck:
   1 ns steps ran through (release at 0.816 V, rdy_early 0, VDDS 0.99997 of VDD at the first gclk
   edge); method = trap at 2 ns ran through too; 0.5 ns steps were not run to the end. vddramp now
-  takes steps of at most 1 ns; no clean-clone run has checked that yet.
+  takes steps of at most 1 ns: `signoff sim signoff/falran.toml vddramp --corner ss_cold --samples 0 --at
+  en=1` met its rows (release 0.816 V, VDDS 0.99997 at the first gclk edge); no clean-clone run has
+  checked the deck yet.
 
 ### The timer node rose above VDD at each wake-up (fixed)
 - Seen: waveforms of the D19 block runs: at en's rise falran_aon's timer node t reached 1.84 V at
@@ -402,6 +404,15 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
   edge from a B-source: "timestep too small" at 3.9006 us, at the re-enable.
 - Cause: a steep kinked edge from a B-source gives the integrator no breakpoint.
 - Fix: en rises as a smooth 5 ns step; all four en phases ran (re-enable 500.0 ns after hdr_on fell).
+
+### The entropy bench after falran_por joined the core (open)
+- Seen: CI run of .ci/run (commit eca0772): every entropy run stopped at its first bisection step,
+  "unknown subckt ... falran_por": falran_core holds falran_por, and the bench's cell list in
+  signoff/falran.toml did not. Fix: falran_por in that list.
+- Then, in `signoff sim signoff/falran.toml entropy --corner tt`: seed 1 ran (R 14.2, yield 97.37%,
+  median 0.988); seed 2 stopped at its bisection step 12, where the transient's operating point
+  failed ("timestep too small", initial timepoint, node clk). Not yet looked into: the operating
+  point now holds falran_por and the timer's latch; the other corners were not rerun.
 
 ## Extraction
 

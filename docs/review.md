@@ -78,11 +78,11 @@ reader on the revision", that the power-on clear, the VDD ramps and the n-well g
 
 | ID | Finding | Test or run | Result today |
 |---|---|---|---|
-| D27 | No power-on clear with en high | falran_por (por vdd vss) holds falran_aon's timer latch set while VDD rises, which clears en_s1, en_s2, rok_s1, rok_s2, rail_good, run and run_d; vddramp ramps the whole core from VDD = 0 in 1 us with the clock running, en high and low (rows d27_ramp_rdy_early, d27_ramp_first_gclk, d27_ramp_woke, d27_ramp_header_off at every corner); pwrup ramps falran_por, falran_aon and falran_power over 100 us and 1 ms (rows pwrup_* at every corner) | @D27 |
-| D31 | The VDD-ramp rows ran no ramp and passed on a failed operating point | vddramp is a PWL ramp of VDD from 0 (no .ic, no forced state); each run prints the figures that show the ramp and the wake-up happened (por_release_v, the first gclk edge, rdy_sampled) | @D31 |
-| D40 | The power-on clear did not fit falran_aon's 30 nA; its threshold was open | falran_por is its own leaf with its own tap (row por_current <= 10 nA at ff_hot); the gates that take por count to falran_aon's 30 nA (d6_aon_current); release at most 1.0 V at ss_cold on both seeds, 100 us and 1 ms (por_release); VDD held at 1.08 V through the wake-up's inrush gives no clear (por_quiet_through_wake, por below vdd/2) | @D40 |
-| D43 | Slow ramps cannot run on the whole core | the whole core on the 1 us ramp (vddramp); the 100 us and 1 ms ramps on falran_por, falran_aon and falran_power with a lumped VDDS load stated in benches/pwrup.sp | @D43 |
-| D19 | Power-down with the clock stopped, at every corner | the fast clear (a latch of two small nodes) in falran_aon; the sleep deck with the clock held high and low before en falls at all four corners (d3_clock_stopped at ff_hot, d3_clock_stopped_rdy everywhere); timer_overshoot (the timer node above VDD, <= 100 mV) in sleep at every corner and in wake | @D19 |
-| D28 | The bias followed VDDS | falran_nwbias's current from a self-biased loop (I = n Vt ln 4 / R); the nwbias rows at 1.08 and 1.32 V at tt and ss_cold, both seeds, both well loads; the wake rows at ss_cold at 1.32 V (wake_vdd132_*) | @D28 |
-| D41 | The reference needs a start-up, its rows margin | capacitive start-up on every VDDS rise; nwbias_settle and nwbias_settle_reenable at every corner; vnw_reenable_edge in wake after D30's re-enable; nwbias_power_tt (1.0 uW) | @D41 |
+| D27 | No power-on clear with en high | falran_por (por vdd vss) holds falran_aon's timer latch set while VDD rises, which clears en_s1, en_s2, rok_s1, rok_s2, rail_good, run and run_d; vddramp ramps the whole core from VDD = 0 in 1 us with the clock running, en high and low (rows d27_ramp_rdy_early, d27_ramp_first_gclk, d27_ramp_woke, d27_ramp_header_off at every corner); pwrup ramps falran_por, falran_aon and falran_power over 100 us and 1 ms (rows pwrup_* at every corner) | CI run: no early rdy at any corner, en high or low (vddramp, pwrup); VDDS at the first gclk edge 0.99900 to 0.99997 of VDD (vddramp, 1 us) and 0.9932 to 0.9954 (pwrup, 100 us); with en low the header stays off and rdy low. vddramp at ss_cold with en high stopped ngspice at por's release in the CI run; a hand run of its deck with 1 ns steps (the deck now) met every row (release 0.816 V, VDDS 0.99997 at the first gclk edge); no clean-clone run has checked it yet |
+| D31 | The VDD-ramp rows ran no ramp and passed on a failed operating point | vddramp is a PWL ramp of VDD from 0 (no .ic, no forced state); each run prints the figures that show the ramp and the wake-up happened (por_release_v, the first gclk edge, rdy_sampled) | CI run: release 0.707 V (tt), 0.816 V (ss_cold), 0.664 V (ff_cold), 0.568 V (ff_hot) on the ramp; rdy high at 6 rising edges after the first gclk edge at tt, ff_cold and ff_hot (d27_ramp_woke at least 1) |
+| D40 | The power-on clear did not fit falran_aon's 30 nA; its threshold was open | falran_por is its own leaf with its own tap (row por_current <= 10 nA at ff_hot); the gates that take por count to falran_aon's 30 nA (d6_aon_current); release at most 1.0 V at ss_cold on both seeds, 100 us and 1 ms (por_release); VDD held at 1.08 V through the wake-up's inrush gives no clear (por_quiet_through_wake, por below vdd/2) | CI run: falran_por 3.04 nA at ff_hot (at most 10), falran_aon 27.4 nA with its por gates (at most 30); release at ss_cold 0.769 and 0.757 V (100 us), 0.765 and 0.753 V (1 ms) against 1.0 V; through the inrush at 1.08 V por stays at 2.5 mV (at most 0.54 V). Hysteresis: the re-arm level (below about 0.2 to 0.3 V) is from hand runs of the cell only, with no row |
+| D43 | Slow ramps cannot run on the whole core | the whole core on the 1 us ramp (vddramp); the 100 us and 1 ms ramps on falran_por, falran_aon and falran_power with a lumped VDDS load stated in benches/pwrup.sp | CI run: pwrup at every corner, en high and low (100 us), and at ss_cold on two seeds (100 us and 1 ms): every row met; the lumped VDDS load is stated in the deck |
+| D19 | Power-down with the clock stopped, at every corner | the fast clear (a latch of two small nodes) in falran_aon; the sleep deck with the clock held high and low before en falls at all four corners (d3_clock_stopped at ff_hot, d3_clock_stopped_rdy everywhere); timer_overshoot (the timer node above VDD, <= 100 mV) in sleep at every corner and in wake | CI run: every clock-held run ran at all four corners (the latch's nodes at 2 fF and backward Euler in the sleep deck: Design failures, "Runs stopped at falran_aon's latch"): idd_na 44.6 and 45.1 nA at ff_hot (high, low), rdy at most 4.4e-7 VDD everywhere; the timer node at most 0.21 mV below VDD (never above) at every corner, sleep and wake |
+| D28 | The bias followed VDDS | falran_nwbias's current from a self-biased loop (I = n Vt ln 4 / R); the nwbias rows at 1.08 and 1.32 V at tt and ss_cold, both seeds, both well loads; the wake rows at ss_cold at 1.32 V (wake_vdd132_*) | CI run, nwbias: settled 0.443 to 0.452 V at ss_cold and 1.08 V, 0.451 to 0.460 V at 1.32 V; smallest from the first edge 0.403 V (3x load, 1.08 V); largest 0.493 V at ss_cold, 0.473 V at the ff corners; at tt and 1.32 V the start-up overshoots to 0.503 and 0.509 V: open (signoff/pending, falran:spec:nwbias_max); wake at ss_cold and 1.32 V: bias 0.431 to 0.483 V (CI run, wake at ss_cold and 1.32 V) |
+| D41 | The reference needs a start-up, its rows margin | capacitive start-up on every VDDS rise; nwbias_settle and nwbias_settle_reenable at every corner; vnw_reenable_edge in wake after D30's re-enable; nwbias_power_tt (1.0 uW) | CI run: nwbias_settle met at every corner (699.5 ns at ss_cold, 414.8 to 566 ns elsewhere); after the re-enable 12.3 to 241 ns; in the macro vnw 5.4 to 7.2 mV from its value two edges later at the first gclk edge and 7.9 to 8.0 mV after D30's re-enable (ss_cold, four en phases); falran_nwbias 0.990 uW at tt |
 | D29 | The vertical PNP of the forward-biased sources | one nwbias run at ff_hot and one at ss_cold with the kit's pnpMPA at the tiles' well (`signoff sim signoff/falran.toml nwbias --samples 0 --at pnp=1`), sized from the drawn p+ on vdds and the tile's n-well | ff_hot: 941 nA to the substrate, 479 nA into vnw (1,028 nA without), settled bias 0.377 V (0.366 V without); ss_cold: settled bias 0.445 V with and without (tau does not move), but 0.575 V on the ramp (0.467 V without) and vnw 27.5 mV off at the first edge: the well's junction to the substrate, which the extraction omits; open (signoff/pending, D29_well_substrate) |
