@@ -131,6 +131,10 @@ def running_ic(vdd):
     high, low = f"{vdd}", "0"
     nodes = {"xcore.vdds": high, "xcore.xaon.t": low, "xcore.xaon.run": high, "xcore.xaon.runb": low,
              "xcore.xaon.xrun.l1": high}
+    # the timer's latch released, as en high leaves it, and falran_por released: with these free, the
+    # operating point of one bisection step failed at tt on seed 2 (Design failures)
+    nodes |= {"xcore.xaon.c": low, "xcore.xaon.cb": high, "xcore.xaon.clrb": high, "xcore.xaon.clr": low,
+              "xcore.por": low}
     for flop, (q, qs) in FLOPS.items():
         base = f"xcore.xaon.{flop}"
         nodes |= {f"{base}.m1": high, f"{base}.mb": low, f"{base}.xm": high, f"{base}.xs": low,

@@ -53,18 +53,18 @@ SIGNOFF OPEN: its rows wait for the drawn clock tree and n-well generator).
 | Regeneration time constant tau, extracted tile (locked) | <= 80 ps | 67.81 ps (ss_cold); 37.4 (tt), 23.5 (ff_cold), 30.8 ps (ff_hot); measured with the clock-tree leaf and n-well generator as schematics: pending in the tile's configuration | regen, both configurations |
 | Units settled before sampling, 12+ cycles with power-down and wake-up (locked) | = 0 | 0 unit-cycles at every corner and seed | cycles: all four corners, 2 seeds |
 | Sampled bit equals the XOR of the 64 units (locked) | = 0 | 0 cycles at every corner and seed | cycles |
-| Modelled macros at 0.5 bit or more (locked) | >= 80% | not run in this CI run (entropy stopped at its start); earlier CI run: 88.4 and 96.0% (ss_cold); 95.5, 98.7 (tt); 92.3, 97.2 (ff_cold); 98.8, 99.5 (ff_hot); hand rerun at tt (`signoff sim signoff/falran.toml entropy --corner tt`, after the CI run): seed 1 97.37% (seed 2 stopped at a bisection step's operating point: pending) | entropy: each corner, 2 seeds |
-| Model agreement beyond three noise sigmas (locked) | >= 95% | not run in this CI run; earlier CI run: 100% at every corner and seed; hand rerun at tt: 100% (49 of 49 units), seed 1 | entropy |
-| Median modelled macro's min-entropy (locked, stretch) | >= 0.9 bit | not run in this CI run; earlier CI run: 0.932 and 0.981 (ss_cold); 0.978, 0.995 (tt); 0.960, 0.987 (ff_cold); 0.996, 0.999 (ff_hot); hand rerun at tt: 0.988, seed 1 | entropy |
+| Modelled macros at 0.5 bit or more (locked) | >= 80% | not run in this CI run (entropy stopped at its start); earlier CI run: 88.4 and 96.0% (ss_cold); 95.5, 98.7 (tt); 92.3, 97.2 (ff_cold); 98.8, 99.5 (ff_hot); hand rerun at tt (`signoff sim signoff/falran.toml entropy --corner tt`, after the CI run): 97.37 and 97.99% | entropy: each corner, 2 seeds |
+| Model agreement beyond three noise sigmas (locked) | >= 95% | not run in this CI run; earlier CI run: 100% at every corner and seed; hand rerun at tt: 100 and 100% | entropy |
+| Median modelled macro's min-entropy (locked, stretch) | >= 0.9 bit | not run in this CI run; earlier CI run: 0.932 and 0.981 (ss_cold); 0.978, 0.995 (tt); 0.960, 0.987 (ff_cold); 0.996, 0.999 (ff_hot); hand rerun at tt: 0.988 and 0.991 | entropy |
 | Active power (locked) | <= 25 uW | 22.5 and 22.1 uW (9.0 and 8.8 pJ a bit) | power: tt, 2 seeds |
 | Power-down current (locked) | <= 100 nA | 45.1 nA (falran_aon 27.4, falran_por 3.0) | sleep: ff_hot |
 | Wake-up: rail within 5% and detector flagged (locked) | <= 1000 ns | 69.2 ns; lowest VDDS from ready to the power-down 95.05 to 95.15% (four en phases) | wake: ss_cold |
 | Health-test alarms (locked) | = 0 misses | 0 of 13 cases | health: tt (logic, no corner) |
-| R = sigma_offset / sigma_noise, random parts (stretch, D17, D18, D39) | <= 15 | not run in this CI run; earlier CI run: **16.0** and 12.2 (tt); **21.1**, **15.5** (ss_cold); **18.4**, 14.3 (ff_cold); 12.0, 10.2 (ff_hot); hand rerun at tt: 14.2, seed 1 | entropy |
+| R = sigma_offset / sigma_noise, random parts (stretch, D17, D18, D39) | <= 15 | not run in this CI run; earlier CI run: **16.0** and 12.2 (tt); **21.1**, **15.5** (ss_cold); **18.4**, 14.3 (ff_cold); 12.0, 10.2 (ff_hot); hand rerun at tt: 14.2 and 13.3 | entropy |
 | Noise at the cross-coupled nodes, from the extracted unit (D32); its tau beside regen's | figures | this CI run, tt (printed before the bisection stopped): 0.786 mV, tau_est 34.8 ps (regen 37.4 ps); earlier CI run: 0.664 mV, 64.9 ps (ss_cold), 0.694 mV, 21.6 ps (ff_cold), 0.929 mV, 28.1 ps (ff_hot) | entropy; regen |
 | Largest position offset over the measured R, tiles in falran_core (D9, D22) | <= 0.3 | not run in this CI run; earlier CI run: 0.018 at most | entropy |
 | D9: yield without the position offsets; with sigma_r at the top of its 90% interval | figures | earlier CI run: 88.4 and 96.0% without (ss_cold); 83.0 and 92.6% with sigma_r high (ss_cold) | entropy: ss_cold |
-| D12: S-curve sigma over the .noise sigma; yield with the S-curve's noise | 0.7 to 1.3; figure | not run in this CI run; earlier CI run: 0.737 and 0.743; hand rerun at tt: no figure (seed 2 stopped; the row gave no value) | entropy: tt, 2 seeds |
+| D12: S-curve sigma over the .noise sigma; yield with the S-curve's noise | 0.7 to 1.3; figure | not run in this CI run; earlier CI run: 0.737 and 0.743; hand rerun at tt: 0.727 and 0.758 | entropy: tt, 2 seeds |
 | D13: random parts of the nominal core through the split | = 0 | earlier CI run: 0 in every run | entropy |
 | Position offsets of the extracted tile (D22) | <= 4.5 sigma | largest 0.042 sigma (ss_cold); 0.020 to 0.042 at the four corners | regen, the tile's configuration |
 | tau at the power bench's droop, VDDS 3.4% low (D22) | <= 80 ps | 79.5 ps | regen_droop: ss_cold, the tile's configuration |

@@ -411,8 +411,12 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
   signoff/falran.toml did not. Fix: falran_por in that list.
 - Then, in `signoff sim signoff/falran.toml entropy --corner tt`: seed 1 ran (R 14.2, yield 97.37%,
   median 0.988); seed 2 stopped at its bisection step 12, where the transient's operating point
-  failed ("timestep too small", initial timepoint, node clk). Not yet looked into: the operating
-  point now holds falran_por and the timer's latch; the other corners were not rerun.
+  failed ("timestep too small", initial timepoint, node clk): the operating point now holds
+  falran_por and the timer's latch, which the bench's .ic lines of the running state left free.
+- Fix: .ic lines for the latch released (c low, cb, clrb high, clr low) and por low, as en high
+  leaves them (benches/entropy.py). The same command then met every row on both seeds (yield 97.37
+  and 97.99%, R 14.2 and 13.3, seed 1's figures unchanged); the other corners were not rerun
+  (signoff/pending, entropy_corners).
 
 ## Extraction
 
