@@ -45,7 +45,7 @@ xmp3 vbp vbp vdds vdds sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 xmp4a m4 vbp vdds vdds sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ mirror output into xmn1, copy of xmp3
 xmp4b vbn vbp m4 vdds sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ self-cascode of xmp4a (8 x its W/L): holds m4 near vbp's drop
 * start-up: acts on every VDDS rise, draws nothing after it
-xcst vbn vdds vbn vbn sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ kick of vbn on the rise (accumulation, ~30 fF), in proportion to vbn's gate load; twice that ratio started the loop sooner at 1.08 V but the overshoot took b to 0.505 V at 1.32 V
+xcst vbn vdds vbn vbn sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ kick of vbn on the rise (accumulation, ~30 fF), in proportion to vbn's gate load; it overshoots to a bias of 0.509 V at tt and 1.32 V (signoff/pending), and 1.0 um left vnw unsettled at the first edge at ss_cold (Design failures, "The bias followed VDDS")
 xcsp vss vbp vss vss sg13_lv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ holds vbp down on the rise (~100 fF, in proportion to vbp's gate load): the PMOS mirror conducts; without it the loop rose from a low state in ~1 us
 * chain: b = Vsg of xpr at twice the reference current
 xpr vr vr vdds vdds sg13_lv_pmos w=0.3u l=1.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ sets b near the window's middle at ss_cold: the first edge kicks it up to 30 mV, the 3x well load's settling takes up to 40 mV from it
