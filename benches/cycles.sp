@@ -17,7 +17,9 @@
 *   counts as an error (the flop's power-up state shown, D7); xor_errors counts all;
 * - bits_before and bits_after count the bits handed over before en falls and after it rises
 *   again; with fewer than four either side, unsettled and xor_errors are printed as nan (a short
-*   run compares nothing and proves nothing);
+*   run compares nothing and proves nothing). A run that ends at the re-enable (tenr = tstop, the
+*   power-down rows of design-review D1) has no bits after it: reenabled = 0, and only the bits
+*   before are counted for that rule;
 * - vdds_min_pct: lowest VDDS from each capture to the rising clk edge that hands its bit over
 *   (rdy high, design-review D33), in % of vdd, over every bit handed over; the last bit before
 *   the power-down is handed over after en has fallen, as the header must stay on until then
@@ -270,7 +272,17 @@ else
   echo "vdds_min_pct = $&vdds_min_pct"
   echo "vdds_min_bit_pct = $&vdds_min_bit_pct"
 end
-if nbefore < 4 or nafter < 4 or ones < 1 or ones > ncap - 1
+* a run that re-enables (tenr before its end) must hand over four bits after the re-enable too
+let reenabled = 0
+if tup < v(ptstop)[0] - 1e-9
+  let reenabled = 1
+end
+echo "reenabled = $&reenabled"
+let nafter_req = nafter
+if reenabled = 0
+  let nafter_req = 4
+end
+if nbefore < 4 or nafter_req < 4 or ones < 1 or ones > ncap - 1
   echo "cycles: too few bits handed over around the power-down, or the bit never changed; nothing is judged"
   echo "unsettled = nan"
   echo "xor_errors = nan"

@@ -30,7 +30,8 @@ leaf cells, the tile extracted from its layout) and SIGNOFF_DIR (the folder to w
    bench's copy gives every tile a subcircuit of its own with its eight sources; instance names, and
    so the probes and the draws, are those of falran_core. v_k is bisected for all units at once from
    +-100 mV to sigma_noise / 10 (a step count; D26), one 4 ns transient a step, with one netlist and
-   seed (D11); each step prints a draw fingerprint (the sum of the kit's threshold shifts drawn for
+   seed (D11), each step's operating point found from the first step's (.nodeset); each step
+   prints a draw fingerprint (the sum of the kit's threshold shifts drawn for
    the matched devices of all 64 units), which must not change, and which equals the whole core's.
    A unit's offset is the v_k that balances it, so a positive offset means q = 1 at v = 0.
    The same bisection runs on the nominal core (the kit's mismatch coefficients set to zero after
@@ -228,7 +229,10 @@ def hierarchy(netlist_text):
     return "\n".join(parts), probes, extracted
 
 
-def core_deck(bench, offsets, title, nominal, clock, t_stop, t_max, saves, measures):
+def core_deck(bench, offsets, title, nominal, clock, t_stop, t_max, saves, measures, nodeset=None, write_op=None):
+    """One transient of the bench's core. nodeset: a file of .nodeset lines (an earlier step's
+    operating point), the starting guess of this one's; write_op: where this run writes its
+    operating point (ngspice's wrnodev, 100 ps into a short transient) for the steps after it."""
     lines = [f"* entropy {title}: falran_core up to its tiles (the XOR tree and the flop dropped)",
              f".include {bench.header}",
              *([halfnoise.NOMINAL + "  $ nominal core: the kit's mismatch coefficients set to zero"] if nominal else []),
@@ -240,10 +244,18 @@ def core_deck(bench, offsets, title, nominal, clock, t_stop, t_max, saves, measu
              # 1 pA/V from every node: at ss_cold the operating point under these .ic lines found no
              # solution without it ("trouble with node clk", with an ideal n-well source too); with it
              # the failing step ran and all 64 units resolved (hand run of the sign-off's deck)
-             ".option rshunt=1e12", f".tran 10p {t_stop:g} 0 {t_max:g}"]
+             ".option rshunt=1e12", f".tran 10p {t_stop:g} 0 {t_max:g}",
+             *([f".include {nodeset}"] if nodeset else [])]
     # each matched device is a subcircuit of the kit's model whose instance is n<kind>
     fingerprint = [f"let fp = fp + @n.{path}.nsg13_lv_{kind}[delvto] * 1e6" for path, kind in bench.probes]
-    lines += [".control", "set num_threads=1", f"save v(clk) {' '.join(saves)}", "run", *measures,
+    # the operating point is written 100 ps into a short transient before the run, at the run's own
+    # step limit (the clock moves at T_EDGE): a run stopped at time 0 and resumed printed "timestep
+    # too small" at its initial time point, and so did a 10 ps transient at its default step limit
+    # (ss_cold, seed 2). wrnodev takes the file's name in the deck's folder, where ngspice runs:
+    # ngspice lowercases the words of a control line, and a path with capitals is not written
+    run = ([f"tran 10p 100p 0 {t_max:g}", f"wrnodev {write_op.name.lower()}", "reset", "run"] if write_op
+           else ["run"])
+    lines += [".control", "set num_threads=1", f"save v(clk) {' '.join(saves)}", *run, *measures,
               # twelve digits: echo's six would hide a change in one device's draw of a few uV
               "let fp = 0", *fingerprint, "set numdgt=12", "print fp", ".endc"]
     return "\n".join(lines) + "\n"
@@ -289,11 +301,36 @@ def bisection(bench, nominal, sigma_n):
                                                f"meas tran d{k} find dd{k} at={T_SAMPLE}")]
     fingerprints = []
 
+    op_written, nodeset = bench.work / f"entropy_{tag}_op.txt", bench.work / f"entropy_{tag}_nodeset.spice"
+
     def decide(offsets):
+        first = not fingerprints
         name = f"{tag}_{len(fingerprints):02d}"
         deck = bench.work / f"entropy_{name}.sp"
-        deck.write_text(core_deck(bench, offsets, name, nominal, edge, T_STOP, T_MAX, saves, one_edge))
-        found = meas.values(checked_op(bench.tally.run(deck), deck), [f"d{k}" for k in range(64)] + ["fp"])
+        # the first step writes its operating point, and every later step starts its own from it
+        # (.nodeset): the offsets move a gate by at most the bracket, with every unit precharged, so
+        # the guess is close and ngspice skips the gmin stepping that the first step needs
+        guess = nodeset if nodeset.exists() else None
+        deck.write_text(core_deck(bench, offsets, name, nominal, edge, T_STOP, T_MAX, saves, one_edge,
+                                  nodeset=None if first else guess, write_op=op_written if first else None))
+        try:
+            text = checked_op(bench.tally.run(deck), deck)
+        except meas.MeasureError as failed:
+            if not first and guess is None:
+                raise
+            # the operating point's file and the starting guess are aids only: where a step fails with
+            # either, it runs again as a plain step (and says so); the later steps then run without a
+            # guess if the first wrote none
+            print(f"entropy: {failed}; {name} runs again as a plain step", file=sys.stderr)
+            op_written.unlink(missing_ok=True)
+            deck.write_text(core_deck(bench, offsets, name, nominal, edge, T_STOP, T_MAX, saves, one_edge))
+            text = checked_op(bench.tally.run(deck), deck)
+        found = meas.values(text, [f"d{k}" for k in range(64)] + ["fp"])
+        if first:
+            try:
+                nodeset.write_text(nodeset_lines(op_written))
+            except meas.MeasureError as failed:   # the later steps then find their own, as this one did
+                print(f"entropy: {failed}; the later steps run without a starting guess", file=sys.stderr)
         fingerprints.append(found["fp"])
         apart = [found[f"d{k}"] for k in range(64)]
         # a unit decided has its nodes a rail apart; a fifth of the supply is well past the point
@@ -309,6 +346,16 @@ def bisection(bench, nominal, sigma_n):
     return steps, lo, hi, fingerprints
 
 
+def nodeset_lines(op_file):
+    """wrnodev's '.ic v(node) = value' lines as .nodeset lines; an error if it wrote none."""
+    if not op_file.exists():
+        raise meas.MeasureError(f"{op_file.name}: the first step wrote no operating point")
+    lines = [".nodeset " + line[len(".ic "):] for line in op_file.read_text().splitlines() if line.startswith(".ic v(")]
+    if not lines:
+        raise meas.MeasureError(f"{op_file.name} holds no node voltage")
+    return "* the first bisection step's operating point, as the later steps' starting guess\n" + "\n".join(lines) + "\n"
+
+
 def four_cycles(bench):
     """Step 3's run: the mismatch core at v = 0, four active cycles; q of every unit before each
     falling edge, and the fingerprint."""
@@ -321,11 +368,20 @@ def four_cycles(bench):
     measures = [f"meas tran c{c}q{k} find v(xcore.q{k}) at={T_EDGE + c * PERIOD + PERIOD / 2 - 1e-9:.6e}"
                 for c in range(CYCLES) for k in range(64)]
     deck = bench.work / "entropy_cycles.sp"
-    deck.write_text(core_deck(bench, [0.0] * 64, "four active cycles, v = 0", False, clock,
-                              T_EDGE + (CYCLES - 1) * PERIOD + PERIOD / 2 + 1e-9, 1e-9,
-                              [f"v(xcore.q{k})" for k in range(64)], measures))
-    return meas.values(checked_op(bench.tally.run(deck), deck),
-                       [f"c{c}q{k}" for c in range(CYCLES) for k in range(64)] + ["fp"])
+
+    def write(nodeset):
+        deck.write_text(core_deck(bench, [0.0] * 64, "four active cycles, v = 0", False, clock,
+                                  T_EDGE + (CYCLES - 1) * PERIOD + PERIOD / 2 + 1e-9, 1e-9,
+                                  [f"v(xcore.q{k})" for k in range(64)], measures, nodeset=nodeset))
+    guess = bench.work / "entropy_mismatch_nodeset.spice"   # the mismatch bisection's first operating point
+    write(guess if guess.exists() else None)
+    try:
+        text = checked_op(bench.tally.run(deck), deck)
+    except meas.MeasureError as failed:
+        print(f"entropy: {failed}; the four cycles run again without that operating point", file=sys.stderr)
+        write(None)
+        text = checked_op(bench.tally.run(deck), deck)
+    return meas.values(text, [f"c{c}q{k}" for c in range(CYCLES) for k in range(64)] + ["fp"])
 
 
 def check_draws(mismatch, nominal, cycles):

@@ -20,7 +20,7 @@
 * clock stays stopped here.
 * wl: the well load. wl = 1 is the present tiles; wl = 3 adds 16 more tiles (clocks held low) on
 * the same vnw and VDDS, for the resized units' junction area and capacitance (about three times
-* the present). The n-well's own junction to the substrate is not in the tile netlist, nor here.
+* the present), as one instance multiplied by 16 (see below). The n-well's own junction to the substrate is not in the tile netlist, nor here.
 * pnp (design-review D29; 0 by default): 1 adds the kit's vertical PNP pnpMPA at the tiles' well,
 * emitter on vdds, base on vnw, collector on vss, sized from the tiles' drawn p+ on vdds (30.464 um2
 * a tile, emitter area) and their n-well (427.5 um2 a tile, the collector junction), both counted with
@@ -167,24 +167,14 @@ cas75 xt7.xu5_n2 0 3f
 cas76 xt7.xu6_n1 0 3f
 cas77 xt7.xu7_n2 0 3f
 
-* the extra well load (wl = 3): 16 more tiles with their clocks held low, on the same vnw and VDDS
+* the extra well load (wl = 3): 16 more tiles with their clocks held low, on the same vnw and VDDS,
+* as one falran_tile instance with ngspice's instance multiplier m = 16. Held precharged, the sixteen
+* would sit in one and the same state, so one instance counted 16 times is the same junction current
+* and capacitance on vnw and VDDS at a sixteenth of their cost; what it leaves out is their own
+* mismatch draws, which move little in a precharged tile, whose well current is junction current (they come after every draw of the
+* circuit above in the netlist, so those draws are unchanged)
 .if (wload > 2)
-xtx0 0 x00 x01 x02 x03 x04 x05 x06 x07 vdds vnw 0 falran_tile
-xtx1 0 x10 x11 x12 x13 x14 x15 x16 x17 vdds vnw 0 falran_tile
-xtx2 0 x20 x21 x22 x23 x24 x25 x26 x27 vdds vnw 0 falran_tile
-xtx3 0 x30 x31 x32 x33 x34 x35 x36 x37 vdds vnw 0 falran_tile
-xtx4 0 x40 x41 x42 x43 x44 x45 x46 x47 vdds vnw 0 falran_tile
-xtx5 0 x50 x51 x52 x53 x54 x55 x56 x57 vdds vnw 0 falran_tile
-xtx6 0 x60 x61 x62 x63 x64 x65 x66 x67 vdds vnw 0 falran_tile
-xtx7 0 x70 x71 x72 x73 x74 x75 x76 x77 vdds vnw 0 falran_tile
-xtx8 0 x80 x81 x82 x83 x84 x85 x86 x87 vdds vnw 0 falran_tile
-xtx9 0 x90 x91 x92 x93 x94 x95 x96 x97 vdds vnw 0 falran_tile
-xtxa 0 xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7 vdds vnw 0 falran_tile
-xtxb 0 xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 vdds vnw 0 falran_tile
-xtxc 0 xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 vdds vnw 0 falran_tile
-xtxd 0 xd0 xd1 xd2 xd3 xd4 xd5 xd6 xd7 vdds vnw 0 falran_tile
-xtxe 0 xe0 xe1 xe2 xe3 xe4 xe5 xe6 xe7 vdds vnw 0 falran_tile
-xtxf 0 xf0 xf1 xf2 xf3 xf4 xf5 xf6 xf7 vdds vnw 0 falran_tile
+xtxl 0 xl0 xl1 xl2 xl3 xl4 xl5 xl6 xl7 vdds vnw 0 falran_tile m=16
 .endif
 
 .tran 0.2n 6100n 0 2n

@@ -1,11 +1,12 @@
 * sleep: supply current of the whole macro in power-down (nominal), clock running or stopped
 *
 * The macro wakes (en rises at 30 ns), runs, and is powered down: en falls at 2270 ns, 70 ns into
-* a high phase. The current is the mean over 2 us that start 6 us after en falls, after the timer
-* (at most 3.8 us at the slowest corner) and the rail's discharge; it is taken from a transient,
-* never from an operating point.
-* clkmode 0: the clock keeps running (window A), then stops high 8.2 us after en falls (window B,
-*   9 to 11 us after en falls): aon_na is falran_aon's current in A, aon_stop_na in B, and
+* a high phase. The current is the mean over 1 us that starts 5 us after en falls (window A), after
+* the timer (T_pd 3.48 us at ss_cold, the slowest corner: tpd_us below) and the rail's discharge
+* (about 0.2 us); it is taken from a transient, never from an operating point. The run ends with
+* window A (tstop), except with the clock running:
+* clkmode 0: the clock keeps running (window A), then stops high 6.2 us after en falls (window B,
+*   7 to 8 us after en falls): aon_na is falran_aon's current in A, aon_stop_na in B, and
 *   aon_delta_na their difference (design-review D6: at most 1 nA).
 * clkmode 1 or -1: the clock stops high or low 100 ns before en falls, so that only the timer can
 *   clear the always-on state (design-review D3); window A as above.
@@ -22,7 +23,7 @@
 * limit set from clkmode by .param did not take, so all runs take 1 ns); and maxord=1 (backward
 * Euler): with the fast clear, second-order steps stopped those runs at the timer's latch at every
 * corner (NaN in every node, whatever the step limit, shunt or tolerance:
-* Design failures, "Runs stopped at falran_aon's latch"); the figures here are 2 us means and one crossing.
+* Design failures, "Runs stopped at falran_aon's latch"); the figures here are 1 us means and one crossing.
 .option rshunt=1e12 maxord=1
 
 .param vdd=1.2
@@ -32,7 +33,8 @@
 .param clkmode=0
 .param tenf=2270n
 * the clock is held from tclk on: before en falls for clkmode 1 or -1, after window A for 0
-.param tclk={clkmode == 0 ? tenf + 8.2u : tenf - 100n}
+.param tclk={clkmode == 0 ? tenf + 6.2u : tenf - 100n}
+.param tstop={clkmode == 0 ? tenf + 8.01u : tenf + 6.01u}
 .param clkheld={clkmode < 0 ? 0 : vdd}
 vsup vdd 0 {vdd}
 vclkp clkp 0 pulse(0 {vdd} 200n 200p 200p 199.8n 400n)
@@ -46,15 +48,16 @@ vtf ptenf 0 {tenf}
 xcore clk en raw rdy vdd 0 falran_core
 craw raw 0 5f
 crdy rdy 0 5f
-.tran 1n 13.5u 0 1n
+.tran 1n {tstop} 0 1n
+vts ptstop 0 {tstop}
 
 .control
 set num_threads=1
-save v(vdd) v(ptenf) i(vsup) i(v.xcore.vtap_aon) i(v.xcore.vtap_pwr) i(v.xcore.vtap_por) v(rdy) v(xcore.vdds) v(xcore.xaon.clr) v(xcore.xaon.t)
+save v(vdd) v(ptenf) v(ptstop) i(vsup) i(v.xcore.vtap_aon) i(v.xcore.vtap_pwr) i(v.xcore.vtap_por) v(rdy) v(xcore.vdds) v(xcore.xaon.clr) v(xcore.xaon.t)
 run
 * a run that stopped short of its end (ngspice: "timestep too small") gives no figure: each
 * figure is printed as nan and the deck ends here
-let tend_run = 13.5e-6
+let tend_run = v(ptstop)[0]
 let tlast = time[length(time) - 1]
 if tlast < tend_run - 1e-10
   echo "sleep: the run stopped at $&tlast s, before its end"
@@ -71,10 +74,17 @@ if tlast < tend_run - 1e-10
   quit
 end
 let vd = v(vdd)[0]
-let ta0 = v(ptenf)[0] + 6e-6
-let ta1 = ta0 + 2e-6
-let tb0 = ta0 + 3e-6
-let tb1 = tb0 + 2e-6
+let ta0 = v(ptenf)[0] + 5e-6
+let ta1 = ta0 + 1e-6
+let tb0 = ta0 + 2e-6
+let tb1 = tb0 + 1e-6
+* window B only with the clock running (clkmode 0); else aon_stop_na and aon_delta_na are nan
+let haveb = 1
+if tb1 > tend_run + 1e-10
+  let haveb = 0
+  let tb0 = ta0
+  let tb1 = ta1
+end
 meas tran itot avg i(vsup) from=$&ta0 to=$&ta1
 meas tran iaon avg i(v.xcore.vtap_aon) from=$&ta0 to=$&ta1
 meas tran ipwr avg i(v.xcore.vtap_pwr) from=$&ta0 to=$&ta1
@@ -101,8 +111,13 @@ echo "aon_na = $&aon_na"
 echo "pwr_na = $&pwr_na"
 echo "por_na = $&por_na"
 echo "t_over_mv = $&t_over_mv"
-echo "aon_stop_na = $&aon_stop_na"
-echo "aon_delta_na = $&aon_delta_na"
+if haveb
+  echo "aon_stop_na = $&aon_stop_na"
+  echo "aon_delta_na = $&aon_delta_na"
+else
+  echo "aon_stop_na = nan"
+  echo "aon_delta_na = nan"
+end
 echo "vdds_sleep_mv = $&vdds_mv"
 echo "rdy_end = $&rdy_end"
 echo "tpd_us = $&tpd_us"

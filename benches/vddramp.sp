@@ -12,9 +12,14 @@
 *   vdds_first_gclk: VDDS / vdd at the first gclk rising edge (through vdd/2); nan without one.
 *   first_gclk_us, vdd_first_gclk: the time of that edge and VDD there (the case happened: VDD up).
 *   rdy_sampled: rising clk edges after the first gclk edge at which rdy is high (the wake-up ended).
+*   The run ends at 3.4 us: the first gclk edge comes at 1.80 us (tt, ff_cold, ff_hot) and 2.20 us
+*   (ss_cold; `signoff sim signoff/falran.toml vddramp`), so rdy is sampled at two edges or more
+*   after it at every corner.
 * en = 0: the macro must end powered down.
-*   idd_na: all of VDD, mean over the last 2 us (to 1 ns before the end) (after the timer, at most 4 us at the slowest
-*     corner, and the rail's discharge); rdy_end: rdy / vdd at the end; hdr_on_end: the header
+*   idd_na: all of VDD, mean over the last 1 us (to 1 ns before the end, 5.4 to 6.4 us): por holds
+*     the state cleared from the ramp on, and with en low the timer node charges from por's release
+*     (0.43 to 0.76 us) for T_pd (3.48 us at ss_cold, the slowest corner: sleep bench), so the window
+*     starts after its trip at every corner; rdy_end: rdy / vdd at the end; hdr_on_end: the header
 *     request / vdd at the end; vdds_end_mv: VDDS at the end.
 * Both: por_release_v, VDD where falran_por's output falls through half of VDD (its release).
 .include core_cells.inc
@@ -29,7 +34,7 @@
 .include nominal_asym.inc
 .param en=1
 .param tramp=1u
-.param tstop={en > 0.5 ? 4.4u : 8.4u}
+.param tstop={en > 0.5 ? 3.4u : 6.4u}
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vclkp clkp 0 pulse(0 1 200n 200p 200p 199.8n 400n)
 bclk clks 0 v = v(clkp) * v(vdd)
@@ -128,7 +133,7 @@ if en > 0.5
   end
 else
   let ta1 = tend - 1e-9
-  let ta0 = ta1 - 2e-6
+  let ta0 = ta1 - 1e-6
   meas tran itot avg i(vsup) from=$&ta0 to=$&ta1
   meas tran rdyend find v(rdy) at=$&ta1
   meas tran hdrend find v(xcore.hdr_on) at=$&ta1

@@ -452,3 +452,51 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
   without the tiles, in a bench of its own; the nominal core's bisection once a corner, not once a
   seed, if the sign-off lets two runs share a result.
 
+### The sign-off over CI's two hours (D20)
+- Seen: the clean-clone run of commit 20f4ee8 did not finish within CI's 7,200 s. The run of eca0772
+  had taken 6,462 s with the entropy bench stopping at its start; with that bench whole, and
+  vddramp at 1 ns steps, the share table's runs add up to about 960 core-minutes: two hours on 8
+  cores.
+- Tried, on the sign-off's own decks (hand runs from that CI run's folders, one ngspice thread each,
+  five to eight side by side, so the minutes compare only within a line):
+  - reltol 1e-3 in place of 1e-4: cycles at tt on seed 1 in 6.3 minutes against 9.6, the same
+    figures; but cycles at ss_cold on seed 2 stopped at 1.80 us, wake at ss_cold at 165 ns and sleep
+    at tt with the clock held high at 5.0 us ("timestep too small", NaN in every node). Not taken.
+  - reltol 1e-3 with chgtol 1e-16: wake at ss_cold ran through with reltol 1e-4's figures, in 8.6
+    minutes against 8.3: no gain. With gmin 1e-10 it also ran (5.9 minutes), but that gmin puts
+    0.1 nA across every junction, more than the power-down figures it would be judged on. Not taken.
+  - trtol 15 (a looser truncation error, Newton's tolerance kept): 6% fewer time points on wake at
+    ss_cold, 12% on cycles at tt. Not taken: small, and every figure moves.
+  - the 1 ms power-up ramp with steps of at most 100 ns in place of 20 ns: 10% fewer time points
+    (the clock's edges set most of them) and the same figures. Not taken.
+- Fix: less simulated time where nothing is judged, and fewer devices where they are copies:
+  - sleep: window A is 1 us long, 5 us after en falls (after the slowest timer, T_pd 3.48 us at
+    ss_cold), and a run with the clock stopped ends with it: 8.3 us in place of 13.5 (10.3 us with
+    the clock running, window B from 7 to 8 us after en falls).
+  - cycles: the eight runs of D1's en phases end at 5.05 us, where the others re-enable, after the
+    last hand-over (4.2 us at the latest) and one edge more; a run without a re-enable needs its
+    four bits before the power-down only.
+  - vddramp: 3.4 us with en high (the first gclk edge comes at 1.8 to 2.2 us); 6.4 us with en low,
+    its current the mean over the last 1 us.
+  - nwbias: the 3x well load is one tile instance with m = 16 in place of sixteen instances, the
+    same load (every one of them precharged): at ss_cold, 1.32 V, 3x load, seed 1 the figures agree
+    to four digits with the sixteen (settled bias 0.46006 V, largest 0.47198 against 0.47198 V,
+    settling 319.2 ns), in about a third of the time.
+  - entropy: each bisection step after the first starts its operating point from the first step's
+    (.nodeset; the first step writes it with ngspice's wrnodev, 100 ps into a short transient before
+    its run): 11 Newton iterations in place of 225 with gmin stepping, 2.3 s in place of 11.4 s of a
+    step's 32 s at tt, the same 64 decisions, the nodes 3.8 ns after the edge within 2 uV. Two
+    first cuts of this failed the bench: wrnodev given the file's whole path wrote nothing where the
+    path had capitals (ngspice lowercases a control line's words; the bench now gives the name in
+    the deck's folder); a run stopped at time 0 to write the file, then resumed, printed "timestep
+    too small" at its initial time point; and so did a 10 ps transient at its default step limit at
+    ss_cold on seed 2 (`signoff sim signoff/falran.toml entropy --corner ss_cold,ff_cold,ff_hot`),
+    whose 100 ps at the run's own step limit then ran. A step that fails with the file or the guess
+    runs again as a plain step.
+  - the power-on clear's release row comes first in signoff/falran.toml, so that its two 1 ms ramps
+    (26 minutes each in the CI run) start first rather than last.
+  Before the clean-clone run, `signoff sim` reran sleep, vddramp and nwbias on all their runs and
+  cycles on its runs at tt: no run stopped, and the figures are those of the CI run of eca0772 where
+  the deck did not change (nwbias at tt and 1.32 V still 0.509 and 0.503 V); entropy at tt gave the
+  same R, yield and median as before (14.17 and 13.34, 97.37 and 97.99%), and at the other corners
+  every run but one ran through (the one that did not is the 10 ps transient above).
