@@ -13,10 +13,9 @@ sit in an n-well forward-biased by falran_nwbias, whose current no longer follow
 power-on clear (falran_por) defines the state from VDD = 0. The entropy bench measures every unit's
 offset on falran_core, and the noise on the extracted tile's unit, at every corner on two mismatch
 seeds and runs the model on them; the health logic passes its cocotb cases and its OpenROAD flow.
-The last clean-clone run failed (see Results): its entropy bench stopped at its start and one
-power-up run stopped ngspice; both are mended and rerun by hand, but no clean-clone run has checked
-them yet. Not met: the bias's start-up overshoot at tt and 1.32 V, the sign-off's time, and the
-stretch row R <= 15. What is not met, not built yet, or found and not fixed, is on one list,
+The last clean-clone run (see Results) passed: both configurations end in SIGNOFF OPEN, with every
+miss on signoff/pending. Not met: the bias's start-up overshoot at tt and 1.32 V, the sign-off's
+time (83 minutes against 60), and the stretch row R <= 15. What is not met, not built yet, or found and not fixed, is on one list,
 signoff/pending. The blocks, ports, modes and budgets are in "Falran design" (docs/design.md).
 
 ## Block diagram
@@ -35,16 +34,12 @@ raw, rdy, clk ─► falran_health (SystemVerilog): RCT (41), APT (1024, 793), b
 
 ## Results
 
-Figures are from one run of `.ci/run` on a clean clone of commit eca0772 with an empty HOME ("CI
-run": `make test`, then `make signoff`, both configurations side by side on 8 cores, 6,462 s),
-unless a row names another run. That run ended in SIGNOFF FAIL, and .ci/run failed, for two reasons
-mended after it and not yet checked by a clean-clone run: the entropy bench stopped at its start
-(its cell list lacked falran_por, which falran_core now holds), so the entropy rows give the figures
-of the earlier CI run of commit ea29622 (the macro before falran_por and the reworked n-well
-generator) beside a hand rerun at tt; and vddramp at ss_cold with en high stopped ngspice at
-falran_por's release (its deck now takes 1 ns steps; a hand run of that deck met its rows). The
-macro's benches simulate the eight tiles as extracted from the layout and the other blocks as
-schematics. "2 seeds" means the two fixed-seed mismatch instances. Rows not met are on
+Figures are from one run of `.ci/run` on a clean clone of commit 4835c4f with an empty HOME ("CI
+run": `make test`, then `make signoff`, both configurations side by side on 8 cores; 5,007 s in
+all, 4,961 s of sign-off), unless a row names another run. .ci/run passed: the macro's
+configuration ends in SIGNOFF OPEN (78 of its 79 spec items passed; nwbias_max is pending), and so
+does the tile's (its three rows pending, below). The macro's benches simulate the eight tiles as
+extracted from the layout and the other blocks as schematics. "2 seeds" means the two fixed-seed mismatch instances. Rows not met are on
 signoff/pending with their reasons; no configuration is signed off (the tile's configuration ends in
 SIGNOFF OPEN: its rows wait for the drawn clock tree and n-well generator).
 
@@ -53,19 +48,19 @@ SIGNOFF OPEN: its rows wait for the drawn clock tree and n-well generator).
 | Regeneration time constant tau, extracted tile (locked) | <= 80 ps | 67.81 ps (ss_cold); 37.4 (tt), 23.5 (ff_cold), 30.8 ps (ff_hot); measured with the clock-tree leaf and n-well generator as schematics: pending in the tile's configuration | regen, both configurations |
 | Units settled before sampling, 12+ cycles with power-down and wake-up (locked) | = 0 | 0 unit-cycles at every corner and seed | cycles: all four corners, 2 seeds |
 | Sampled bit equals the XOR of the 64 units (locked) | = 0 | 0 cycles at every corner and seed | cycles |
-| Modelled macros at 0.5 bit or more (locked) | >= 80% | not run in this CI run (entropy stopped at its start); earlier CI run: 88.4 and 96.0% (ss_cold); 95.5, 98.7 (tt); 92.3, 97.2 (ff_cold); 98.8, 99.5 (ff_hot); hand rerun at tt (`signoff sim signoff/falran.toml entropy --corner tt`, after the CI run): 97.37 and 97.99% | entropy: each corner, 2 seeds |
-| Model agreement beyond three noise sigmas (locked) | >= 95% | not run in this CI run; earlier CI run: 100% at every corner and seed; hand rerun at tt: 100 and 100% | entropy |
-| Median modelled macro's min-entropy (locked, stretch) | >= 0.9 bit | not run in this CI run; earlier CI run: 0.932 and 0.981 (ss_cold); 0.978, 0.995 (tt); 0.960, 0.987 (ff_cold); 0.996, 0.999 (ff_hot); hand rerun at tt: 0.988 and 0.991 | entropy |
+| Modelled macros at 0.5 bit or more (locked) | >= 80% | 91.86 and 93.99% (ss_cold); 97.37, 97.99 (tt); 95.07, 96.05 (ff_cold); 99.33, 99.37 (ff_hot) | entropy: each corner, 2 seeds |
+| Model agreement beyond three noise sigmas (locked) | >= 95% | 100% at every corner and seed | entropy |
+| Median modelled macro's min-entropy (locked, stretch) | >= 0.9 bit | 0.957 and 0.971 (ss_cold); 0.988, 0.991 (tt); 0.976, 0.981 (ff_cold); 0.998, 0.998 (ff_hot) | entropy |
 | Active power (locked) | <= 25 uW | 22.5 and 22.1 uW (9.0 and 8.8 pJ a bit) | power: tt, 2 seeds |
-| Power-down current (locked) | <= 100 nA | 45.1 nA (falran_aon 27.4, falran_por 3.0) | sleep: ff_hot |
+| Power-down current (locked) | <= 100 nA | 44.6 nA (falran_aon 26.9, falran_por 3.0) | sleep: ff_hot |
 | Wake-up: rail within 5% and detector flagged (locked) | <= 1000 ns | 69.2 ns; lowest VDDS from ready to the power-down 95.05 to 95.15% (four en phases) | wake: ss_cold |
 | Health-test alarms (locked) | = 0 misses | 0 of 13 cases | health: tt (logic, no corner) |
-| R = sigma_offset / sigma_noise, random parts (stretch, D17, D18, D39) | <= 15 | not run in this CI run; earlier CI run: **16.0** and 12.2 (tt); **21.1**, **15.5** (ss_cold); **18.4**, 14.3 (ff_cold); 12.0, 10.2 (ff_hot); hand rerun at tt: 14.2 and 13.3 | entropy |
-| Noise at the cross-coupled nodes, from the extracted unit (D32); its tau beside regen's | figures | this CI run, tt (printed before the bisection stopped): 0.786 mV, tau_est 34.8 ps (regen 37.4 ps); earlier CI run: 0.664 mV, 64.9 ps (ss_cold), 0.694 mV, 21.6 ps (ff_cold), 0.929 mV, 28.1 ps (ff_hot) | entropy; regen |
-| Largest position offset over the measured R, tiles in falran_core (D9, D22) | <= 0.3 | not run in this CI run; earlier CI run: 0.018 at most | entropy |
-| D9: yield without the position offsets; with sigma_r at the top of its 90% interval | figures | earlier CI run: 88.4 and 96.0% without (ss_cold); 83.0 and 92.6% with sigma_r high (ss_cold) | entropy: ss_cold |
-| D12: S-curve sigma over the .noise sigma; yield with the S-curve's noise | 0.7 to 1.3; figure | not run in this CI run; earlier CI run: 0.737 and 0.743; hand rerun at tt: 0.727 and 0.758 | entropy: tt, 2 seeds |
-| D13: random parts of the nominal core through the split | = 0 | earlier CI run: 0 in every run | entropy |
+| R = sigma_offset / sigma_noise, random parts (stretch, D17, D18, D39) | <= 15 | 14.2 and 13.3 (tt); **18.8**, **17.0** (ss_cold); **16.4**, **15.5** (ff_cold); 10.8, 10.6 (ff_hot) | entropy |
+| Noise at the cross-coupled nodes, from the extracted unit (D32); its tau beside regen's | figures | 0.786 mV, tau_est 34.8 ps (tt; regen 37.4 ps); 0.664 mV, 65.7 ps (ss_cold; regen 67.8 ps); 0.692 mV, 22.0 ps (ff_cold); 0.944 and 0.928 mV, 28.2 ps (ff_hot) | entropy; regen |
+| Largest position offset over the measured R, tiles in falran_core (D9, D22) | <= 0.3 | 0.016 at most (ff_cold) | entropy |
+| D9: yield without the position offsets; with sigma_r at the top of its 90% interval | figures | 91.95 and 93.98% without (ss_cold); 86.98 and 90.02% with sigma_r high (ss_cold) | entropy: ss_cold |
+| D12: S-curve sigma over the .noise sigma; yield with the S-curve's noise | 0.7 to 1.3; figure | 0.727 and 0.758; 92.76 and 95.11% | entropy: tt, 2 seeds |
+| D13: random parts of the nominal core through the split | = 0 | 0 in every run | entropy |
 | Position offsets of the extracted tile (D22) | <= 4.5 sigma | largest 0.042 sigma (ss_cold); 0.020 to 0.042 at the four corners | regen, the tile's configuration |
 | tau at the power bench's droop, VDDS 3.4% low (D22) | <= 80 ps | 79.5 ps | regen_droop: ss_cold, the tile's configuration |
 | Bits compared before / after the power-down (second review, case 2) | >= 4 each | 4 / 4 | cycles |
@@ -77,9 +72,9 @@ SIGNOFF OPEN: its rows wait for the drawn clock tree and n-well generator).
 | D1, D33: XOR equal, en falling at 8 phases; rail from each capture to its hand-over | = 0; >= 95% | 0 at all eight phases; lowest rail 98.55% | cycles: tt, nominal with fixed imbalance |
 | D1: 20 ns glitch on en; D7: flop power-up state forced both ways | = 0 | 0; 0 and 0 | cycles: tt |
 | D3, D19: clock stopped high / low before en falls | <= 100 nA, rdy = 0 | 44.6 and 45.1 nA (ff_hot); rdy at most 4.4e-7 vdd at every corner | sleep: all four corners, held high and low |
-| D3, D27, D31: VDD ramped from 0 in 1 us, en low / en high | <= 100 nA, rdy = 0; no early rdy, first gclk >= 0.95 | en low: 45.1 nA (ff_hot), rdy 0 at every corner; en high: no early rdy, first gclk edge at 0.99900 to 0.99997 vdd (tt, ff_cold, ff_hot; ss_cold stopped: hand run 0.99997) | vddramp |
+| D3, D27, D31: VDD ramped from 0 in 1 us, en low / en high | <= 100 nA, rdy = 0; no early rdy, first gclk >= 0.95 | en low: 44.5 nA (ff_hot), rdy 0 at every corner; en high: no early rdy, first gclk edge at 0.99900 to 0.99997 vdd at every corner (1.80 us; 2.20 us at ss_cold), rdy then sampled high at 2 or 3 edges | vddramp |
 | D3: power-down timer T_pd | >= 1.2 us fast, <= 10 us slow | 1.67 us (ff_cold), 2.15 us (ff_hot), 2.73 us (tt), 3.48 us (ss_cold) | sleep |
-| D27, D40: power-on clear: release threshold (1 us; 100 us and 1 ms at ss_cold) | <= 1.0 V at ss_cold | 0.707 V (tt), 0.816 (ss_cold), 0.664 (ff_cold), 0.568 (ff_hot); ss_cold 100 us 0.769 and 0.757 V, 1 ms 0.765 and 0.753 V | vddramp; pwrup: ss_cold, 2 seeds |
+| D27, D40: power-on clear: release threshold (1 us; 100 us and 1 ms at ss_cold) | <= 1.0 V at ss_cold | 0.707 V (tt), 0.816 (ss_cold), 0.664 (ff_cold), 0.569 (ff_hot); ss_cold 100 us 0.769 and 0.757 V, 1 ms 0.765 and 0.753 V | vddramp; pwrup: ss_cold, 2 seeds |
 | D27, D43: power-up of falran_por, falran_aon, falran_power (100 us): por held, state at release, early rdy, first gclk, en low | >= 0.9; <= 0.1; = 0; >= 0.95; rdy, header, gclk 0 | por at least 99.9% of VDD until release; state at most 0.0021 vdd; no early rdy; first gclk at 0.9932 to 0.9954 of VDD; en low: rdy at most 4.4e-7, header off, no gclk | pwrup: every corner, en high and low |
 | D40: falran_por's current; por through the inrush at 1.08 V | <= 10 nA; <= 0.54 V | 3.04 nA; 2.5 mV | sleep: ff_hot; wake: ss_cold |
 | D19: the timer node above VDD | <= 100 mV | never above (0.005 to 0.209 mV below) | sleep: every corner; wake: ss_cold |
@@ -88,7 +83,7 @@ SIGNOFF OPEN: its rows wait for the drawn clock tree and n-well generator).
 | Inrush peak from VDD at wake-up | figure | 0.79 mA (ss_cold), 2.16 mA (ss_cold, 1.32 V); 3.44 mA (ff_cold, 1.32 V) | wake: ss_cold; ff_cold: hand run `signoff sim signoff/falran.toml wake --corner ff_cold --at tenr=130e-9 --at vdd=1.32` |
 | D4: VDDS at the first gclk edge, en at 4 phases | >= 0.95 vdd | 1.000 | wake: ss_cold |
 | D5: sampling flop hold margin (real clock tree, tiles and XOR tree) | >= 100 ps | 968 ps (ff_cold); 1,061 ps (ff_hot) | sffhold |
-| D6: falran_aon in power-down; clock running vs stopped | <= 30 nA; <= 1 nA | 27.4 nA; 0.50 nA | sleep: ff_hot |
+| D6: falran_aon in power-down; clock running vs stopped | <= 30 nA; <= 1 nA | 26.9 nA; 0.006 nA | sleep: ff_hot |
 | D8, D25: rail droop, active | <= 5% | 3.39% and 3.30% (tt); 3.30% from the first gclk edge (ss_cold) | power: tt; wake: ss_cold |
 | D10: tau with 2 mV planted in one position of the extracted tile | <= 10% shift | 0.90% | regen_planted: tt |
 | D38: drawn diffusion on the supply nets against the schematic; the extraction | equal | p+ on vdds 30.46 um2 drawn, equal to the schematic units and dummies; the extraction's 151.6 um2: listed miss (tool) | `make test` (tests/test_diffusion.py) |
@@ -97,7 +92,7 @@ SIGNOFF OPEN: its rows wait for the drawn clock tree and n-well generator).
 | Health logic flow at 400 ns: setup / hold slack, DRC, antenna | >= 0; = 0 | 157.6 ns / 0.12 ns; 0; 0 | flow |
 | Health logic area | reported | core 7,846 um2, cells 3,135 um2 | flow |
 | Tile layout: DRC, LVS, area | 0 errors, match | DRC clean, LVS matched, 1,118 um2 (105.7 x 10.6 um) | the tile's configuration |
-| Sign-off time, both configurations (D20, D36) | <= 60 min | **107.7 minutes**, 903 core-minutes with the entropy bench stopped at its start (sleep 226, cycles 221, nwbias 111, pwrup 78, vddramp 62); the planted faults add about 150 (pending) | the CI run; `make signoff` prints the share table |
+| Sign-off time, both configurations (D20, D36) | <= 60 min | **82.7 minutes** (4,961 s), 763 core-minutes (entropy 190, cycles 177, sleep 98, pwrup 61, nwbias 52, vddramp 49); the planted faults add about 120 (pending) | the CI run; `make signoff` prints the share table |
 
 The datasheet ("Falran datasheet") describes pins, modes and sizes, with the main curves.
 

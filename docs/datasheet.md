@@ -6,10 +6,8 @@ with a power-down mode, a defined wake-up and SP800-90B health tests in a separa
 sheet describes the macro as simulated on transistors, its eight tiles as extracted from the drawn
 layout and its other blocks as schematics, and the health logic as simulated and laid out by its
 flow. Every figure names the run that made it: "CI run" is one run of `.ci/run` on a clean clone
-of commit eca0772 (`make signoff`, both configurations); it ended in SIGNOFF FAIL, its entropy bench
-stopped at its start and one vddramp run stopped ngspice (both mended since, README), so the entropy
-figures below are of the earlier CI run of commit ea29622, before falran_por and the reworked n-well
-generator. Hand runs are `signoff sim signoff/falran.toml BENCH --corner ...`. The results table in
+of commit 4835c4f (`make signoff`, both configurations; both end in SIGNOFF OPEN, every miss on
+signoff/pending). Hand runs are `signoff sim signoff/falran.toml BENCH --corner ...`. The results table in
 the README is the summary; signoff/pending lists what is not met.
 
 ## Pins
@@ -60,10 +58,10 @@ Pins, as every bench drives and loads them (other levels, slopes and loads were 
 | Figure | Min | Typ (tt) | Max | Run |
 |---|---|---|---|---|
 | Active power at 2.5 MHz | | 22.1 to 22.5 uW (2 seeds) | | CI run, power: tt only (the specification's corner) |
-| Power-down current, after T_pd | 0.65 nA (ss_cold) | 2.18 nA | 45.1 nA (ff_hot) | CI run, sleep: clock held, and clock running at ff_hot |
+| Power-down current, after T_pd | 0.67 nA (ss_cold) | 2.20 nA | 45.1 nA (ff_hot, clock held low) | CI run, sleep: clock held, and clock running at ff_hot |
 | Power-down timer T_pd | 1.67 us (ff_cold) | 2.73 us | 3.48 us (ss_cold) | CI run, sleep |
 | Wake-up: en to rail within 5% and the detector flagged | | | 69.2 ns (ss_cold) | CI run, wake: ss_cold only (the specification's corner) |
-| Release threshold of the power-on clear (1 us ramp) | 0.568 V (ff_hot) | 0.707 V | 0.816 V (ss_cold) | CI run, vddramp |
+| Release threshold of the power-on clear (1 us ramp) | 0.569 V (ff_hot) | 0.707 V | 0.816 V (ss_cold) | CI run, vddramp |
 | n-well forward bias, settled | 0.363 V (ff_hot) | 0.403 to 0.414 V (1.08 V) | 0.460 V (ss_cold, 1.32 V) | CI run, nwbias, 2 seeds |
 | n-well forward bias, largest at any time | | 0.430 to 0.440 V (1.08 V) | 0.509 V (tt, 1.32 V: not met) | CI run, nwbias |
 | Regeneration time constant tau | 23.5 ps (ff_cold) | 37.4 ps | 67.8 ps (ss_cold); 79.5 ps with VDDS 3.4% low | CI run, regen and regen_droop, the tile's configuration |
@@ -100,19 +98,15 @@ high en releases the latch and a whole wake-up follows.
 
 | Figure | Value | Run and corner |
 |---|---|---|
-| Release threshold, VDD rising in 1 us | 0.707 V (tt), 0.816 V (ss_cold), 0.664 V (ff_cold), 0.568 V (ff_hot) | CI run, vddramp: each corner |
+| Release threshold, VDD rising in 1 us | 0.707 V (tt), 0.816 V (ss_cold), 0.664 V (ff_cold), 0.569 V (ff_hot) | CI run, vddramp: each corner |
 | Release threshold, 100 us and 1 ms ramps | 100 us: 0.769 and 0.757 V; 1 ms: 0.765 and 0.753 V | CI run, pwrup: ss_cold, 2 seeds (row at most 1.0 V) |
 | Hysteresis | once released, por stays low through the wake-up's inrush with VDD at 1.08 V (por at most 2.5 mV); it rises again only on a brown-out below about 0.2 to 0.3 V of VDD | CI run, wake: ss_cold; the re-arm level from hand runs of the cell alone (no row) |
 | State at the release | the cleared always-on state reads within 6e-7 of VDD of 0 (0.0018 at ff_hot with en high), por at least 99.9% of VDD until the release | CI run, pwrup: every corner, en high and low |
-| rdy before a whole wake-up | no rising clk edge samples rdy high before the wake-up has ended, at every corner, en high and low | CI run, vddramp and pwrup: every corner (vddramp at ss_cold with en high: hand run, below) |
-| VDDS at the first gclk edge after power-up (en high) | 1 us: 0.99993 (tt), 0.99997 (ff_cold), 0.99900 (ff_hot) of VDD; 100 us: 0.9932 to 0.9954 of VDD, with VDD still rising (0.49 to 0.78 V at that edge) | CI run, vddramp (1 us) and pwrup (100 us): every corner |
-| After power-up with en low | header off, rdy at most 4.4e-7 VDD, no gclk edge; 45.1 nA at ff_hot, 2.18 nA at tt after T_pd (vddramp) | CI run, vddramp and pwrup |
-| falran_por's current in power-down | 3.04 nA (falran_aon 27.4 nA beside it) | CI run, sleep: ff_hot (row at most 10 nA) |
+| rdy before a whole wake-up | no rising clk edge samples rdy high before the wake-up has ended, at every corner, en high and low | CI run, vddramp and pwrup: every corner |
+| VDDS at the first gclk edge after power-up (en high) | 1 us: 0.99993 (tt), 0.99997 (ss_cold, ff_cold), 0.99900 (ff_hot) of VDD, at 1.80 us (2.20 us at ss_cold); 100 us: 0.9932 to 0.9954 of VDD, with VDD still rising (0.49 to 0.78 V at that edge) | CI run, vddramp (1 us) and pwrup (100 us): every corner |
+| After power-up with en low | header off, rdy at most 4.4e-7 VDD, no gclk edge; 44.5 nA at ff_hot, 1.75 nA at tt, 5.4 to 6.4 us into the run (vddramp) | CI run, vddramp and pwrup |
+| falran_por's current in power-down | 3.04 nA (falran_aon 26.9 nA beside it) | CI run, sleep: ff_hot (row at most 10 nA) |
 
-In the CI run, vddramp at ss_cold with en high stopped ngspice at por's release (a numerical stop:
-Design failures, "Runs stopped at falran_aon's latch"); with steps of at most 1 ns, as the deck now takes,
-`signoff sim signoff/falran.toml vddramp --corner ss_cold --samples 0 --at en=1` gave a release at 0.816 V, no early rdy, VDDS at 0.99997 of VDD at
-the first gclk edge (2.20 us) and rdy high at the five edges after it.
 
 ## Power, timing and area
 
@@ -120,9 +114,9 @@ the first gclk edge (2.20 us) and rdy high at the five edges after it.
 |---|---|---|
 | Active power at 2.5 MHz | 22.5 and 22.1 uW (two seeds), 9.0 and 8.8 pJ per raw bit | CI run, power: tt |
 | Rail droop at the clock edges | 3.39 and 3.30% (tt); 3.30% (ss_cold) | CI run, power: tt; wake: ss_cold |
-| Power-down current, clock running | 45.1 nA (falran_aon 27.4 nA, falran_por 3.0 nA) | CI run, sleep: ff_hot |
+| Power-down current, clock running | 44.6 nA (falran_aon 26.9 nA, falran_por 3.0 nA) | CI run, sleep: ff_hot |
 | Power-down current, clock held high / low | 44.6 / 45.1 nA, rdy low at every corner | CI run, sleep: every corner |
-| Power-down current after a VDD ramp from 0, en low | 45.1 nA, rdy low | CI run, vddramp: ff_hot |
+| Power-down current after a VDD ramp from 0, en low | 44.5 nA, rdy low | CI run, vddramp: ff_hot |
 | Wake-up: en to rail within 5% and the detector flagged | 69.2 ns; VDDS at least 95.05% from then to the power-down | CI run, wake: ss_cold |
 | Power-down timer T_pd | 1.67 us (ff_cold), 2.15 us (ff_hot), 2.73 us (tt), 3.48 us (ss_cold) | CI run, sleep |
 | Re-enable 0.5 us after the header opens | VDDS 1e-4 vdd at the re-enable, the detector reset, VDDS 1.000 vdd at the next first gclk edge | CI run, wake: ss_cold |
@@ -184,7 +178,7 @@ bits only (rtl/falran_health.sv):
   minority value alarms within three windows (at bit 1,980); streams of 64 windows from four
   modelled macros of 0.50 to 1.0 bit do not alarm; a replay of the macro's interface with clamped
   zeros while rdy is low counts none of them (D2). All 13 pass (CI run).
-- Layout (ORFS on ihp-sg13g2, 400 ns clock; `flow` bench, hand run after the CI run): 188 cells
+- Layout (ORFS on ihp-sg13g2, 400 ns clock; `flow` bench, CI run): 188 cells
   (32 flops), cells 3,135 um2, core 7,846 um2, die 15,787 um2; setup slack 157.6 ns and hold slack
   0.12 ns (worst of the slow and fast corners, routed, extracted); 0 DRC and 0 antenna violations.
 
@@ -196,24 +190,23 @@ over two fixed-seed mismatch instances, and split into a systematic part (the sa
 nominal core; per position, the mean over the eight tiles) and a random part. The noise at the
 cross-coupled nodes is a .noise estimate for a clocked circuit, on the extracted tile's unit with its
 wiring and q load. The model (model/falran_model.py) draws 10,000 fixed-seed macros from these and
-gives each one's min-entropy per raw bit. CI run, entropy bench (ff_cold seed 2: hand run
-`signoff sim signoff/falran.toml entropy --corner ff_cold`):
+gives each one's min-entropy per raw bit. CI run, entropy bench:
 
 | Corner | Noise sigma (mV); tau estimate (ps) | R (seeds 1, 2) | Yield at 0.5 bit (%) | Median (bit) | Largest position offset (mV; over R) | Agreement (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.786; 34.5 | 16.0, 12.2 | 95.5, 98.7 | 0.978, 0.995 | 0.125; 0.010, 0.013 | 100, 100 |
-| ss_cold | 0.664; 64.9 | 21.1, 15.5 | 88.4, 96.0 | 0.932, 0.981 | 0.025; 0.002, 0.002 | 100, 100 |
-| ff_cold | 0.694; 21.6 | 18.4, 14.3 | 92.3, 97.2 | 0.960, 0.987 | 0.175; 0.014, 0.018 | 100, 100 |
-| ff_hot | 0.929; 28.1 | 12.0, 10.2 | 98.8, 99.5 | 0.996, 0.999 | 0.125; 0.011, 0.013 | 100, 100 |
+| tt | 0.786; 34.8 | 14.2, 13.3 | 97.37, 97.99 | 0.988, 0.991 | 0.125; 0.011, 0.012 | 100, 100 |
+| ss_cold | 0.664; 65.7 | 18.8, 17.0 | 91.86, 93.99 | 0.957, 0.971 | 0.025; 0.002, 0.002 | 100, 100 |
+| ff_cold | 0.692; 22.0 | 16.4, 15.5 | 95.07, 96.05 | 0.976, 0.981 | 0.175; 0.015, 0.016 | 100, 100 |
+| ff_hot | 0.944, 0.928; 28.2 | 10.8, 10.6 | 99.33, 99.37 | 0.998, 0.998 | 0.125; 0.012, 0.013 | 100, 100 |
 
 Besides: without the position offsets the yields move by at most 0.2 points; with sigma_r at the top
-of its 90% interval from 64 samples they are 83.0 and 92.6% at ss_cold (87.9 and 94.6% at ff_cold);
-with the noise of the transient S-curve (on the schematic unit, 0.74 times the .noise figure) in
-place of the .noise figure, 89.8 and 96.3% at tt. R exceeds the budget's 15 at tt, ss_cold and
-ff_cold on seed 1 and at ss_cold on seed 2 (signoff/pending); the yield row holds at every corner.
-The noise from the extracted unit is about 10% below the schematic unit's (its wiring adds
-capacitance), which raised R and lowered the yield against the landed figures: the more honest
-figure, not a better one.
+of its 90% interval from 64 samples they are 86.98 and 90.02% at ss_cold (91.17 and 92.71% at
+ff_cold); with the noise of the transient S-curve (on the schematic unit, 0.73 and 0.76 times the
+.noise figure) in place of the .noise figure, 92.76 and 95.11% at tt. R exceeds the budget's 15 at
+ss_cold and ff_cold on both seeds (signoff/pending); the yield row holds at every corner. The noise
+from the extracted unit is about 8% below the schematic unit's at tt (0.786 against 0.850 mV: its
+wiring adds capacitance), which raised R and lowered the yield against the landed figures: the more
+honest figure, not a better one.
 
 ## Sizes and reasons (summary; each cell file gives them beside the devices)
 
@@ -253,8 +246,7 @@ figure, not a better one.
 
 The README's results table holds every figure with the run and corner that made it. The plots
 below are written by tools/plots.py (`make plots`) from the folders of the CI run of `.ci/run`
-(`make signoff`, both configurations), with the hand run of entropy at ff_cold in place of the
-CI run's seed 2 there, which stopped.
+(`make signoff`, both configurations).
 
 ![The drawn tile, its left end](tile.png)
 
@@ -273,16 +265,16 @@ balance point, both signs, at each corner (regen, signoff/falran_tile.toml); the
 ![Unit offsets against the noise](offsets.png)
 
 Offsets of the 64 units of falran_core at tt, seed 1, tiles extracted (entropy, CI run), against the
-estimated noise sigma (0.786 mV, from the extracted unit): R = 16.0 (12.2 on seed 2).
+estimated noise sigma (0.786 mV, from the extracted unit): R = 14.2 (13.3 on seed 2).
 
 ![Min-entropy of the modelled macros](entropy.png)
 
 Min-entropy per raw bit of the 10,000 modelled macros at the worst corner and seed of the yield
-row (ss_cold, seed 1; entropy, CI run): 88.4% at 0.5 bit or more, median 0.932 bit.
+row (ss_cold, seed 1; entropy, CI run): 91.86% at 0.5 bit or more, median 0.957 bit.
 
 ![S-curve with seeded noise](scurve.png)
 
 One unit with seeded noise sources at tt (entropy's S-curve, seed 1, CI run): P(q = 1) of 500
 decisions at five imbalances, the probit fit and the curve of the .noise estimate: probit sigma
-0.62 mV against the .noise estimate's 0.85 mV on the same schematic unit, a ratio of 0.74 (0.737 and 0.743 on the two seeds), inside the 30% that design-review
+0.617 mV against the .noise estimate's 0.850 mV on the same schematic unit, a ratio of 0.73 (0.727 and 0.758 on the two seeds), inside the 30% that design-review
 D12 allows.

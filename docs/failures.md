@@ -405,7 +405,7 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
 - Cause: a steep kinked edge from a B-source gives the integrator no breakpoint.
 - Fix: en rises as a smooth 5 ns step; all four en phases ran (re-enable 500.0 ns after hdr_on fell).
 
-### The entropy bench after falran_por joined the core (open)
+### The entropy bench after falran_por joined the core (fixed)
 - Seen: CI run of .ci/run (commit eca0772): every entropy run stopped at its first bisection step,
   "unknown subckt ... falran_por": falran_core holds falran_por, and the bench's cell list in
   signoff/falran.toml did not. Fix: falran_por in that list.
@@ -415,8 +415,8 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
   falran_por and the timer's latch, which the bench's .ic lines of the running state left free.
 - Fix: .ic lines for the latch released (c low, cb, clrb high, clr low) and por low, as en high
   leaves them (benches/entropy.py). The same command then met every row on both seeds (yield 97.37
-  and 97.99%, R 14.2 and 13.3, seed 1's figures unchanged); the other corners were not rerun
-  (signoff/pending, entropy_corners).
+  and 97.99%, R 14.2 and 13.3, seed 1's figures unchanged). The CI run of .ci/run (commit 4835c4f)
+  ran every corner on both seeds and met every entropy row (lowest yield 91.86%, ss_cold, seed 1).
 
 ## Extraction
 
@@ -494,9 +494,13 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
     whose 100 ps at the run's own step limit then ran. A step that fails with the file or the guess
     runs again as a plain step.
   - the power-on clear's release row comes first in signoff/falran.toml, so that its two 1 ms ramps
-    (26 minutes each in the CI run) start first rather than last.
+    (26 minutes each in the CI run of eca0772, where they started last) start early.
   Before the clean-clone run, `signoff sim` reran sleep, vddramp and nwbias on all their runs and
   cycles on its runs at tt: no run stopped, and the figures are those of the CI run of eca0772 where
   the deck did not change (nwbias at tt and 1.32 V still 0.509 and 0.503 V); entropy at tt gave the
   same R, yield and median as before (14.17 and 13.34, 97.37 and 97.99%), and at the other corners
   every run but one ran through (the one that did not is the 10 ps transient above).
+- Figure: the CI run of .ci/run (commit 4835c4f) passed in 5,007 s; both sign-off runs side by side
+  took 4,961 s (82.7 minutes), 763 core-minutes (entropy 190, cycles 177, sleep 98, pwrup 61,
+  nwbias 52, vddramp 49): within CI's two hours, still over the 60 minutes (signoff/pending, D20).
+  The share table's estimate for the planted faults is about 120 core-minutes more.

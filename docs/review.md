@@ -44,7 +44,7 @@ configurations), whose figures are in the README's results table.
 | D17 | The clocked NAND latch carries its clock devices' mismatch | weight table, one 10 mV shift a device, before and after (Design failures, "Unit resized for tau and R"); R at every corner on both seeds (the imbalance bench, now the entropy bench; row imbalance_ratio at four corners) | footer weight 1.38 (first cut, tt) and 2.25 (chosen, tt) at a sigma(Vt) of 10.8 and 3.9 mV: its term falls from 14.9 to 8.8 mV; `signoff sim signoff/falran.toml imbalance --corner tt` (schematic tiles, then): R = 11.8 and 14.3 (was 21.5 and 26.8); on the extracted tiles, every corner: README table (CI run, entropy; 12.9 and 17.0 at tt) |
 | D18 | The worst corner of the entropy budget is unmeasured | entropy at tt, ss_cold, ff_cold and ff_hot on two seeds: sigma_offset (random parts), sigma_noise, R, every unit's offset, and the yield from them | README table (CI run) |
 | D19 | Power-down with the clock stopped is simulated at one corner only | the sleep deck with the clock stopped high and low at all four corners: d3_clock_stopped (idd_na, ff_hot) and d3_clock_stopped_rdy (rdy, every corner) | fast clear landed, rows at all four corners: see the section "Power-up and the bias over the supply" |
-| D20 | CI time grows past the plan | `make signoff` prints the wall time of both configurations, run side by side, and each bench's share (tools/shares.py) | CI run: 57.1 minutes for both; no room yet for the next steps (signoff/pending, D20) |
+| D20 | CI time grows past the plan | `make signoff` prints the wall time of both configurations, run side by side, and each bench's share (tools/shares.py) | CI run: 82.7 minutes for both (4,961 s, 763 core-minutes), within CI's two hours, over the 60 minutes; the planted faults would add about 120 core-minutes (signoff/pending, D20) |
 | D21 | Benches that do not read as decks | sffhold.sp and xorsettle.sp are short plain decks with a .control loop; their generators are gone (tools/ keeps gen_xortree.py, which writes the 63-cell tree, and gen_nominal_asym.py) | done; hand runs `signoff sim ... sffhold --corner ff_cold`: hold margin 837 ps (836 before), ff_hot 921 (924); xorsettle ss_cold 2.279 ns (2.279) |
 | D22 | tau judged on a tile that does not run as in the macro | regen powers vnw from falran_nwbias on the tile's VDDS (both configurations); regen_droop runs the extracted tile with VDDS 3.1% low, the droop the power bench measures (row tau_at_droop <= 80 ps, ss_cold); at 4% (the D25 budget) a hand run gave 81.9 ps; regen prints each position's balance point in mV and noise sigmas, row position_offsets <= 4.5 sigma on the extracted tile at every corner | hand runs, extracted tile: largest position offset 0.057 sigma (tt), 0.019 sigma (ss_cold); tau at the droop: README table (CI run) |
 | D23 | The bias window, the tau budget and the power budget may not meet | one table of matched width, footer area and bias with tau at ss_cold and power at tt, before the tile was drawn (Design failures, "Unit resized for tau and R") | chosen: matched 2 x 0.18 um, footers 2 x 0.5 um: tau 65.7 ps at 0.40 V and 63.0 ps at 0.45 V (hand-run estimate), 64.7 ps on the schematic tile in regen at 0.45 V; power at tt: README table |
@@ -57,18 +57,19 @@ configurations), whose figures are in the README's results table.
 The findings of "Falran design review of the plan", section "Review of the whole macro", that the
 benches, the entropy noise, the extraction's diffusion and the sign-off's time answer. D35 and D44
 are not built yet (signoff/pending); D19, D27 to D29, D31, D40, D41 and D43 are in the next section. "CI run" means `.ci/run` on a clean
-clone, whose figures are in the README's results table.
+clone of commit 4835c4f, whose figures are in the README's results table (it passed: both
+configurations end in SIGNOFF OPEN).
 
 | ID | Finding | Test or run | Result today |
 |---|---|---|---|
 | D30 | The re-enable lands 0.1 us after the header opens, not 0.5 us | wake.sp re-enables through a deck-side timer that starts when hdr_on falls after en's fall, and prints the time from hdr_on's fall to the re-enable (reenable_after_hdr_off_ns), VDDS at the re-enable (vdds_at_reenable) and whether rail_ok fell before en rose (reenable_rail_ok_fell; row reenable_case, at least 1); row reenable_first_edge | CI run, wake at ss_cold, four en phases: 500.0 ns after hdr_on fell, VDDS at 1e-4 vdd, rail_ok fell (1), VDDS at 0.99998 vdd at the first gclk edge after it, no runts |
-| D32 | The entropy noise comes from a different circuit than the offsets | halfnoise.measure_tile opens the loop of each of the extracted tile's eight positions (NAND A's matched gates on a source, the other half, the other units and the drawn wires in place, each q loaded by one XOR input and the core's 4 fF), tau from the closed extracted tile; entropy prints tau_est_ps, sigma_noise_mv and the position used (noise_position: the least noise, the side that makes R largest) | `signoff sim signoff/falran.toml entropy --corner ss_cold`: tau_est 64.9 ps (regen on the extracted tile: 67.0 ps) against 56.5 ps from the schematic unit; sigma_noise 0.664 mV against 0.738 mV; the eight positions agree to five digits. R rises with it (D39) and the stretch median misses at ss_cold on seed 1 (signoff/pending) |
+| D32 | The entropy noise comes from a different circuit than the offsets | halfnoise.measure_tile opens the loop of each of the extracted tile's eight positions (NAND A's matched gates on a source, the other half, the other units and the drawn wires in place, each q loaded by one XOR input and the core's 4 fF), tau from the closed extracted tile; entropy prints tau_est_ps, sigma_noise_mv and the position used (noise_position: the least noise, the side that makes R largest) | `signoff sim signoff/falran.toml entropy --corner ss_cold`: tau_est 64.9 ps (regen on the extracted tile: 67.0 ps) against 56.5 ps from the schematic unit; sigma_noise 0.664 mV against 0.738 mV; the eight positions agree to five digits. R rises with it (D39); CI run: tau_est 65.7 ps, sigma_noise 0.664 mV at ss_cold, and the stretch median met at every corner (0.957 at the least) |
 | D33 | The rail window of the en-phase rows ends before the last hand-over | cycles.sp: vdds_min_pct is the lowest VDDS from each capture to the rising clk edge that hands its bit over (rail_windows counts the windows; none gives nan); row d1_en_phases_rail at eight en phases | CI run: 98.55% at all eight phases (tt), 0 XOR errors; 98.45 to 98.67% on the two seeds at every corner, 10 windows a run (ss_cold seed 2: the mended deck's rerun, README) |
 | D34 | "Stays within 5%" is read as a last crossing | wake.sp prints vdds_min_ready_pct, the lowest VDDS from ready to en's fall; ready_ns is nan when it is below 95% | CI run, wake at ss_cold: 95.11 to 95.23% at the four en phases, ready 68.65 ns |
-| D36 | The sign-off takes 84 minutes | the entropy bisection drops only the XOR tree and the flop (D42); rows at a deck's own setting no longer run that deck twice (wake's en at 130 ns, nwbias's wl = 1); `make signoff` prints each bench's runs, core-minutes and wall time (tools/shares.py) and an estimate of the next steps | entropy at ss_cold: 622 and 717 s a seed against 896 and 935 s (`signoff sim ... entropy --corner ss_cold`, beside other runs); CI run: both configurations in 3,427 s (57.1 minutes), 539 core-minutes, about 200 more estimated for the next steps (signoff/pending, D20) |
+| D36 | The sign-off takes 84 minutes | the entropy bisection drops only the XOR tree and the flop (D42); rows at a deck's own setting no longer run that deck twice (wake's en at 130 ns, nwbias's wl = 1); `make signoff` prints each bench's runs, core-minutes and wall time (tools/shares.py) and an estimate of the next steps | entropy at ss_cold: 622 and 717 s a seed against 896 and 935 s (`signoff sim ... entropy --corner ss_cold`, beside other runs); with the power-up and the bias rows the CI run of eca0772 took 107.7 minutes with its entropy bench failing at its start; after the cuts in Design failures ("The sign-off over CI's two hours"), CI run: 82.7 minutes, 763 core-minutes (signoff/pending, D20) |
 | D37 | Files cite scripts that are not in the project, and a bench simulates stand-ins | sffhold.sp (199 lines) runs falran_clktree, the extracted falran_tile, falran_nwbias, falran_xortree, falran_xor and falran_sff, with no stand-in subcircuit (its unit decisions are set by currents into the real units' cross-coupled nodes; tiles 1 to 6 are held with their clock low, as the deck says); Design failures cites the benches and their `signoff sim` commands, and falran_nwbias.spice names no script | CI run, sffhold: hold margin 966 ps (ff_cold), 1,061 ps (ff_hot), with the clock tree twice as wide; read at this review: no file names a script outside the project |
 | D38 | The extraction lumps a supply net's diffusion onto one shorted dummy | layout/diffusion.py counts each net's drawn diffusion with klayout.db; tests/test_diffusion.py (in `make test`) checks it against the schematic and against the extraction | drawn p+ on vdds 30.46 um2, equal to the schematic units and the 20 dummies; the extraction gives 151.6 um2 (one dummy 126.8 um2): a listed miss, signoff/pending extracted_dummy_junction (tool). At ff_hot the well takes 1,062 nA on the extracted tiles against 784 nA on the schematic ones (`signoff sim signoff/falran.toml nwbias --corner ff_hot --samples 0`, with and without --schematic) |
-| D39 | R grows by up to 60% when the tile is extracted | weight table on the extracted tile at ss_cold, the clock edge at the units on the schematic and the extracted tile, and the random parts unit by unit on one seed (Design failures, "R grew when the tile was extracted") | cause: about three quarters the extracted tile's other draws (Magic's device order), the rest the footers' weight from the tile's ck spine (1.94 against 1.70 on the schematic, `signoff sim signoff/falran.toml weights --corner ss_cold`); the clock tree twice as wide: footer 1.52, R at ss_cold 21.1 and 15.5 (CI run; 24.8 and 17.7 on the first-cut tree with the same noise), power 21.8 and 22.1 uW at tt; R <= 15 stays open (signoff/pending) |
+| D39 | R grows by up to 60% when the tile is extracted | weight table on the extracted tile at ss_cold, the clock edge at the units on the schematic and the extracted tile, and the random parts unit by unit on one seed (Design failures, "R grew when the tile was extracted") | cause: about three quarters the extracted tile's other draws (Magic's device order), the rest the footers' weight from the tile's ck spine (1.94 against 1.70 on the schematic, `signoff sim signoff/falran.toml weights --corner ss_cold`); the clock tree twice as wide: footer 1.52, R at ss_cold 21.1 and 15.5 (CI run of ea29622; 24.8 and 17.7 on the first-cut tree with the same noise; 18.8 and 17.0 in the CI run, with falran_por and the reworked n-well generator), power 21.8 and 22.1 uW at tt; R <= 15 stays open (signoff/pending) |
 | D42 | D36's smaller entropy netlist changes the draws and the edge | entropy.bisection_core drops only what follows the tiles (the XOR tree, the flop and the supply taps that fed only them), with one XOR input and the core's 4 fF on each q, the flop's clock input on cks (4 fF) and sq held low in their place; falran_aon, falran_power, falran_nwbias and the clock tree stay; tests/test_bench_netlists.py | same seed, ss_cold: draw fingerprint 68,264.386570 uV, equal to the whole core's to 13 digits (hand run of the landed deck's first step); R on the old noise 22.267 and 15.951 against 22.272 and 15.952 on the whole core (five and one units moved, by one bisection step each) |
 
 ## Power-up and the bias over the supply (D19, D27 to D29, D31, D40, D41, D43)
@@ -78,9 +79,9 @@ reader on the revision", that the power-on clear, the VDD ramps and the n-well g
 
 | ID | Finding | Test or run | Result today |
 |---|---|---|---|
-| D27 | No power-on clear with en high | falran_por (por vdd vss) holds falran_aon's timer latch set while VDD rises, which clears en_s1, en_s2, rok_s1, rok_s2, rail_good, run and run_d; vddramp ramps the whole core from VDD = 0 in 1 us with the clock running, en high and low (rows d27_ramp_rdy_early, d27_ramp_first_gclk, d27_ramp_woke, d27_ramp_header_off at every corner); pwrup ramps falran_por, falran_aon and falran_power over 100 us and 1 ms (rows pwrup_* at every corner) | CI run: no early rdy at any corner, en high or low (vddramp, pwrup); VDDS at the first gclk edge 0.99900 to 0.99997 of VDD (vddramp, 1 us) and 0.9932 to 0.9954 (pwrup, 100 us); with en low the header stays off and rdy low. vddramp at ss_cold with en high stopped ngspice at por's release in the CI run; a hand run of its deck with 1 ns steps (the deck now) met every row (release 0.816 V, VDDS 0.99997 at the first gclk edge); no clean-clone run has checked it yet |
-| D31 | The VDD-ramp rows ran no ramp and passed on a failed operating point | vddramp is a PWL ramp of VDD from 0 (no .ic, no forced state); each run prints the figures that show the ramp and the wake-up happened (por_release_v, the first gclk edge, rdy_sampled) | CI run: release 0.707 V (tt), 0.816 V (ss_cold), 0.664 V (ff_cold), 0.568 V (ff_hot) on the ramp; rdy high at 6 rising edges after the first gclk edge at tt, ff_cold and ff_hot (d27_ramp_woke at least 1) |
-| D40 | The power-on clear did not fit falran_aon's 30 nA; its threshold was open | falran_por is its own leaf with its own tap (row por_current <= 10 nA at ff_hot); the gates that take por count to falran_aon's 30 nA (d6_aon_current); release at most 1.0 V at ss_cold on both seeds, 100 us and 1 ms (por_release); VDD held at 1.08 V through the wake-up's inrush gives no clear (por_quiet_through_wake, por below vdd/2) | CI run: falran_por 3.04 nA at ff_hot (at most 10), falran_aon 27.4 nA with its por gates (at most 30); release at ss_cold 0.769 and 0.757 V (100 us), 0.765 and 0.753 V (1 ms) against 1.0 V; through the inrush at 1.08 V por stays at 2.5 mV (at most 0.54 V). Hysteresis: the re-arm level (below about 0.2 to 0.3 V) is from hand runs of the cell only, with no row |
+| D27 | No power-on clear with en high | falran_por (por vdd vss) holds falran_aon's timer latch set while VDD rises, which clears en_s1, en_s2, rok_s1, rok_s2, rail_good, run and run_d; vddramp ramps the whole core from VDD = 0 in 1 us with the clock running, en high and low (rows d27_ramp_rdy_early, d27_ramp_first_gclk, d27_ramp_woke, d27_ramp_header_off at every corner); pwrup ramps falran_por, falran_aon and falran_power over 100 us and 1 ms (rows pwrup_* at every corner) | CI run: no early rdy at any corner, en high or low (vddramp, pwrup); VDDS at the first gclk edge 0.99900 to 0.99997 of VDD (vddramp, 1 us, every corner) and 0.9932 to 0.9954 (pwrup, 100 us); with en low the header stays off and rdy low |
+| D31 | The VDD-ramp rows ran no ramp and passed on a failed operating point | vddramp is a PWL ramp of VDD from 0 (no .ic, no forced state); each run prints the figures that show the ramp and the wake-up happened (por_release_v, the first gclk edge, rdy_sampled) | CI run: release 0.707 V (tt), 0.816 V (ss_cold), 0.664 V (ff_cold), 0.569 V (ff_hot) on the ramp; rdy high at 3 rising edges after the first gclk edge at tt, ff_cold and ff_hot and at 2 at ss_cold, where the run ends at 3.4 us (d27_ramp_woke at least 1) |
+| D40 | The power-on clear did not fit falran_aon's 30 nA; its threshold was open | falran_por is its own leaf with its own tap (row por_current <= 10 nA at ff_hot); the gates that take por count to falran_aon's 30 nA (d6_aon_current); release at most 1.0 V at ss_cold on both seeds, 100 us and 1 ms (por_release); VDD held at 1.08 V through the wake-up's inrush gives no clear (por_quiet_through_wake, por below vdd/2) | CI run: falran_por 3.04 nA at ff_hot (at most 10), falran_aon 26.9 nA with its por gates (at most 30); release at ss_cold 0.769 and 0.757 V (100 us), 0.765 and 0.753 V (1 ms) against 1.0 V; through the inrush at 1.08 V por stays at 2.5 mV (at most 0.54 V). Hysteresis: the re-arm level (below about 0.2 to 0.3 V) is from hand runs of the cell only, with no row |
 | D43 | Slow ramps cannot run on the whole core | the whole core on the 1 us ramp (vddramp); the 100 us and 1 ms ramps on falran_por, falran_aon and falran_power with a lumped VDDS load stated in benches/pwrup.sp | CI run: pwrup at every corner, en high and low (100 us), and at ss_cold on two seeds (100 us and 1 ms): every row met; the lumped VDDS load is stated in the deck |
 | D19 | Power-down with the clock stopped, at every corner | the fast clear (a latch of two small nodes) in falran_aon; the sleep deck with the clock held high and low before en falls at all four corners (d3_clock_stopped at ff_hot, d3_clock_stopped_rdy everywhere); timer_overshoot (the timer node above VDD, <= 100 mV) in sleep at every corner and in wake | CI run: every clock-held run ran at all four corners (the latch's nodes at 2 fF and backward Euler in the sleep deck: Design failures, "Runs stopped at falran_aon's latch"): idd_na 44.6 and 45.1 nA at ff_hot (high, low), rdy at most 4.4e-7 VDD everywhere; the timer node at most 0.21 mV below VDD (never above) at every corner, sleep and wake |
 | D28 | The bias followed VDDS | falran_nwbias's current from a self-biased loop (I = n Vt ln 4 / R); the nwbias rows at 1.08 and 1.32 V at tt and ss_cold, both seeds, both well loads; the wake rows at ss_cold at 1.32 V (wake_vdd132_*) | CI run, nwbias: settled 0.443 to 0.452 V at ss_cold and 1.08 V, 0.451 to 0.460 V at 1.32 V; smallest from the first edge 0.403 V (3x load, 1.08 V); largest 0.493 V at ss_cold, 0.473 V at the ff corners; at tt and 1.32 V the start-up overshoots to 0.503 and 0.509 V: open (signoff/pending, falran:spec:nwbias_max); wake at ss_cold and 1.32 V: bias 0.431 to 0.483 V (CI run, wake at ss_cold and 1.32 V) |
