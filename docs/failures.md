@@ -496,8 +496,8 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
   - the power-on clear's release row comes first in signoff/falran.toml, so that its two 1 ms ramps
     (26 minutes each in the CI run of eca0772, where they started last) start early.
   Before the clean-clone run, `signoff sim` reran sleep, vddramp and nwbias on all their runs and
-  cycles on its runs at tt: no run stopped, and the figures are those of the CI run of eca0772 where
-  the deck did not change (nwbias at tt and 1.32 V still 0.509 and 0.503 V); entropy at tt gave the
+  cycles on its runs at tt: no run stopped, and the figures that the changes do not touch are those
+  of the CI run of eca0772 (nwbias at tt and 1.32 V still 0.509 and 0.503 V); entropy at tt gave the
   same R, yield and median as before (14.17 and 13.34, 97.37 and 97.99%), and at the other corners
   every run but one ran through (the one that did not is the 10 ps transient above).
 - Figure: the CI run of .ci/run (commit 4835c4f) passed in 5,007 s; both sign-off runs side by side
