@@ -278,11 +278,7 @@ if tup < v(ptstop)[0] - 1e-9
   let reenabled = 1
 end
 echo "reenabled = $&reenabled"
-let nafter_req = nafter
-if reenabled = 0
-  let nafter_req = 4
-end
-if nbefore < 4 or nafter_req < 4 or ones < 1 or ones > ncap - 1
+if nbefore < 4 or (reenabled and nafter < 4) or ones < 1 or ones > ncap - 1
   echo "cycles: too few bits handed over around the power-down, or the bit never changed; nothing is judged"
   echo "unsettled = nan"
   echo "xor_errors = nan"

@@ -30,7 +30,7 @@ leaf cells, the tile extracted from its layout) and SIGNOFF_DIR (the folder to w
    bench's copy gives every tile a subcircuit of its own with its eight sources; instance names, and
    so the probes and the draws, are those of falran_core. v_k is bisected for all units at once from
    +-100 mV to sigma_noise / 10 (a step count; D26), one 4 ns transient a step, with one netlist and
-   seed (D11), each step's operating point found from the first step's (.nodeset); each step
+   seed (D11), each later step's operating point found from the first step's (.nodeset); each step
    prints a draw fingerprint (the sum of the kit's threshold shifts drawn for
    the matched devices of all 64 units), which must not change, and which equals the whole core's.
    A unit's offset is the v_k that balances it, so a positive offset means q = 1 at v = 0.
@@ -310,21 +310,15 @@ def bisection(bench, nominal, sigma_n):
         # the first step writes its operating point, and every later step starts its own from it
         # (.nodeset): the offsets move a gate by at most the bracket, with every unit precharged, so
         # the guess is close and ngspice skips the gmin stepping that the first step needs
-        guess = nodeset if nodeset.exists() else None
-        deck.write_text(core_deck(bench, offsets, name, nominal, edge, T_STOP, T_MAX, saves, one_edge,
-                                  nodeset=None if first else guess, write_op=op_written if first else None))
-        try:
-            text = checked_op(bench.tally.run(deck), deck)
-        except meas.MeasureError as failed:
-            if not first and guess is None:
-                raise
-            # the operating point's file and the starting guess are aids only: where a step fails with
-            # either, it runs again as a plain step (and says so); the later steps then run without a
-            # guess if the first wrote none
-            print(f"entropy: {failed}; {name} runs again as a plain step", file=sys.stderr)
-            op_written.unlink(missing_ok=True)
-            deck.write_text(core_deck(bench, offsets, name, nominal, edge, T_STOP, T_MAX, saves, one_edge))
-            text = checked_op(bench.tally.run(deck), deck)
+        guess = None if first or not nodeset.exists() else nodeset
+
+        def write(aided):
+            if first and not aided:
+                op_written.unlink(missing_ok=True)   # a failed first step leaves no guess behind it
+            deck.write_text(core_deck(bench, offsets, name, nominal, edge, T_STOP, T_MAX, saves, one_edge,
+                                      nodeset=guess if aided else None,
+                                      write_op=op_written if aided and first else None))
+        text = run_aided(bench, deck, write, aided=first or guess is not None)
         found = meas.values(text, [f"d{k}" for k in range(64)] + ["fp"])
         if first:
             try:
@@ -344,6 +338,22 @@ def bisection(bench, nominal, sigma_n):
     steps = math.ceil(math.log2(2 * span / (sigma_n / RESOLUTION)))
     lo, hi = meas.bisect_all(decide, [-span] * 64, [span] * 64, steps)
     return steps, lo, hi, fingerprints
+
+
+def run_aided(bench, deck, write, aided):
+    """Writes the deck (write(aided)) and runs it, its operating point checked. The operating point's
+    file and the starting guess are aids only: where a run that used one fails, it runs again as a
+    plain run (write(False)) and says so. Returns ngspice's output."""
+    write(aided)
+    try:
+        return checked_op(bench.tally.run(deck), deck)
+    except meas.MeasureError as failed:
+        if not aided:
+            raise
+        print(f"entropy: {failed}; {deck.name} runs again without the operating point's file or guess",
+              file=sys.stderr)
+    write(False)
+    return checked_op(bench.tally.run(deck), deck)
 
 
 def nodeset_lines(op_file):
@@ -368,19 +378,14 @@ def four_cycles(bench):
     measures = [f"meas tran c{c}q{k} find v(xcore.q{k}) at={T_EDGE + c * PERIOD + PERIOD / 2 - 1e-9:.6e}"
                 for c in range(CYCLES) for k in range(64)]
     deck = bench.work / "entropy_cycles.sp"
+    guess = bench.work / "entropy_mismatch_nodeset.spice"   # the mismatch bisection's first operating point
 
-    def write(nodeset):
+    def write(aided):
         deck.write_text(core_deck(bench, [0.0] * 64, "four active cycles, v = 0", False, clock,
                                   T_EDGE + (CYCLES - 1) * PERIOD + PERIOD / 2 + 1e-9, 1e-9,
-                                  [f"v(xcore.q{k})" for k in range(64)], measures, nodeset=nodeset))
-    guess = bench.work / "entropy_mismatch_nodeset.spice"   # the mismatch bisection's first operating point
-    write(guess if guess.exists() else None)
-    try:
-        text = checked_op(bench.tally.run(deck), deck)
-    except meas.MeasureError as failed:
-        print(f"entropy: {failed}; the four cycles run again without that operating point", file=sys.stderr)
-        write(None)
-        text = checked_op(bench.tally.run(deck), deck)
+                                  [f"v(xcore.q{k})" for k in range(64)], measures,
+                                  nodeset=guess if aided else None))
+    text = run_aided(bench, deck, write, aided=guess.exists())
     return meas.values(text, [f"c{c}q{k}" for c in range(CYCLES) for k in range(64)] + ["fp"])
 
 

@@ -20,7 +20,8 @@
 * clock stays stopped here.
 * wl: the well load. wl = 1 is the present tiles; wl = 3 adds 16 more tiles (clocks held low) on
 * the same vnw and VDDS, for the resized units' junction area and capacitance (about three times
-* the present), as one instance multiplied by 16 (see below). The n-well's own junction to the substrate is not in the tile netlist, nor here.
+* the present), as one instance multiplied by 16 (see below). The n-well's own junction to the
+* substrate is not in the tile netlist, nor here.
 * pnp (design-review D29; 0 by default): 1 adds the kit's vertical PNP pnpMPA at the tiles' well,
 * emitter on vdds, base on vnw, collector on vss, sized from the tiles' drawn p+ on vdds (30.464 um2
 * a tile, emitter area) and their n-well (427.5 um2 a tile, the collector junction), both counted with
@@ -171,8 +172,8 @@ cas77 xt7.xu7_n2 0 3f
 * as one falran_tile instance with ngspice's instance multiplier m = 16. Held precharged, the sixteen
 * would sit in one and the same state, so one instance counted 16 times is the same junction current
 * and capacitance on vnw and VDDS at a sixteenth of their cost; what it leaves out is their own
-* mismatch draws, which move little in a precharged tile, whose well current is junction current (they come after every draw of the
-* circuit above in the netlist, so those draws are unchanged)
+* mismatch draws, which move little in a precharged tile, whose well current is junction current
+* (they come after every draw of the circuit above in the netlist, so those draws are unchanged)
 .if (wload > 2)
 xtxl 0 xl0 xl1 xl2 xl3 xl4 xl5 xl6 xl7 vdds vnw 0 falran_tile m=16
 .endif
