@@ -1,7 +1,7 @@
 # Falran: set-up, the project's own tests, and the sign-off run.
 #   make signoff   set up, then run the whole sign-off, both configurations (prints the wall times and the pending list)
-#   make test      the project's own tests (model, measurement code, cocotb cases, the tile's drawn diffusion)
-#   make layout    the drawn tile, build/gds/falran_tile.gds (layout/tile.py)
+#   make test      the project's own tests (model, measurement code, cocotb cases, the drawn blocks' diffusion)
+#   make layout    the drawn blocks, build/gds/falran_{tile,nwbias,clktree}.gds (layout/*.py)
 
 SHELL := bash
 PYTHON ?= /usr/bin/python3
@@ -18,13 +18,13 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
-# The tests read the drawn tile and its extraction (design-review D38: tests/test_diffusion.py).
-test: setup layout build/extracted/falran_tile.spice
+# The tests read the drawn blocks and their extractions (design-review D38: tests/test_diffusion.py).
+test: setup layout $(DRAWN:%=build/extracted/falran_%.spice)
 	$(VENV)/bin/python -m pytest -q -rx tests
 
-# The tile as signoff extracts it (Magic, capacitance only), for the diffusion count's comparison.
-build/extracted/falran_tile.spice: build/gds/falran_tile.gds signoff/falran_tile.toml
-	signoff extract signoff/falran_tile.toml falran_tile
+# A drawn block as signoff extracts it (Magic, capacitance only), for the diffusion count's comparison.
+build/extracted/falran_%.spice: build/gds/falran_%.gds signoff/falran_tile.toml
+	signoff extract signoff/falran_tile.toml falran_$*
 
 # The sign-off: only a last line of SIGNOFF PASS is signed off; OPEN means every miss is on signoff/pending.
 # Both configurations at once, so that the tile's runs fill the cores that the macro's long tail leaves
@@ -43,12 +43,14 @@ signoff: setup layout
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	[ $$status -eq 0 ] && [ "$$tile" = 0 ] && [ $$shares -eq 0 ]
 
-# The drawn tile: klayout.db with the kit's technology, no user settings needed (CI runs it with an empty HOME).
-layout: build/gds/falran_tile.gds
+# The drawn blocks: klayout.db with the kit's technology, no user settings needed (CI runs it with an
+# empty HOME). layout/NAME.py draws build/gds/falran_NAME.gds.
+DRAWN := tile nwbias clktree
+layout: $(DRAWN:%=build/gds/falran_%.gds)
 
-build/gds/falran_tile.gds: layout/tile.py
+build/gds/falran_%.gds: layout/%.py
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tile.py -rd out=$@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
 
 # One bench at one corner while designing: make sim BENCH=cycles CORNER=tt
 sim: setup

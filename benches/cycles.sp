@@ -15,6 +15,9 @@
 *   rising clk edge where rdy is high (sampled 1 ns before the edge, as the health logic takes
 *   them); a rising edge with rdy high that does not follow a capture in the cycle before also
 *   counts as an error (the flop's power-up state shown, D7); xor_errors counts all;
+* - at each rising clk edge where rdy is low, raw must be low (the output clamp, sampled as the
+*   health logic samples it): raw_unclamped counts the misses, clamp_cases the edges where sq was
+*   high there, so that the clamp had a one to hold back (none: raw_unclamped is nan);
 * - bits_before and bits_after count the bits handed over before en falls and after it rises
 *   again; with fewer than four either side, unsettled and xor_errors are printed as nan (a short
 *   run compares nothing and proves nothing). A run that ends at the re-enable (tenr = tstop, the
@@ -149,6 +152,8 @@ let ncap = 0
 let ones = 0
 let nbefore = 0
 let nafter = 0
+let nclamp = 0
+let nunclamped = 0
 let margin = vd
 let vddsmin = vd
 let vbitmin = vd
@@ -206,6 +211,18 @@ while k < ncyc
     end
     if ts > tup
       let nafter = nafter + 1
+    end
+  else
+    * rdy low: the clamp holds raw at 0 where the health logic samples it; clamp_cases counts
+    * the edges where it had a one to hold back (sq high, as after a forced flop or a last bit)
+    let sqv = -1
+    meas tran sqv find v(xcore.sq) at=$&ts
+    if sqv > vth
+      let nclamp = nclamp + 1
+    end
+    if rawv > vth
+      let nunclamped = nunclamped + 1
+      echo "cycles: raw high with rdy low at $&ts s"
     end
   end
   * falling edge k: a capture where cks carried a gated pulse
@@ -271,6 +288,12 @@ if nwin < 1
 else
   echo "vdds_min_pct = $&vdds_min_pct"
   echo "vdds_min_bit_pct = $&vdds_min_bit_pct"
+end
+echo "clamp_cases = $&nclamp"
+if nclamp < 1
+  echo "raw_unclamped = nan"
+else
+  echo "raw_unclamped = $&nunclamped"
 end
 * a run that re-enables (tenr before its end) must hand over four bits after the re-enable too
 let reenabled = 0

@@ -94,20 +94,31 @@ def values(text, wanted=()):
     return found
 
 
-def bisect_all(decide, lo, hi, steps):
+def bisect_all(decide, lo, hi, steps, widen=0):
     """Bisect many units at once: decide(points) -> list of bools, True where the unit resolved high.
 
     lo and hi are lists of bounds per unit with decide(lo) False and decide(hi) True (checked on the
-    first two calls). Each step is one call, i.e. one simulation of all units together. Returns the
-    final (lo, hi) lists; the balance point lies between them.
+    first two calls). With widen = N, a unit that does not change sides between its bounds gets a
+    bracket four times as wide about the same centre, up to N times (two more calls each time), and
+    the bisection takes two more steps for each widening, so that its resolution is the one asked.
+    Each step is one call, i.e. one simulation of all units together. Returns the final (lo, hi)
+    lists; the balance point lies between them.
     """
     lo, hi = list(lo), list(hi)
     if len(lo) != len(hi):
         raise ValueError("lo and hi differ in length")
     at_lo, at_hi = decide(lo), decide(hi)
-    if any(at_lo) or not all(at_hi):
+    for tries in range(widen + 1):
         bad = [i for i, (a, b) in enumerate(zip(at_lo, at_hi)) if a or not b]
-        raise MeasureError(f"units {bad} do not change sides between the bounds")
+        if not bad:
+            break
+        if tries == widen:
+            raise MeasureError(f"units {bad} do not change sides between the bounds")
+        for i in bad:
+            centre, half = (lo[i] + hi[i]) / 2, 2 * (hi[i] - lo[i])
+            lo[i], hi[i] = centre - half, centre + half
+        steps += 2
+        at_lo, at_hi = decide(lo), decide(hi)
     for _ in range(steps):
         mid = [(a + b) / 2 for a, b in zip(lo, hi)]
         for i, high in enumerate(decide(mid)):

@@ -1,4 +1,5 @@
-"""flow: the health logic (rtl/falran_health.sv) through ORFS on ihp-sg13g2 at a 400 ns clock.
+"""flow: the health logic (rtl/falran_health.sv with falran_rct.sv and falran_apt.sv) through ORFS
+on ihp-sg13g2 at a 400 ns clock.
 
 Run by signoff as a command bench with no corners (the flow has its own: the kit's slow and fast
 Liberty), from the project's root. It runs the flow in a clean work folder, $SIGNOFF_DIR/orfs
@@ -59,9 +60,10 @@ def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").exists():
         fail(f"FLOW_HOME ({flow_home}) holds no ORFS Makefile")
-    rtl = ROOT / "rtl" / f"{DESIGN}.sv"
-    if not rtl.exists():
-        fail(f"{rtl} is missing")
+    for name in ("falran_rct", "falran_apt", DESIGN):
+        rtl = ROOT / "rtl" / f"{name}.sv"
+        if not rtl.exists():
+            fail(f"{rtl} is missing")
 
     work = Path(os.environ["SIGNOFF_DIR"]) / "orfs" if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "flow"
     results = work / "results" / PLATFORM / DESIGN / "base"

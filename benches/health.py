@@ -1,7 +1,7 @@
 """health: the cocotb cases of falran_health on Icarus (command bench, no corners: logic).
 
-Builds rtl/falran_health.sv with Icarus (-g2012) through cocotb's runner, runs every case of
-tb/test_falran_health.py, and prints one line a case with its result, the missed cases by name, and
+Builds rtl/falran_health.sv and its two tests (rtl/falran_rct.sv, rtl/falran_apt.sv) with Icarus
+(-g2012) through cocotb's runner, runs every case of tb/test_falran_health.py, and prints one line a case with its result, the missed cases by name, and
 the figures `cases = N` and `misses = N`. A case that misses stays in the run and on the list.
 Exits non-zero when the run can't be judged: Icarus or cocotb missing, a build or simulator crash,
 or a case with no readable result (never a silent pass).
@@ -18,7 +18,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "falran_health.sv"
+RTL = [ROOT / "rtl" / f for f in ("falran_rct.sv", "falran_apt.sv", "falran_health.sv")]
 TB = ROOT / "tb"
 TOP = "falran_health"
 TEST_MODULE = "test_falran_health"
@@ -71,7 +71,7 @@ def main():
     }
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build_dir, always=True,
+        runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build_dir, always=True,
                      timescale=("1ns", "1ps"), build_args=["-g2012"],
                      log_file=work / "build.log")
         runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=build_dir,

@@ -115,9 +115,16 @@ if trel > t04
   let tfrom = trel
 end
 meas tran rokmax max prok from=$&tfrom to=$&tend1
-if rokmax > 0
-  meas tran ts when prok=0 rise=1 from=$&tfrom
-  let tsync = ts
+meas tran rok0 find prok at=$&tfrom
+if rok0 > 0
+  * already above VDD/2 where the search starts: rail_ok's flop was not cleared (state_at_release
+  * shows it), so it counts as synchronised there and no rising crossing is looked for
+  let tsync = tfrom
+else
+  if rokmax > 0
+    meas tran ts when prok=0 rise=1 from=$&tfrom
+    let tsync = ts
+  end
 end
 * rdy above VDD/2 at a rising clk edge before tsync: only if rdy was ever above VDD/2 there
 let rdy_early = 0

@@ -41,6 +41,7 @@ UNITS = 8
 RESOLUTION = 100                   # balance points to sigma_noise / 100, which D10's 10 uV injections need (D26)
 D_VOLTS = [10e-6, 31.6e-6, 100e-6, 316e-6, 1e-3]   # differential offset equivalents, log spaced
 BOUND_VOLTS = 20e-3                # starting bracket: +-20 mV equivalent around zero
+WIDEN = 3                          # a position outside it: its bracket x4, up to three times (1.28 V)
 T_EDGE = 0.5e-9                    # gclk starts rising
 T_STOP = 5.0e-9                    # window: tree delay, a full decision at 2 nV, and margin
 T_MAX = 2e-12                      # largest time step (ps resolution of the resolution time)
@@ -314,7 +315,7 @@ def main(argv=None):
     gm_cal = gm[0]
     lo = [-BOUND_VOLTS / r for r in v_per_a] + [-BOUND_VOLTS * gm_cal / 2] * (n_all - UNITS)
     hi = [BOUND_VOLTS / r for r in v_per_a] + [BOUND_VOLTS * gm_cal / 2] * (n_all - UNITS)
-    lo, hi = bisect_all(decide, lo, hi, steps)
+    lo, hi = bisect_all(decide, lo, hi, steps, widen=WIDEN)
     b = [(a + c) / 2 for a, c in zip(lo, hi)]
     if cal:
         # the planted copy's balance moves by the current worth CAL_OFFSET of gate offset

@@ -6,7 +6,8 @@ FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export DESIGN_NAME = falran_health
 export PLATFORM    = ihp-sg13g2
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/falran_health.sv
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/falran_rct.sv $(FLOW_DIR)/../rtl/falran_apt.sv \
+                      $(FLOW_DIR)/../rtl/falran_health.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 

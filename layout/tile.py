@@ -21,12 +21,16 @@ gate, of equal length, one track below and one above the ck spine; precharge dra
 spine on a P-row track.
 Shorted dummy columns (gate, source and drain on the rail) close both ends of the row.
 """
+import os
 import sys
 
 try:
     import klayout.db as db
 except ImportError:
     import pya as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import Contacts, save  # noqa: E402
 
 # Device sizes from cells/falran_unit.spice (um): W, L of each column, N and P. The gate centres
 # below are placed for these sizes: after a change, move them and rerun the DRC deck.
@@ -75,7 +79,7 @@ PIN = {L_M1: (8, 2), L_M2: (10, 2)}
 TXT = {L_M1: (8, 25), L_M2: (10, 25)}
 
 
-class Tile:
+class Tile(Contacts):
     def __init__(self):
         self.ly = db.Layout()
         self.ly.dbu = 0.001
@@ -87,22 +91,6 @@ class Tile:
             x1, x2 = sorted((self.xc + self.s * x1, self.xc + self.s * x2))
         li = self.ly.layer(*layer)
         self.top.shapes(li).insert(db.DBox(x1, y1, x2, y2))
-
-    def cont(self, x, y):
-        self.box(L_CONT, x - CS / 2, y - CS / 2, x + CS / 2, y + CS / 2)
-
-    def via(self, x, y):
-        self.box(L_V1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-    def conts(self, x, y1, y2):
-        """A column of contacts on a S/D region from y1 to y2, and its Metal1 stripe."""
-        n = max(1, int((y2 - y1 - 2 * CE + 0.18) // 0.34 + 1e-9))
-        span = n * CS + (n - 1) * 0.18
-        y = (y1 + y2 - span) / 2
-        for _ in range(n):
-            self.cont(x, y + CS / 2)
-            y += 0.34
-        self.box(L_M1, x - STRIPE / 2, y1, x + STRIPE / 2, y2)
 
     def pad(self, x, y, m1=True, via=False):
         """Gate contact: GatPoly pad, contact, Metal1 pad, and a Via1 up to a track."""
@@ -274,33 +262,8 @@ def build():
     return t
 
 
-def snapshot(gds, png):
-    """docs/tile.png: the whole tile, and one unit beside it, with the kit's layer colours."""
-    try:
-        import klayout.lay as lay
-    except ImportError:
-        import pya as lay
-    import os
-    lv = lay.LayoutView()
-    lv.load_layout(gds, True)
-    lyp = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
-    if os.path.exists(lyp):
-        lv.load_layer_props(lyp)
-    lv.max_hier()
-    lv.set_config("background-color", "#ffffff")
-    lv.set_config("grid-visible", "false")
-    lv.set_config("text-visible", "false")
-    lv.zoom_box(db.DBox(0, -0.3, 27.0, 10.9))    # the left end: end dummies and units 0 and 1
-    lv.save_image(png, 1600, 640)
-
-
 if __name__ == "__main__":
     out = globals().get("out") or (sys.argv[1] if len(sys.argv) > 1 else "build/gds/falran_tile.gds")
     t = build()
-    opt = db.SaveLayoutOptions()
-    opt.gds2_write_timestamps = False          # the same script gives the same bytes
-    t.ly.write(out, opt)
-    b = t.top.dbbox()
-    print(f"{out}: {b.width():.2f} x {b.height():.2f} um = {b.width() * b.height():.0f} um2")
-    if globals().get("png"):
-        snapshot(out, png)
+    # docs/tile.png: the left end of the row, the end dummies and units 0 and 1
+    save(t.ly, t.top, out, globals().get("png"), (1600, 640), (0, -0.3, 27.0, 10.9))

@@ -6,7 +6,8 @@
 // never marked valid: valid is the sampled rdy, bit the sampled raw.
 //
 // Tests, for a claimed min-entropy H = 0.5 bit per raw bit at a false-alarm rate of 2^-20
-// (SP 800-90B, sections 4.4.1 and 4.4.2), on valid bits only:
+// (SP 800-90B, sections 4.4.1 and 4.4.2), on valid bits only, one submodule each (rtl/falran_rct.sv,
+// rtl/falran_apt.sv); this module sets their cutoffs and holds alarm and ready:
 //   RCT  repetition count test: alarm when a run of equal bits reaches RCT_CUTOFF = 1 + 20 / 0.5 = 41.
 //   APT  adaptive proportion test: windows of APT_WINDOW = 1024 valid bits; B counts the bits equal to
 //        the window's first bit, that first bit included; alarm when B reaches APT_CUTOFF =
@@ -36,84 +37,47 @@ module falran_health #(
     parameter int APT_WINDOW = 1024,  // SP 800-90B window for binary sources
     parameter int APT_CUTOFF = 793    // tools/apt_cutoff.py: 1 + critbinom(1024, 2^-0.5, 1 - 2^-20)
 ) (
-    input  wire clk,
-    input  wire rst_n,
-    input  wire raw,
-    input  wire rdy,
-    output wire \bit ,
-    output wire valid,
-    output wire alarm,
-    output wire ready
+    input  wire clk,     // the macro's clk; raw and rdy are sampled on its rising edge
+    input  wire rst_n,   // asynchronous clear, active low: counters, alarm and ready
+    input  wire raw,     // the macro's raw bit (clamped to 0 while rdy is low)
+    input  wire rdy,     // the macro's rdy: high, raw is a valid bit; low, power-down
+    output wire \bit ,   // raw as sampled at the last edge
+    output wire valid,   // rdy as sampled at the last edge: bit is a valid raw bit
+    output wire alarm,   // a test alarmed in this wake period; held until power-down or rst_n
+    output wire ready    // the first window of this wake period passed and no test has alarmed
 );
-
-    localparam int RW = $clog2(RCT_CUTOFF + 1);  // RCT run length, saturating at the cutoff
-    localparam int PW = $clog2(APT_WINDOW);      // position in the APT window, 0 .. APT_WINDOW - 1
-    localparam int BW = $clog2(APT_CUTOFF + 1);  // APT count B, saturating at the cutoff
 
     // The sampled interface: the only flops that raw and rdy reach outside the tests' next state.
     logic bit_q, valid_q;
+    logic alarm_q, ready_q;
 
-    // Test state.
-    logic          rct_val;   // value of the current run
-    logic [RW-1:0] rct_len;   // length of the current run; 0: no valid bit yet in this wake period
-    logic          apt_val;   // first bit of the current window
-    logic [PW-1:0] apt_pos;   // position of the next bit in the window; 0: the next bit opens one
-    logic [BW-1:0] apt_cnt;   // B: bits of the window equal to its first bit
-    logic          alarm_q;
-    logic          ready_q;
+    // The two tests (one module each); their hits are for the valid bit at this edge.
+    logic rct_hit, apt_hit, apt_last, alarm_d;
 
-    // Next state for a valid bit raw (used only when rdy is high).
-    logic          rct_same, apt_same, apt_open, apt_last;
-    logic [RW-1:0] rct_len_d;
-    logic [BW-1:0] apt_cnt_d;
-    logic          rct_hit, apt_hit, alarm_d;
+    falran_rct #(.CUTOFF(RCT_CUTOFF)) rct (
+        .clk(clk), .rst_n(rst_n), .rdy(rdy), .raw(raw), .hit(rct_hit)
+    );
 
-    always_comb begin
-        rct_same  = (rct_len != '0) && (raw == rct_val);
-        rct_len_d = !rct_same ? RW'(1)
-                  : (rct_len == RW'(RCT_CUTOFF)) ? rct_len : rct_len + RW'(1);
-        rct_hit   = (rct_len_d == RW'(RCT_CUTOFF));
+    falran_apt #(.WINDOW(APT_WINDOW), .CUTOFF(APT_CUTOFF)) apt (
+        .clk(clk), .rst_n(rst_n), .rdy(rdy), .raw(raw), .hit(apt_hit), .last(apt_last)
+    );
 
-        apt_open  = (apt_pos == '0);
-        apt_last  = (apt_pos == PW'(APT_WINDOW - 1));
-        apt_same  = !apt_open && (raw == apt_val);
-        apt_cnt_d = apt_open ? BW'(1)
-                  : !apt_same ? apt_cnt
-                  : (apt_cnt == BW'(APT_CUTOFF)) ? apt_cnt : apt_cnt + BW'(1);
-        apt_hit   = (apt_cnt_d == BW'(APT_CUTOFF));
-
-        alarm_d   = alarm_q || rct_hit || apt_hit;
-    end
+    assign alarm_d = alarm_q || rct_hit || apt_hit;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             bit_q   <= 1'b0;
             valid_q <= 1'b0;
-            rct_val <= 1'b0;
-            rct_len <= '0;
-            apt_val <= 1'b0;
-            apt_pos <= '0;
-            apt_cnt <= '0;
             alarm_q <= 1'b0;
             ready_q <= 1'b0;
         end else begin
             bit_q   <= raw;
             valid_q <= rdy;
             if (!rdy) begin
-                // Power-down: the wake period ends; the next valid bit starts a run and a window.
-                rct_val <= 1'b0;
-                rct_len <= '0;
-                apt_val <= 1'b0;
-                apt_pos <= '0;
-                apt_cnt <= '0;
+                // Power-down: the wake period ends (the tests clear their run and window too).
                 alarm_q <= 1'b0;
                 ready_q <= 1'b0;
             end else begin
-                rct_val <= raw;
-                rct_len <= rct_len_d;
-                if (apt_open) apt_val <= raw;
-                apt_pos <= apt_last ? '0 : apt_pos + PW'(1);
-                apt_cnt <= apt_cnt_d;
                 alarm_q <= alarm_d;
                 // A window that ends with no alarm in the wake period so far is a passing window.
                 if (alarm_d) ready_q <= 1'b0;

@@ -1,4 +1,4 @@
-"""The tile's drawn diffusion on each supply net against its schematic and its extraction (design-review D38).
+"""The drawn diffusion of each supply net against the schematic and the extraction (design-review D38).
 
 layout/diffusion.py counts the drawn diffusion of every net of build/gds/falran_tile.gds with
 klayout.db (`make layout` draws it); build/extracted/falran_tile.spice is the tile as signoff
@@ -10,7 +10,12 @@ missing file fails here.
   cells/falran_unit.spice's ad and as) plus the tile's shorted dummies (two columns a unit on
   the q side and two at each end of the row, layout/tile.py: 20 NMOS and 20 PMOS, each with
   both diffusions on its rail, counted at the schematic's own rule for a single diffusion).
-- The extraction against the drawing: expected to fail, a listed miss (signoff/pending,
+- The n-well generator and the clock tree (layout/nwbias.py, layout/clktree.py): the drawn p+ and
+  n+ of every port equal the schematic's junctions on that net (and the generator's two shorted
+  dummies, EXTRA below).
+- The extraction of those two against their drawing, port by port (for the generator only vnw: see
+  EXTRACTION_PORTS below).
+- The tile's extraction against its drawing: expected to fail, a listed miss (signoff/pending,
   extracted_dummy_junction): Magic lumps the supply nets' diffusion onto one shorted dummy.
 """
 import re
@@ -50,10 +55,11 @@ def junctions(text, prefix=""):
     return found
 
 
-def drawn():
-    if not GDS.exists():
-        pytest.fail(f"{GDS} is missing: run make layout")
-    run = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout/diffusion.py"), "-rd", f"gds={GDS}"],
+def drawn(gds=GDS):
+    """{(net, kind): area um2} from layout/diffusion.py on gds."""
+    if not gds.exists():
+        pytest.fail(f"{gds} is missing: run make layout")
+    run = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout/diffusion.py"), "-rd", f"gds={gds}"],
                          capture_output=True, text=True, timeout=300, cwd=ROOT)
     assert run.returncode == 0, run.stderr
     counts = {}
@@ -61,13 +67,13 @@ def drawn():
         words = line.split()
         assert len(words) == 5 and words[0] == "diffusion", f"unparsed line from layout/diffusion.py: {line!r}"
         counts[(words[1], words[2])] = float(words[3])
-    for net, kind in SUPPLIES.items():
-        assert (net[0], kind) in counts, f"no {kind} on {net[0]} in the drawn tile"
     return counts
 
 
 def test_drawn_supply_diffusion_equals_the_schematic_and_dummies():
     counts = drawn()
+    for net, kind in SUPPLIES.items():
+        assert (net[0], kind) in counts, f"no {kind} on {net[0]} in the drawn tile"
     unit = junctions((ROOT / "cells/falran_unit.spice").read_text())
     for (net, kind), layer in SUPPLIES.items():
         # a shorted dummy: both diffusions at the schematic's single-diffusion rule, W * 0.34 um
@@ -90,4 +96,53 @@ def test_extracted_supply_junctions_equal_the_drawn_diffusion():
         print(f"extracted {kind}-junction on {net}: {got:.3f} um2 against {want:.3f} um2 drawn")
         if abs(got - want) > TOLERANCE * want:
             misses.append((net, got, want))
+    assert not misses, misses
+
+
+# The other drawn blocks: every labelled net's drawn diffusion against the schematic's junctions.
+BLOCKS = {"falran_nwbias": ("vdds", "vnw", "vss"),
+          "falran_clktree": ("gclk", "ck0", "ck1", "ck2", "ck3", "ck4", "ck5", "ck6", "ck7", "cks",
+                             "vdds", "vss")}
+LAYER = {"p": "pdiff", "n": "ndiff"}
+# Drawn and not in the schematic: falran_nwbias's two shorted PMOS dummies at the ends of the
+# pull-up row (layout/nwbias.py), 0.3 um wide, both diffusions on vdds.
+EXTRA = {"falran_nwbias": {("vdds", "pdiff"): 2 * 2 * 0.3 * 0.34}}
+
+
+@pytest.mark.parametrize("cell", sorted(BLOCKS))
+def test_drawn_diffusion_of_each_port_equals_the_schematic(cell):
+    counts = drawn(ROOT / f"build/gds/{cell}.gds")
+    schematic = junctions((ROOT / f"cells/{cell}.spice").read_text())
+    misses = []
+    for net in BLOCKS[cell]:
+        for kind, layer in LAYER.items():
+            want = schematic.get((net, kind), 0.0) + EXTRA.get(cell, {}).get((net, layer), 0.0)
+            got = counts.get((net, layer), 0.0)
+            print(f"{cell} {layer} on {net}: drawn {got:.3f} um2, schematic and dummies {want:.3f} um2")
+            if abs(got - want) > TOLERANCE * max(want, 0.01):
+                misses.append((net, layer, got, want))
+    assert not misses, misses
+
+
+# The ports compared with the extraction. In falran_nwbias Magic lumps the p+ on vdds and on vss onto
+# a shorted dummy and the well capacitors, whose wells are on those same nets (their junctions carry
+# no bias, so no current): those two are not compared; vnw, the node that the units' well current
+# and the generator's own junctions load, is.
+EXTRACTION_PORTS = {"falran_nwbias": ("vnw",), "falran_clktree": BLOCKS["falran_clktree"]}
+
+
+@pytest.mark.parametrize("cell", sorted(BLOCKS))
+def test_extracted_junctions_of_each_port_equal_the_drawn_diffusion(cell):
+    counts = drawn(ROOT / f"build/gds/{cell}.gds")
+    path = ROOT / f"build/extracted/{cell}.spice"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run make {path.relative_to(ROOT)}")
+    extracted = junctions(path.read_text())
+    misses = []
+    for net in EXTRACTION_PORTS[cell]:
+        for kind, layer in LAYER.items():
+            want, got = counts.get((net, layer), 0.0), extracted.get((net, kind), 0.0)
+            print(f"{cell} {kind}-junction on {net}: extracted {got:.3f} um2, drawn {want:.3f} um2")
+            if abs(got - want) > TOLERANCE * max(want, 0.01):
+                misses.append((net, layer, got, want))
     assert not misses, misses

@@ -25,6 +25,22 @@ def test_bisection_finds_each_units_balance_point():
         assert b - a == pytest.approx(2e-5 / 2**24)
 
 
+def test_bisection_widens_a_unit_outside_its_bracket():
+    balance = [3e-6, 3e-5, -1e-4]   # the second and third outside +-1e-5: widened once and twice
+    calls = []
+
+    def decide(points):
+        calls.append(list(points))
+        return [x > b for x, b in zip(points, balance)]
+
+    lo, hi = meas.bisect_all(decide, [-1e-5] * 3, [1e-5] * 3, 20, widen=3)
+    assert len(calls) == 2 + 2 * 2 + 20 + 2 * 2   # checks, two widenings, steps and two more each
+    for a, b, want in zip(lo, hi, balance):
+        assert a <= want <= b
+    assert hi[0] - lo[0] == pytest.approx(2e-5 / 2**24)
+    assert hi[2] - lo[2] == pytest.approx(2e-5 * 16 / 2**24)
+
+
 def test_bisection_refuses_bounds_that_do_not_bracket():
     with pytest.raises(meas.MeasureError):
         meas.bisect_all(lambda xs: [True for _ in xs], [0.0], [1.0], 4)

@@ -41,3 +41,10 @@ def test_an_empty_or_missing_folder_fails(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(shares.ShareError):
         shares.runs(tmp_path / "empty")
+
+
+def test_a_fault_counts_its_runs_not_its_wrapper(tmp_path):
+    make_run(tmp_path / "falran/faults/clamp_removed", 1000, 1900)            # the fault's own run.log
+    make_run(tmp_path / "falran/faults/clamp_removed/run/spec/cycles/tt", 1100, 1700)
+    rows, totals = shares.table({"falran": shares.runs(tmp_path / "falran")})
+    assert [(bench, n, round(core, 3)) for _, bench, n, core, _ in rows] == [("fault clamp_removed", 1, 10.0)]

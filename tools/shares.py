@@ -10,8 +10,8 @@ command bench prints when it runs several simulations side by side (the entropy 
 read while the runs share the cores, so the core-minutes are an upper bound of the work. A command
 file without its log, or a folder with no runs, is an error: the table would be short.
 
-It then estimates what the planned next steps add (signoff/pending lists them), from the measured cost of the bench that each new run
-is most like (the rules are in NEXT below); the figures are estimates, not runs.
+The planted faults' runs (faults/NAME/run/...) count under "fault NAME"; the fault's own run.log,
+which spans its whole rerun, is left out, as its runs inside are counted.
 """
 import re
 import sys
@@ -19,20 +19,6 @@ from collections import defaultdict
 from pathlib import Path
 
 CORE_S = re.compile(r"^ngspice_core_s\s*=\s*([0-9.eE+-]+)\s*$", re.M)
-
-# What the planned next steps add (the planted faults), as (what, bench whose mean run it is like,
-# added runs, its config). A [[fault]] reruns its row at every corner of the row: the two health
-# cutoffs (health), the n-well tied to VDDS (regen at four corners, the tile's configuration), the
-# clamp removed (one cycles run a corner), the power-on clear cut (the power-up ramp, four corners),
-# a longer cross-coupled wire (regen at four corners).
-NEXT = [
-    ("fault: RCT cutoff, APT first bit", "health", 2, "falran"),
-    ("fault: n-well tied to VDDS (tau, 4 corners)", "regen", 4, "falran_tile"),
-    ("fault: clamp removed (4 corners)", "cycles", 4, "falran"),
-    ("fault: power-on clear cut (power-up ramp, 4 corners)", "vddramp", 4, "falran"),
-    ("fault: longer cross-coupled wire (position offsets, 4 corners)", "regen", 4, "falran_tile"),
-]
-
 
 class ShareError(Exception):
     pass
@@ -49,7 +35,12 @@ def runs(folder):
         if not log.exists():
             raise ShareError(f"{cmd} has no log {log.name}: a run that never wrote its log")
         parts = cmd.relative_to(folder).parts
-        bench = parts[1] if parts[0] == "spec" and len(parts) > 2 else parts[0]
+        if parts[0] == "faults" and len(parts) == 3 and parts[2] == "run.log.cmd":
+            continue
+        if parts[0] == "faults" and len(parts) > 1:
+            bench = f"fault {parts[1]}"
+        else:
+            bench = parts[1] if parts[0] == "spec" and len(parts) > 2 else parts[0]
         start, end = cmd.stat().st_mtime, log.stat().st_mtime
         printed = CORE_S.findall(log.read_text(errors="replace"))
         core = float(printed[-1]) if printed else end - start
@@ -85,18 +76,6 @@ def main(folders):
         print(f"| {name} | all | {len(configs[name])} | {core:.1f} | {wall:.1f} |")
     all_core = sum(c for c, _ in totals.values())
     print(f"sign-off core-minutes, both configurations: {all_core:.1f} ({all_core / 8:.1f} minutes on 8 cores if evenly shared)")
-    mean = {(name, bench): core / n for name, bench, n, core, _ in rows}
-    added = 0.0
-    print("estimates of the planned next steps (mean measured run of the bench it is like, times the added runs):")
-    for what, bench, n, name in NEXT:
-        if (name, bench) not in mean:
-            raise ShareError(f"no {bench} runs in {name} to estimate '{what}' from")
-        cost = mean[(name, bench)] * n
-        added += cost
-        print(f"  {what}: {n} x {bench} = {cost:.1f} core-min")
-    print(f"estimated core-minutes added: {added:.1f}; with today's: {all_core + added:.1f} "
-          f"({(all_core + added) / 8:.1f} minutes on 8 cores if evenly shared)")
-
 
 if __name__ == "__main__":
     try:

@@ -41,8 +41,8 @@ are included by the decks (benches/core_cells.inc).
 |---|---|---|---|
 | falran_unit | no (inside the tile) | ck q vdds vnw vss | two cross-coupled NAND2 (n1 = NAND A, n2 = NAND B), both clock inputs on ck; two matched output buffers; the qb buffer drives a dummy equal to one XOR input; every PMOS in the n-well vnw |
 | falran_tile | yes, drawn (layout/tile.py) | ck q0 .. q7 vdds vnw vss | eight units in a row with equal wires, one n-well at vnw; its schematic is the tile and unit files |
-| falran_nwbias | yes | vdds vnw vss | the forward bias of the units' n-well, VDDS - vnw: at least 0.40 V at ss_cold, at most 0.50 V at every corner |
-| falran_clktree | yes | gclk ck0 .. ck7 cks vdds vss | balanced inverter tree, equal depth to every leaf; cks falls no later than ck0 .. ck7 |
+| falran_nwbias | yes, drawn (layout/nwbias.py) | vdds vnw vss | the forward bias of the units' n-well, VDDS - vnw: at least 0.40 V at ss_cold, at most 0.50 V at every corner |
+| falran_clktree | yes, drawn (layout/clktree.py) | gclk ck0 .. ck7 cks vdds vss | balanced inverter tree, equal depth to every leaf; cks falls no later than ck0 .. ck7 |
 | falran_xor | yes | a b y vdds vss | transmission-gate XOR with its own input inverter |
 | falran_xortree | no (written by tools/gen_xortree.py) | q0 .. q63 x vdds vss | 63 falran_xor in six levels, single-rail |
 | falran_sff | yes | d ck q vdds vss | C2MOS flip-flop, captures on the falling edge of ck |
@@ -217,7 +217,10 @@ repetition count test has cutoff 41 (1 + 20 / 0.5); the adaptive proportion test
 and cutoff 793 = 1 + critbinom(1024, 2^-0.5, 1 - 2^-20), counting the window's first bit
 (tools/apt_cutoff.py prints it). A window passes when neither test alarmed in it; ready rises after
 the first passing window after a wake-up; any alarm clears ready and holds it low, with alarm,
-until the next power-down or reset. Its ORFS flow on ihp-sg13g2 runs at a 400 ns clock (flow/); the
+until the next power-down or reset. The two tests are submodules, falran_rct (rtl/falran_rct.sv)
+and falran_apt (rtl/falran_apt.sv), each giving a hit for the valid bit that reaches its cutoff
+(and the APT the window's last bit); falran_health sets their cutoffs and holds alarm and ready.
+Its ORFS flow on ihp-sg13g2 runs at a 400 ns clock (flow/); the
 area is reported, not bound.
 
 ## 11. Layout
@@ -228,5 +231,15 @@ each buffer; shorted dummies at the row's ends and on the q side, so q and qb se
 neighbours; the units' PMOS in one n-well at vnw with its own taps; ports labelled on metal. The
 kit's KLayout DRC deck, and LVS and capacitance extraction, are run by signoff on the tile's own
 configuration. Once drawn, the tile lost its wire-load capacitors and every macro bench runs it as
-extracted. layout/diffusion.py counts each net's drawn diffusion, which `make test` compares with the
-schematic and the extraction.
+extracted. layout/nwbias.py draws the n-well generator: the reference NMOS fingers as islands at
+one pitch, mirrored about the diode xmn1; the chain's xpr among the six pull-up copies (xpu x 3,
+xpr, xpu x 3) and xpg among the six followers (xpd x 3, xpg, xpd x 3), each n-well on the net of
+its devices' bulk (vdds, vbn, vr, vnw, vss); the resistor as 17 straight segments of the kit's
+rhigh cell in series, so that the model and LVS see the same length. layout/clktree.py draws the
+clock tree: one row, the nine branches drawn by one function at one pitch, and b's wire from a
+star point to each branch's c input of one length (23.3 um of Metal2 and Metal3, the nearer
+branches padded with depth); the outputs ck0 .. ck7, cks on Metal2 at the top edge, in that order
+from the left. Both configurations list the three drawn cells with their layouts, so every bench
+runs them as extracted. layout/diffusion.py counts each net's drawn diffusion, which `make test`
+compares with the schematic and the extraction (the tile, and the ports of the generator and the
+tree).

@@ -252,6 +252,46 @@ The chosen unit keeps the macro within 25 uW with the tile clocks its footers lo
   until four bits are handed over after the wake-up; bits_before and bits_after are rows, and with
   fewer than four the bench prints nan.
 
+### A position outside the balance bracket stopped regen (bench; fixed)
+- Seen: the planted fault that gives position 3's n1 a 100 um detour on Metal3 (2.2 fF more on n1
+  than on n2, `signoff extract`): `signoff sim signoff/falran_tile.toml regen --corner tt` on the
+  patched copy stopped, "units [3] do not change sides between the bounds", so the fault's row gave
+  no figure (a stop is no catch).
+- Cause: the bisection's bracket is +-20 mV equivalent, and that position's balance lay outside it.
+- Fix: falran_meas.bisect_all widens the bracket of a unit that does not change sides, four times
+  wider about the same centre, up to three times, with two more steps for each widening
+  (tests/test_meas.py); regen asks for it. The same run then gave position 3 at -27.7 sigma
+  (-23.5 mV) and the row missed, as it must. Nothing moves for positions inside the bracket.
+
+### The drawn clock tree
+- `signoff sim` of regen at tt with the tree's layout key, against the schematic tree (the tile
+  extracted in both): tau 37.391 against 37.415 ps, the largest position offset 0.0125 against
+  0.0201 sigma; power at tt 21.24 to 21.50 uW against 22.08 to 22.52 uW, droop 3.23 to 3.29% against
+  3.30 to 3.39%: the fingered leaf drivers put less drain junction on ck. b carries 16.2 fF of drawn
+  wire against the 4 fF that the schematic assumed: equal wire from the star to every branch costs
+  length. tau at the droop at ss_cold moved from 79.49 ps (schematic tree and generator) to 79.90 ps
+  (drawn tree) and 79.76 ps (both drawn), 0.24 ps inside the 80 ps row.
+
+### The clamp check first dropped the bits after the re-enable (bench; fixed before use)
+- Seen: a hand run of the cycles deck with the new clamp check (raw at each rising edge with rdy
+  low), tt, flopinit = 1: bits_after 3 and xor_errors nan, where the CI run had 4 and 0.
+- Cause: the check went in as an `else` of the rdy test, but above the lines that count the bits
+  handed over late and after the re-enable, which then ran only where rdy was low.
+- Fix: the `else` after those lines. The rerun: bits_after 4, xor_errors 0, clamp_cases 7 and
+  raw_unclamped 0 at flopinit = -1 (7 with the planted clamp fault), clamp_cases 0 at flopinit = 1,
+  which is why the clamp row takes only flopinit = -1.
+
+### The power-up bench voided its run when rail_ok's flop was never cleared (bench; fixed)
+- Seen: the planted fault that cuts falran_aon's power-on clear, `signoff run signoff/falran.toml
+  --only faults`: four of pwrup's eight runs gave no value ("the measure ts found nothing, and other
+  figures rest on it"), so the row failed without a figure (a stop is no catch).
+- Cause: the deck looked for rail_ok's second flop rising through VDD/2 after the release; uncleared,
+  that flop was already high there and never rose.
+- Fix: where the flop is already above VDD/2 at the start of the search, it counts as synchronised
+  there and no crossing is looked for. Hand runs of the deck at tt, en high: the clean cell gives
+  the CI run's figures (state at the release 7.3e-7 vdd, no early rdy, first gclk at 0.9943 of
+  VDD); with the clear cut, state at the release 0.99999 vdd and 20 early rdy edges.
+
 ## n-well bias generator (falran_nwbias)
 
 Hand runs below are of the nwbias deck (benches/nwbias.sp, nominal, wl = 1 unless said) at the
@@ -329,6 +369,15 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
   kick); 0.75 um: 0.486 V, not settled either. A kick
   that is strong at 1.08 V and cold and weak at 1.32 V and tt is the next step (a start-up that
   ends on the loop's own current, not on the rail's step).
+- Drawn (layout/nwbias.py, nominal, `signoff sim` of the nwbias bench with the generator's layout
+  key against the schematic): the overshoot grows, tt at 1.32 V 0.518 V against 0.502 V, tt at
+  1.2 V 0.478 against 0.463 V, ss_cold at 1.32 V 0.491 against 0.487 V; the settled bias moves by
+  0.5 mV at most. Cause: the reference nodes' drawn wiring, about 19 fF on vbn (10 fF of it to vss)
+  and 23 fF on vbp: the same tt run with those capacitors taken out of the extraction gave 0.498 V,
+  with vbn's alone out 0.507 V, with vg's and vnw's out 0.521 V (runs with the configuration's
+  `extracted` key on edited copies of the extraction, by hand). Attempt on the layout: the tracks
+  of vbp and vg moved apart (their coupling 7.1 to 0.1 fF): 0.520 V, no better; the smaller layout
+  stands. The kick's size was set on the schematic's nodes; it is to be set again on the drawn ones.
 
 ### The vertical PNP at the tiles' well (D29; open)
 - Run: `signoff sim signoff/falran.toml nwbias --samples 0 --at pnp=1` at ff_hot and at ss_cold

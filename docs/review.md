@@ -87,3 +87,27 @@ reader on the revision", that the power-on clear, the VDD ramps and the n-well g
 | D28 | The bias followed VDDS | falran_nwbias's current from a self-biased loop (I = n Vt ln 4 / R); the nwbias rows at 1.08 and 1.32 V at tt and ss_cold, both seeds, both well loads; the wake rows at ss_cold at 1.32 V (wake_vdd132_*) | CI run, nwbias: settled 0.443 to 0.452 V at ss_cold and 1.08 V, 0.451 to 0.460 V at 1.32 V; smallest from the first edge 0.403 V (3x load, 1.08 V); largest 0.493 V at ss_cold, 0.473 V at the ff corners; at tt and 1.32 V the start-up overshoots to 0.503 and 0.509 V: open (signoff/pending, falran:spec:nwbias_max); wake at ss_cold and 1.32 V: bias 0.431 to 0.483 V (CI run, wake at ss_cold and 1.32 V) |
 | D41 | The reference needs a start-up, its rows margin | capacitive start-up on every VDDS rise; nwbias_settle and nwbias_settle_reenable at every corner; vnw_reenable_edge in wake after D30's re-enable; nwbias_power_tt (1.0 uW) | CI run: nwbias_settle met at every corner (699.5 ns at ss_cold, 414.8 to 566 ns elsewhere); after the re-enable 12.3 to 241 ns; in the macro vnw 5.4 to 7.2 mV from its value two edges later at the first gclk edge and 7.9 to 8.0 mV after D30's re-enable (ss_cold, four en phases); falran_nwbias 0.990 uW at tt |
 | D29 | The vertical PNP of the forward-biased sources | one nwbias run at ff_hot and one at ss_cold with the kit's pnpMPA at the tiles' well (`signoff sim signoff/falran.toml nwbias --samples 0 --at pnp=1`), sized from the drawn p+ on vdds and the tile's n-well | ff_hot: 941 nA to the substrate, 479 nA into vnw (1,028 nA without), settled bias 0.377 V (0.366 V without); ss_cold: settled bias 0.445 V with and without (tau does not move), but 0.575 V on the ramp (0.467 V without) and vnw 27.5 mV off at the first edge: the well's junction to the substrate, which the extraction omits; open (signoff/pending, D29_well_substrate) |
+
+## Drawn cells and planted faults (D35, D44)
+
+The findings of "Falran design review of the plan", section "One reader on the revision", on what
+is drawn, and the faults that each check of the project must catch.
+
+| ID | Finding | Test or run | Result today |
+|---|---|---|---|
+| D35 | The drawn tile's rows are measured but not signed off | falran_nwbias and falran_clktree drawn (layout/nwbias.py, layout/clktree.py), DRC-clean in the kit's deck and LVS-matched by signoff, listed with their layouts in both configurations: regen in the tile's configuration holds drawn cells only, and every macro bench runs the three drawn blocks as extracted | tile configuration: tau, position offsets and tau at the droop signed off (README, results) |
+| D44 | Drawing falran_core as one leaf hides the drawn tile, generator and tree | not built yet: falran_source (the VDDS domain) is the next drawn leaf; until then the macro lists the drawn tile, generator and tree as leaves (signoff/pending, D44) | open |
+
+Planted faults. Each is a `[[fault]]` of a configuration: a patch under tests/faults/ whose first
+lines say that it is a deliberate test bug, applied by signoff to a copy of the project (the tile's
+two rebuilt with `make layout`), which must turn the item named into a failing one. None is a
+switch in the product.
+
+| Fault (patch) | What it breaks | Item that must fail | Result today |
+|---|---|---|---|
+| rct_cutoff_one_high | falran_rct alarms at a run of 42 equal bits, not 41 | spec:health_alarms (macro) | caught (README, results) |
+| apt_first_bit_uncounted | falran_apt leaves the window's first bit out of B | spec:health_alarms (macro) | caught (README, results) |
+| clamp_removed | falran_aon's clamp NAND no longer sees rdy: raw = sq | spec:d7_clamp (macro; cycles, raw at each rising clk edge with rdy low) | caught (README, results) |
+| por_clear_cut | falran_aon's two por gates tied to vss: no power-on clear | spec:pwrup_cleared_at_release (macro) | caught (README, results) |
+| nwell_on_vdds | the units' n-well on vdds, drawn and in the schematic: no forward bias | spec:tau_at_droop (tile, ss_cold) | caught (README, results) |
+| crosswire_position3 | position 3's n1 with a 100 um Metal3 detour over its half-unit | spec:position_offsets (tile) | caught (README, results) |
