@@ -6,6 +6,8 @@
 SHELL := bash
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
+# The drawn blocks: layout/NAME.py for NAME in DRAWN (set before the rules that list them).
+DRAWN := tile nwbias clktree
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
@@ -44,8 +46,7 @@ signoff: setup layout
 	[ $$status -eq 0 ] && [ "$$tile" = 0 ] && [ $$shares -eq 0 ]
 
 # The drawn blocks: klayout.db with the kit's technology, no user settings needed (CI runs it with an
-# empty HOME). layout/NAME.py draws build/gds/falran_NAME.gds.
-DRAWN := tile nwbias clktree
+# empty HOME). layout/NAME.py draws build/gds/falran_NAME.gds (DRAWN, set at the top).
 layout: $(DRAWN:%=build/gds/falran_%.gds)
 
 build/gds/falran_%.gds: layout/%.py

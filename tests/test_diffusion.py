@@ -83,6 +83,13 @@ def test_drawn_supply_diffusion_equals_the_schematic_and_dummies():
         assert abs(got - expected) <= TOLERANCE * expected, (net, got, expected)
 
 
+def test_the_extractions_are_there():
+    """Outside the listed miss below, so that a missing extraction fails and is never an expected miss."""
+    for cell in ("falran_tile", *sorted(BLOCKS)):
+        path = ROOT / f"build/extracted/{cell}.spice"
+        assert path.exists(), f"{path} is missing: run make {path.relative_to(ROOT)}"
+
+
 @pytest.mark.xfail(strict=True, reason="tool: Magic's extraction lumps each supply net's diffusion onto one "
                    "shorted dummy (signoff/pending, extracted_dummy_junction)")
 def test_extracted_supply_junctions_equal_the_drawn_diffusion():

@@ -4,11 +4,12 @@ Falran is a metastability-based true random bit source for secure sensor-node ch
 on IHP SG13G2 that XORs 64 matched SR-latch units into one raw random bit per cycle of a 2.5 MHz
 clock, with power-down, a defined wake-up and SP800-90B health tests. This repository holds its
 transistor-level design (hand-written ngspice netlists on sg13_lv devices, with an sg13_hv header),
-the drawn eight-unit tile, the entropy model, the health-test logic in SystemVerilog with its cocotb
+the drawn eight-unit tile, n-well bias generator and clock tree, the entropy model, the health-test logic in SystemVerilog with its cocotb
 bench and OpenROAD flow, the benches, the measurement code and the sign-off configuration.
 
-Status: the whole macro works on transistors with its eight tiles as extracted from the drawn
-layout (layout/tile.py; DRC- and LVS-clean); the other blocks are schematics. The latch units' PMOS
+Status: the whole macro works on transistors with its eight tiles, its n-well bias generator and
+its clock tree as extracted from their drawn layouts (layout/tile.py, nwbias.py, clktree.py; DRC-
+and LVS-clean); the XOR tree, the flop and the VDD-domain blocks are schematics. The latch units' PMOS
 sit in an n-well forward-biased by falran_nwbias, whose current no longer follows the supply; a
 power-on clear (falran_por) defines the state from VDD = 0. The entropy bench measures every unit's
 offset on falran_core, and the noise on the extracted tile's unit, at every corner on two mismatch
@@ -99,18 +100,19 @@ The datasheet ("Falran datasheet") describes pins, modes and sizes, with the mai
 ## Commands
 
     make signoff    # set up (Python packages into build/venv) and run the whole sign-off, both configurations
-    make test       # the project's own tests: the model's known answers, the measurement code, the cocotb cases, the tile's drawn diffusion
+    make test       # the project's own tests: the model's known answers, the measurement code, the cocotb cases, the drawn blocks' diffusion
 
-`make test` draws the tile and extracts it first (`make layout`, then `signoff extract`), since
-tests/test_diffusion.py compares the drawn diffusion with both. `make layout` writes
-build/gds/falran_tile.gds (layout/tile.py; docs/tile.png shows it). `make plots` writes the
+`make test` draws the three drawn blocks and extracts them first (`make layout`, then `signoff
+extract`), since tests/test_diffusion.py compares the drawn diffusion with both. `make layout`
+writes build/gds/falran_tile.gds, falran_nwbias.gds and falran_clktree.gds (layout/tile.py,
+nwbias.py, clktree.py; docs/tile.png, nwbias.png and clktree.png show them). `make plots` writes the
 datasheet's plots from the last sign-off run's folders (it installs matplotlib into build/venv).
 `make sim BENCH=cycles CORNER=tt` runs one bench at one corner while designing (`signoff sim
 signoff/falran.toml BENCH --corner tt`). `.ci/run` installs what it uses, runs `make test`, then
-`make signoff`, which draws the tile, runs the macro's configuration (signoff/falran.toml) and the
+`make signoff`, which draws the three blocks, runs the macro's configuration (signoff/falran.toml) and the
 drawn tile's (signoff/falran_tile.toml: DRC, LVS, extraction and tau on the extracted tile) side by
 side, and prints both verdicts, the wall times, each bench's share (runs, core-minutes, wall time,
-from the run folders: tools/shares.py) with an estimate of what the planned next steps add, and
+from the run folders: tools/shares.py; the planted faults' reruns count under "fault NAME"), and
 signoff/pending.
 
 ## Tools the project needs
@@ -139,14 +141,19 @@ signoff/pending.
   cocotb cases; flow, the health logic's OpenROAD flow; with halfnoise.py and falran_meas.py).
 - model/falran_model.py: the entropy model, p = Phi(imbalance / noise), the piling-up product and
   the min-entropy of 10,000 fixed-seed macros.
-- rtl/falran_health.sv: the SP800-90B health tests; tb/: its cocotb cases on Icarus, with streams
+- rtl/falran_health.sv: the SP800-90B health tests, with the repetition count test and the adaptive
+  proportion test as submodules (rtl/falran_rct.sv, rtl/falran_apt.sv); tb/: its cocotb cases on Icarus, with streams
   from the model; flow/: its ORFS configuration (400 ns clock, ihp-sg13g2).
-- layout/tile.py: the drawn tile (klayout.db; GDS to build/gds, never committed); layout/diffusion.py:
+- layout/tile.py, nwbias.py, clktree.py: the drawn tile, n-well generator and clock tree (klayout.db;
+  GDS to build/gds, never committed), with what they share in layout/common.py; layout/diffusion.py:
   each net's drawn diffusion, counted with klayout.db.
-- signoff/: the two configurations (falran.toml for the macro, falran_tile.toml for the drawn tile),
+- signoff/: the two configurations (falran.toml for the macro, falran_tile.toml for the drawn tile
+  with its generator and clock tree),
   the locked limits of each, the pending list, and falran_skew.toml (the sf and fs corners, run by hand).
 - tests/: pytest: the model's known answers, the entropy bench's split and netlists, the measurement
-  code, the share table, the health logic's cutoffs and its cocotb cases, the tile's drawn diffusion.
+  code, the share table, the health logic's cutoffs and its cocotb cases, the drawn blocks' diffusion;
+  tests/faults/: the planted faults, patches that signoff applies to a copy (each says it is a
+  deliberate test bug; the [[fault]] entries of the two configurations name them).
   tools/: gen_xortree.py (writes cells/falran_xortree.spice), gen_nominal_asym.py (writes
   benches/nominal_asym.inc), apt_cutoff.py (prints the APT cutoff, 793), shares.py (each bench's
   share of the sign-off) and plots.py (the datasheet's plots).

@@ -223,13 +223,20 @@ honest figure, not a better one.
   not from VDDS, so the bias holds from 1.08 to 1.32 V; its reference devices are 4 to 8 um2 against
   their mismatch; two capacitors start the loop on every VDDS rise and draw nothing after it; six
   copies of the chain, a pull-up diode and a follower, drive the well; 1.25 pF from vnw to vss.
-  It is on VDDS, so it draws nothing in power-down.
+  It is on VDDS, so it draws nothing in power-down. Drawn by layout/nwbias.py (67.8 um by 25.0 um,
+  1,696 um2): the chain's diode among its six pull-up copies and its follower among its six
+  follower copies, each finger its own island at one pitch; the reference NMOS mirrored about their
+  diode; every n-well on its devices' own net; the resistor in 17 straight segments of the kit's
+  rhigh cell.
 - Tile: eight units in a row, drawn by layout/tile.py (105.7 um by 10.6 um, 1,118 um2), each unit
   mirror-symmetric about its cross-coupled axis, n1 and n2 on equal Metal2 tracks either side of the
   clock spine, one n-well at vnw with its own tap strip, shorted dummies at the row ends.
 - Clock tree: four inverters to every leaf, every stage twice the first cut's width (leaf drivers
-  8 um / 16 um) for a 184 ps edge at ss_cold on a tile's 195 fF of clock input and 28 fF of drawn
-  wiring; the flop's leaf is the same on a lighter load and falls first.
+  8 um / 16 um in four fingers) for a fast edge at the units on a tile's 195 fF of clock input and
+  28 fF of drawn wiring; the flop's leaf is the same on a lighter load and falls first. Drawn by
+  layout/clktree.py (41.6 um by 19.8 um, 821 um2): one row, the nine branches identical, the same
+  23.3 um of Metal2 and Metal3 from the trunk's star point to every branch; ck0 .. ck7, cks on
+  Metal2 at the top edge in that order from the left.
 - XOR cell: an input inverter on each input (0.3/0.6 um), a transmission gate and a pass pair.
 - Sampling flop: static C2MOS with keepers.
 - Power: sg13_hv PMOS header 160 um by 0.45 um (306 uA at a 54 mV drop at ss_cold); 90 pF of
@@ -255,6 +262,20 @@ and 1, each mirror-symmetric about its axis; NMOS below, the gate pads and the M
 ck spine, n2, qb tracks) in the middle, PMOS in the n-well above with the vdds rail and the vnw tap
 strip at the top. The whole tile is 105.7 um by 10.6 um (1,118 um2); DRC clean and LVS matched in
 the tile's configuration (signoff/falran_tile.toml).
+
+![The drawn n-well bias generator](nwbias.png)
+
+The drawn n-well bias generator (layout/nwbias.py, `make layout`): the reference NMOS, the chain's
+cascode, the capacitors and the resistor's 17 segments in the bottom row; the start-up capacitor,
+the PMOS mirror, the pull-up row (a dummy, three copies, the chain's diode, three copies, a dummy)
+and the follower row (three copies, the chain's follower in its own well, three copies) under the
+vdds rail; the Metal2 channel between. 67.8 um by 25.0 um.
+
+![The drawn clock tree](clktree.png)
+
+The drawn clock tree (layout/clktree.py, `make layout`): the input stage and the trunk at the left,
+then the nine branches (ck0 .. ck7, cks) at one pitch; below the row, the trunk's wire to its star
+point under ck4 and from there one wire of equal length to each branch. 41.6 um by 19.8 um.
 
 ![Resolution time against imbalance](regen.png)
 
