@@ -46,7 +46,7 @@ SIGNOFF OPEN: its rows wait for the drawn clock tree and n-well generator).
 
 | Row (specification or project) | Limit | Result | Run and corner |
 |---|---|---|---|
-| Regeneration time constant tau, extracted tile (locked) | <= 80 ps | 67.81 ps (ss_cold); 37.4 (tt), 23.5 (ff_cold), 30.8 ps (ff_hot); measured with the clock-tree leaf and n-well generator as schematics: pending in the tile's configuration | regen, both configurations |
+| Regeneration time constant tau, extracted tile (locked) | <= 80 ps | 68.06 ps (ss_cold); 37.3 (tt), 23.3 (ff_cold), 30.9 ps (ff_hot); drawn tile, clock tree and n-well generator, all extracted: signed off in the tile's configuration | regen, both configurations |
 | Units settled before sampling, 12+ cycles with power-down and wake-up (locked) | = 0 | 0 unit-cycles at every corner and seed | cycles: all four corners, 2 seeds |
 | Sampled bit equals the XOR of the 64 units (locked) | = 0 | 0 cycles at every corner and seed | cycles |
 | Modelled macros at 0.5 bit or more (locked) | >= 80% | 91.86 and 93.99% (ss_cold); 97.37, 97.99 (tt); 95.07, 96.05 (ff_cold); 99.33, 99.37 (ff_hot) | entropy: each corner, 2 seeds |
@@ -62,8 +62,8 @@ SIGNOFF OPEN: its rows wait for the drawn clock tree and n-well generator).
 | D9: yield without the position offsets; with sigma_r at the top of its 90% interval | figures | 91.95 and 93.98% without (ss_cold); 86.98 and 90.02% with sigma_r high (ss_cold) | entropy: ss_cold |
 | D12: S-curve sigma over the .noise sigma; yield with the S-curve's noise | 0.7 to 1.3; figure | 0.727 and 0.758; 92.76 and 95.11% | entropy: tt, 2 seeds |
 | D13: random parts of the nominal core through the split | = 0 | 0 in every run | entropy |
-| Position offsets of the extracted tile (D22) | <= 4.5 sigma | largest 0.042 sigma (ss_cold); 0.020 to 0.042 at the four corners | regen, the tile's configuration |
-| tau at the power bench's droop, VDDS 3.4% low (D22) | <= 80 ps | 79.5 ps | regen_droop: ss_cold, the tile's configuration |
+| Position offsets of the extracted tile (D22) | <= 4.5 sigma | largest 0.054 sigma (ss_cold); 0.009 to 0.054 at the four corners | regen, the tile's configuration |
+| tau at the power bench's droop, VDDS 3.4% low (D22) | <= 80 ps | 79.76 ps | regen_droop: ss_cold, the tile's configuration |
 | Bits compared before / after the power-down (second review, case 2) | >= 4 each | 4 / 4 | cycles |
 | Active power by block (power bench, same runs) | 25 uW total | tiles 9.57 and 9.39, clock tree 9.21, n-well generator 1.08 and 0.95, XOR tree 2.17 and 2.05, flop 0.04, falran_aon 0.18, falran_power 0.32 and 0.31 uW; their sum 0.19 and 0.20% from active_uw | power: tt, 2 seeds |
 | N-well bias at 1.08 and 1.32 V (D28): settled and lowest from the first edge at ss_cold; largest | >= 0.40 V, >= 0.40 V; <= 0.50 V | settled 0.442 to 0.460 V; lowest 0.403 V (3x well load, 1.08 V), 0.423 V (1x); largest 0.493 V (ss_cold, 1.32 V), 0.473 V (ff corners), **0.509 and 0.503 V at tt and 1.32 V** (start-up overshoot: pending) | nwbias: tt and ss_cold at both supply ends, ff corners, 2 seeds, 1x and 3x well load |
@@ -92,7 +92,8 @@ SIGNOFF OPEN: its rows wait for the drawn clock tree and n-well generator).
 | Health logic: cases run | >= 13 | 13 | health: tt (logic) |
 | Health logic flow at 400 ns: setup / hold slack, DRC, antenna | >= 0; = 0 | 157.6 ns / 0.12 ns; 0; 0 | flow |
 | Health logic area | reported | core 7,846 um2, cells 3,135 um2 | flow |
-| Tile layout: DRC, LVS, area | 0 errors, match | DRC clean, LVS matched, 1,118 um2 (105.7 x 10.6 um) | the tile's configuration |
+| Drawn blocks: DRC, LVS, area, wiring (D35) | 0 errors, match | tile: DRC clean, LVS matched (160 devices), 1,118 um2 (105.7 x 10.6 um), 136.1 fF; n-well generator: clean, matched (16 devices), 1,696 um2 (67.8 x 25.0 um), 130.5 fF; clock tree: clean, matched (40 devices), 821 um2 (41.6 x 19.8 um), 77.6 fF | the tile's configuration |
+| Planted faults (tests/faults), each caught by its item | caught | tile: n-well on vdds, tau at the droop 121.1 ps; position 3's n1 detour, offsets 23.6 to 32.4 sigma (all four corners) | faults, the tile's configuration |
 | Sign-off time, both configurations (D20, D36) | <= 60 min | **82.7 minutes** (4,961 s), 763 core-minutes (entropy 190, cycles 177, sleep 98, pwrup 61, nwbias 52, vddramp 49); the planted faults add about 120 (pending) | the CI run; `make signoff` prints the share table |
 
 The datasheet ("Falran datasheet") describes pins, modes and sizes, with the main curves.

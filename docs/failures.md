@@ -483,6 +483,15 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
   no dummies); the bias settles at 0.367 V against 0.377 V. The extraction's junction is 5 times
   the drawn one; the own count stands in (signoff/pending, extracted_dummy_junction).
 
+### A missing extraction passed as the listed miss (test; fixed)
+- Seen: the first clean-clone run of .ci/run with the drawn generator and clock tree: `make test`
+  extracted nothing and the two new extraction tests failed on missing files, while the tile's
+  extraction test, a listed miss (xfail), took its missing file as the expected miss.
+- Cause: the Makefile set DRAWN after the test rule that lists the extractions, so that rule's
+  prerequisites were empty; and the listed miss's own check of the file could only fail inside it.
+- Fix: DRAWN at the top of the Makefile; test_the_extractions_are_there checks every extraction
+  outside the listed miss.
+
 ## Sign-off time
 
 ### The sign-off's time (D20, D36)
