@@ -14,9 +14,13 @@ sit in an n-well forward-biased by falran_nwbias, whose current no longer follow
 power-on clear (falran_por) defines the state from VDD = 0. The entropy bench measures every unit's
 offset on falran_core, and the noise on the extracted tile's unit, at every corner on two mismatch
 seeds and runs the model on them; the health logic passes its cocotb cases and its OpenROAD flow.
-The last clean-clone run (see Results) passed: both configurations end in SIGNOFF OPEN, with every
-miss on signoff/pending. Not met: the bias's start-up overshoot at tt and 1.32 V, the sign-off's
-time (83 minutes against 60), and the stretch row R <= 15. What is not met, not built yet, or found and not fixed, is on one list,
+The last clean-clone run (see Results) passed: the drawn tile's configuration ends in SIGNOFF PASS
+(tau, position offsets and tau at the droop signed off on the drawn tile, generator and tree), the
+macro's in SIGNOFF OPEN with every miss on signoff/pending; six planted faults are each caught.
+Not met: the generator's start-up, which the drawn cell made worse (the overshoot at 1.32 V, vnw
+at the first gclk edge, the lowest bias from the first edge at the 3x load on one seed), the
+S-curve's ratio on one seed, the sign-off's time (97 minutes against 60), and the stretch row
+R <= 15. What is not met, not built yet, or found and not fixed, is on one list,
 signoff/pending. The blocks, ports, modes and budgets are in "Falran design" (docs/design.md).
 
 ## Block diagram
@@ -35,66 +39,67 @@ raw, rdy, clk ─► falran_health (SystemVerilog): RCT (41), APT (1024, 793), b
 
 ## Results
 
-Figures are from one run of `.ci/run` on a clean clone of commit 4835c4f with an empty HOME ("CI
-run": `make test`, then `make signoff`, both configurations side by side on 8 cores; 5,007 s in
-all, 4,961 s of sign-off), unless a row names another run. .ci/run passed: the macro's
-configuration ends in SIGNOFF OPEN (78 of its 79 spec items passed; nwbias_max is pending), and so
-does the tile's (its three rows pending, below). The macro's benches simulate the eight tiles as
-extracted from the layout and the other blocks as schematics. "2 seeds" means the two fixed-seed mismatch instances. Rows not met are on
-signoff/pending with their reasons; no configuration is signed off (the tile's configuration ends in
-SIGNOFF OPEN: its rows wait for the drawn clock tree and n-well generator).
+Figures are from one run of `.ci/run` on a clean clone of commit b238fb4 with an empty HOME ("CI
+run": `make test`, then `make signoff`, both configurations side by side on 8 cores; 5,861 s in
+all, 5,799 s of sign-off), unless a row names another run. .ci/run passed: the macro's
+configuration ends in SIGNOFF OPEN (75 of its 80 spec items passed; the five others are pending),
+the drawn tile's in SIGNOFF PASS. The macro's benches simulate the eight tiles, the n-well
+generator and the clock tree as extracted from their layouts and the other blocks as schematics.
+"2 seeds" means the two fixed-seed mismatch instances. Rows not met are on signoff/pending with
+their reasons. Bold figures are misses.
 
 | Row (specification or project) | Limit | Result | Run and corner |
 |---|---|---|---|
 | Regeneration time constant tau, extracted tile (locked) | <= 80 ps | 68.06 ps (ss_cold); 37.3 (tt), 23.3 (ff_cold), 30.9 ps (ff_hot); drawn tile, clock tree and n-well generator, all extracted: signed off in the tile's configuration | regen, both configurations |
 | Units settled before sampling, 12+ cycles with power-down and wake-up (locked) | = 0 | 0 unit-cycles at every corner and seed | cycles: all four corners, 2 seeds |
 | Sampled bit equals the XOR of the 64 units (locked) | = 0 | 0 cycles at every corner and seed | cycles |
-| Modelled macros at 0.5 bit or more (locked) | >= 80% | 91.86 and 93.99% (ss_cold); 97.37, 97.99 (tt); 95.07, 96.05 (ff_cold); 99.33, 99.37 (ff_hot) | entropy: each corner, 2 seeds |
+| Modelled macros at 0.5 bit or more (locked) | >= 80% | 95.84 and 94.38% (ss_cold); 98.47, 97.89 (tt); 96.81, 95.90 (ff_cold); 99.40, 99.17 (ff_hot) | entropy: each corner, 2 seeds |
 | Model agreement beyond three noise sigmas (locked) | >= 95% | 100% at every corner and seed | entropy |
-| Median modelled macro's min-entropy (locked, stretch) | >= 0.9 bit | 0.957 and 0.971 (ss_cold); 0.988, 0.991 (tt); 0.976, 0.981 (ff_cold); 0.998, 0.998 (ff_hot) | entropy |
-| Active power (locked) | <= 25 uW | 22.5 and 22.1 uW (9.0 and 8.8 pJ a bit) | power: tt, 2 seeds |
+| Median modelled macro's min-entropy (locked, stretch) | >= 0.9 bit | 0.980 and 0.973 (ss_cold); 0.994, 0.991 (tt); 0.986, 0.981 (ff_cold); 0.998, 0.997 (ff_hot) | entropy |
+| Active power (locked) | <= 25 uW | 21.1 and 21.4 uW (8.4 and 8.6 pJ a bit) | power: tt, 2 seeds |
 | Power-down current (locked) | <= 100 nA | 44.6 nA (falran_aon 26.9, falran_por 3.0) | sleep: ff_hot |
-| Wake-up: rail within 5% and detector flagged (locked) | <= 1000 ns | 69.2 ns; lowest VDDS from ready to the power-down 95.05 to 95.15% (four en phases) | wake: ss_cold |
+| Wake-up: rail within 5% and detector flagged (locked) | <= 1000 ns | 69.2 ns; lowest VDDS from ready to the power-down 95.16 to 95.19% (four en phases) | wake: ss_cold |
 | Health-test alarms (locked) | = 0 misses | 0 of 13 cases | health: tt (logic, no corner) |
-| R = sigma_offset / sigma_noise, random parts (stretch, D17, D18, D39) | <= 15 | 14.2 and 13.3 (tt); **18.8**, **17.0** (ss_cold); **16.4**, **15.5** (ff_cold); 10.8, 10.6 (ff_hot) | entropy |
-| Noise at the cross-coupled nodes, from the extracted unit (D32); its tau beside regen's | figures | 0.786 mV, tau_est 34.8 ps (tt; regen 37.4 ps); 0.664 mV, 65.7 ps (ss_cold; regen 67.8 ps); 0.692 mV, 22.0 ps (ff_cold); 0.944 and 0.928 mV, 28.2 ps (ff_hot) | entropy; regen |
-| Largest position offset over the measured R, tiles in falran_core (D9, D22) | <= 0.3 | 0.016 at most (ff_cold) | entropy |
-| D9: yield without the position offsets; with sigma_r at the top of its 90% interval | figures | 91.95 and 93.98% without (ss_cold); 86.98 and 90.02% with sigma_r high (ss_cold) | entropy: ss_cold |
-| D12: S-curve sigma over the .noise sigma; yield with the S-curve's noise | 0.7 to 1.3; figure | 0.727 and 0.758; 92.76 and 95.11% | entropy: tt, 2 seeds |
+| R = sigma_offset / sigma_noise, random parts (stretch, D17, D18, D39) | <= 15 | 12.6 and 13.5 (tt); **15.7**, **16.7** (ss_cold); 14.8, **15.7** (ff_cold); 10.4, 11.3 (ff_hot) | entropy |
+| Noise at the cross-coupled nodes, from the extracted unit (D32); its tau beside regen's | figures | 0.786 mV, tau_est 34.8 ps (tt; regen 37.3 ps); 0.664 mV, 65.8 ps (ss_cold; regen 68.1 ps); 0.692 mV, 22.0 ps (ff_cold); 0.928 mV, 28.2 ps (ff_hot) | entropy; regen |
+| Largest position offset over the measured R, tiles in falran_core (D9, D22) | <= 0.3 | 0.013 at most (ff_hot) | entropy |
+| D9: yield without the position offsets; with sigma_r at the top of its 90% interval | figures | 95.84 and 94.37% without (ss_cold); 92.39 and 90.53% with sigma_r high (ss_cold) | entropy: ss_cold |
+| D12: S-curve sigma over the .noise sigma; yield with the S-curve's noise | 0.7 to 1.3; figure | **0.687** and 0.726 (seed 1 below 0.7: pending); 94.07 and 93.74% | entropy: tt, 2 seeds |
 | D13: random parts of the nominal core through the split | = 0 | 0 in every run | entropy |
 | Position offsets of the extracted tile (D22) | <= 4.5 sigma | largest 0.054 sigma (ss_cold); 0.009 to 0.054 at the four corners | regen, the tile's configuration |
 | tau at the power bench's droop, VDDS 3.4% low (D22) | <= 80 ps | 79.76 ps | regen_droop: ss_cold, the tile's configuration |
 | Bits compared before / after the power-down (second review, case 2) | >= 4 each | 4 / 4 | cycles |
-| Active power by block (power bench, same runs) | 25 uW total | tiles 9.57 and 9.39, clock tree 9.21, n-well generator 1.08 and 0.95, XOR tree 2.17 and 2.05, flop 0.04, falran_aon 0.18, falran_power 0.32 and 0.31 uW; their sum 0.19 and 0.20% from active_uw | power: tt, 2 seeds |
-| N-well bias at 1.08 and 1.32 V (D28): settled and lowest from the first edge at ss_cold; largest | >= 0.40 V, >= 0.40 V; <= 0.50 V | settled 0.442 to 0.460 V; lowest 0.403 V (3x well load, 1.08 V), 0.423 V (1x); largest 0.493 V (ss_cold, 1.32 V), 0.473 V (ff corners), **0.509 and 0.503 V at tt and 1.32 V** (start-up overshoot: pending) | nwbias: tt and ss_cold at both supply ends, ff corners, 2 seeds, 1x and 3x well load |
-| vnw settled by the nwbias bench's first edge; after a re-enable | <= 800 ns | 699.5 ns at ss_cold, 414.8 to 566 ns elsewhere; after the re-enable 12.3 to 241 ns | nwbias: each corner |
-| vnw at the first gclk edge against two edges later, and after D30's re-enable; bias in the macro's wake | <= 10 mV; 0.40 to 0.50 V | 5.4 to 7.2 mV; 7.9 mV after the re-enable (7.8 mV at 1.32 V); bias 0.426 to 0.472 V (0.431 to 0.483 V at 1.32 V) | wake: ss_cold, four en phases, and 1.32 V |
+| Active power by block (power bench, same runs) | 25 uW total | tiles 9.48 and 9.57, clock tree 8.55 and 8.56, n-well generator 0.86 and 1.03, XOR tree 1.73 and 1.78, flop 0.02 and 0.04, falran_aon 0.18 and 0.17, falran_power 0.28 and 0.29 uW; their sum 0.20 and 0.18% from active_uw | power: tt, 2 seeds |
+| N-well bias at 1.08 and 1.32 V (D28): settled and lowest from the first edge at ss_cold; largest | >= 0.40 V, >= 0.40 V; <= 0.50 V | settled 0.442 to 0.460 V; lowest **0.396 V** (3x well load, 1.08 V, seed 2: pending; 0.426 V on seed 1), 0.424 V (1x); largest **0.503 V** (ss_cold, 1.32 V, seed 1; 0.487 V on seed 2), 0.496 V (ff corners), **0.532 and 0.513 V at tt and 1.32 V** (start-up overshoot: pending) | nwbias: tt and ss_cold at both supply ends, ff corners, 2 seeds, 1x and 3x well load |
+| vnw settled by the nwbias bench's first edge; after a re-enable | <= 800 ns | 679.0 ns at ss_cold, 448.6 to 633.8 ns elsewhere; after the re-enable 12.4 to 267 ns | nwbias: each corner |
+| vnw at the first gclk edge against two edges later, and after D30's re-enable; bias in the macro's wake | <= 10 mV; 0.40 to 0.50 V | **10.6 to 12.2 mV** (pending; 5.4 to 7.2 mV with the schematic generator); 7.8 mV after the re-enable (8.6 mV at 1.32 V); bias 0.426 to 0.475 V (0.431 to 0.491 V at 1.32 V) | wake: ss_cold, four en phases, and 1.32 V |
 | D30: re-enable 0.5 us after hdr_on falls, on a discharged rail | = 1; >= 0.95 vdd | rail_ok fell (1); re-enable 500.0 ns after hdr_on fell, VDDS 1e-4 vdd there; VDDS at the first gclk edge after it 1.000 vdd; no runt | wake: ss_cold |
-| D1, D33: XOR equal, en falling at 8 phases; rail from each capture to its hand-over | = 0; >= 95% | 0 at all eight phases; lowest rail 98.55% | cycles: tt, nominal with fixed imbalance |
+| D1, D33: XOR equal, en falling at 8 phases; rail from each capture to its hand-over | = 0; >= 95% | 0 at all eight phases; lowest rail 98.62% | cycles: tt, nominal with fixed imbalance |
 | D1: 20 ns glitch on en; D7: flop power-up state forced both ways | = 0 | 0; 0 and 0 | cycles: tt |
+| Output clamp: raw low at each rising clk edge with rdy low (project row, with the planted clamp fault) | = 0 | 0, at 7 edges where sq was high | cycles: tt, the flop's power-up state forced with flopinit = -1 |
 | D3, D19: clock stopped high / low before en falls | <= 100 nA, rdy = 0 | 44.6 and 45.1 nA (ff_hot); rdy at most 4.4e-7 vdd at every corner | sleep: all four corners, held high and low |
-| D3, D27, D31: VDD ramped from 0 in 1 us, en low / en high | <= 100 nA, rdy = 0; no early rdy, first gclk >= 0.95 | en low: 44.5 nA (ff_hot), rdy 0 at every corner; en high: no early rdy, first gclk edge at 0.99900 to 0.99997 vdd at every corner (1.80 us; 2.20 us at ss_cold), rdy then sampled high at 2 or 3 edges | vddramp |
+| D3, D27, D31: VDD ramped from 0 in 1 us, en low / en high | <= 100 nA, rdy = 0; no early rdy, first gclk >= 0.95 | en low: 44.5 nA (ff_hot), rdy 0 at every corner; en high: no early rdy, first gclk edge at 0.99899 to 0.99997 vdd at every corner (1.80 us; 2.20 us at ss_cold), rdy then sampled high at 2 or 3 edges | vddramp |
 | D3: power-down timer T_pd | >= 1.2 us fast, <= 10 us slow | 1.67 us (ff_cold), 2.15 us (ff_hot), 2.73 us (tt), 3.48 us (ss_cold) | sleep |
 | D27, D40: power-on clear: release threshold (1 us; 100 us and 1 ms at ss_cold) | <= 1.0 V at ss_cold | 0.707 V (tt), 0.816 (ss_cold), 0.664 (ff_cold), 0.569 (ff_hot); ss_cold 100 us 0.769 and 0.757 V, 1 ms 0.765 and 0.753 V | vddramp; pwrup: ss_cold, 2 seeds |
-| D27, D43: power-up of falran_por, falran_aon, falran_power (100 us): por held, state at release, early rdy, first gclk, en low | >= 0.9; <= 0.1; = 0; >= 0.95; rdy, header, gclk 0 | por at least 99.9% of VDD until release; state at most 0.0021 vdd; no early rdy; first gclk at 0.9932 to 0.9954 of VDD; en low: rdy at most 4.4e-7, header off, no gclk | pwrup: every corner, en high and low |
+| D27, D43: power-up of falran_por, falran_aon, falran_power (100 us): por held, state at release, early rdy, first gclk, en low | >= 0.9; <= 0.1; = 0; >= 0.95; rdy, header, gclk 0 | por at least 99.9% of VDD until release; state at most 0.0018 vdd; no early rdy; first gclk at 0.9932 to 0.9950 of VDD; en low: rdy at most 4.4e-7, header off, no gclk | pwrup: every corner, en high and low |
 | D40: falran_por's current; por through the inrush at 1.08 V | <= 10 nA; <= 0.54 V | 3.04 nA; 2.5 mV | sleep: ff_hot; wake: ss_cold |
 | D19: the timer node above VDD | <= 100 mV | never above (0.005 to 0.209 mV below) | sleep: every corner; wake: ss_cold |
-| D41: falran_nwbias's power | <= 1.0 uW | 0.990 uW | nwbias: tt |
+| D41: falran_nwbias's power | <= 1.0 uW | 0.982 uW | nwbias: tt |
 | D29: the kit's vertical PNP at the tiles' well | figures | ff_hot: 941 nA to the substrate, 479 nA into vnw, bias 0.377 V; ss_cold: settled bias unchanged (0.445 V), 0.575 V on the ramp (pending) | hand runs, `signoff sim signoff/falran.toml nwbias --samples 0 --at pnp=1`: ff_hot, ss_cold |
 | Inrush peak from VDD at wake-up | figure | 0.79 mA (ss_cold), 2.16 mA (ss_cold, 1.32 V); 3.44 mA (ff_cold, 1.32 V) | wake: ss_cold; ff_cold: hand run `signoff sim signoff/falran.toml wake --corner ff_cold --at tenr=130e-9 --at vdd=1.32` |
 | D4: VDDS at the first gclk edge, en at 4 phases | >= 0.95 vdd | 1.000 | wake: ss_cold |
-| D5: sampling flop hold margin (real clock tree, tiles and XOR tree) | >= 100 ps | 968 ps (ff_cold); 1,061 ps (ff_hot) | sffhold |
+| D5: sampling flop hold margin (real clock tree, tiles and XOR tree) | >= 100 ps | 948 ps (ff_cold); 1,028 ps (ff_hot) | sffhold |
 | D6: falran_aon in power-down; clock running vs stopped | <= 30 nA; <= 1 nA | 26.9 nA; 0.006 nA | sleep: ff_hot |
-| D8, D25: rail droop, active | <= 5% | 3.39% and 3.30% (tt); 3.30% from the first gclk edge (ss_cold) | power: tt; wake: ss_cold |
-| D10: tau with 2 mV planted in one position of the extracted tile | <= 10% shift | 0.90% | regen_planted: tt |
-| D38: drawn diffusion on the supply nets against the schematic; the extraction | equal | p+ on vdds 30.46 um2 drawn, equal to the schematic units and dummies; the extraction's 151.6 um2: listed miss (tool) | `make test` (tests/test_diffusion.py) |
+| D8, D25: rail droop, active | <= 5% | 3.26% and 3.27% (tt); 3.23% from the first gclk edge (ss_cold) | power: tt; wake: ss_cold |
+| D10: tau with 2 mV planted in one position of the extracted tile | <= 10% shift | 0.89% | regen_planted: tt |
+| D38: drawn diffusion on the supply nets against the schematic; the extraction | equal | tile: p+ on vdds 30.46 um2 drawn, equal to the schematic units and dummies; the extraction's 151.6 um2: listed miss (tool); n-well generator and clock tree: every port's drawn diffusion equals the schematic (and the generator's two dummies) and the extraction | `make test` (tests/test_diffusion.py) |
 | XOR tree settling | <= 5 ns | 2.28 ns | xorsettle: ss_cold |
 | Health logic: cases run | >= 13 | 13 | health: tt (logic) |
 | Health logic flow at 400 ns: setup / hold slack, DRC, antenna | >= 0; = 0 | 157.6 ns / 0.12 ns; 0; 0 | flow |
-| Health logic area | reported | core 7,846 um2, cells 3,135 um2 | flow |
+| Health logic area | reported | core 7,846 um2, cells 3,153 um2 | flow |
 | Drawn blocks: DRC, LVS, area, wiring (D35) | 0 errors, match | tile: DRC clean, LVS matched (160 devices), 1,118 um2 (105.7 x 10.6 um), 136.1 fF; n-well generator: clean, matched (16 devices), 1,696 um2 (67.8 x 25.0 um), 130.5 fF; clock tree: clean, matched (40 devices), 821 um2 (41.6 x 19.8 um), 77.6 fF | the tile's configuration |
-| Planted faults (tests/faults), each caught by its item | caught | tile: n-well on vdds, tau at the droop 121.1 ps; position 3's n1 detour, offsets 23.6 to 32.4 sigma (all four corners) | faults, the tile's configuration |
-| Sign-off time, both configurations (D20, D36) | <= 60 min | **82.7 minutes** (4,961 s), 763 core-minutes (entropy 190, cycles 177, sleep 98, pwrup 61, nwbias 52, vddramp 49); the planted faults add about 120 (pending) | the CI run; `make signoff` prints the share table |
+| Planted faults (tests/faults), each caught by its item | caught | six of six: RCT cutoff 42, 3 cases missed; APT without the window's first bit, 2 missed; clamp removed, raw high at 7 edges with rdy low; power-on clear cut, the flops at 1.0 vdd at the release; n-well on vdds, tau at the droop 121.1 ps; position 3's n1 detour, offsets 23.6 to 32.4 sigma | faults, both configurations |
+| Sign-off time, both configurations (D20, D36) | <= 60 min | **96.7 minutes** (5,799 s), 892 core-minutes (cycles 215, entropy 178, sleep 96, pwrup 58, nwbias 57, vddramp 48; the planted faults 78) | the CI run; `make signoff` prints the share table |
 
 The datasheet ("Falran datasheet") describes pins, modes and sizes, with the main curves.
 

@@ -112,45 +112,54 @@ high en releases the latch and a whole wake-up follows.
 
 | Figure | Value | Run and corner |
 |---|---|---|
-| Active power at 2.5 MHz | 22.5 and 22.1 uW (two seeds), 9.0 and 8.8 pJ per raw bit | CI run, power: tt |
-| Rail droop at the clock edges | 3.39 and 3.30% (tt); 3.30% (ss_cold) | CI run, power: tt; wake: ss_cold |
+| Active power at 2.5 MHz | 21.1 and 21.4 uW (two seeds), 8.4 and 8.6 pJ per raw bit | CI run, power: tt |
+| Rail droop at the clock edges | 3.26 and 3.27% (tt); 3.23% (ss_cold) | CI run, power: tt; wake: ss_cold |
 | Power-down current, clock running | 44.6 nA (falran_aon 26.9 nA, falran_por 3.0 nA) | CI run, sleep: ff_hot |
 | Power-down current, clock held high / low | 44.6 / 45.1 nA, rdy low at every corner | CI run, sleep: every corner |
 | Power-down current after a VDD ramp from 0, en low | 44.5 nA, rdy low | CI run, vddramp: ff_hot |
-| Wake-up: en to rail within 5% and the detector flagged | 69.2 ns; VDDS at least 95.05% from then to the power-down | CI run, wake: ss_cold |
+| Wake-up: en to rail within 5% and the detector flagged | 69.2 ns; VDDS at least 95.16% from then to the power-down | CI run, wake: ss_cold |
 | Power-down timer T_pd | 1.67 us (ff_cold), 2.15 us (ff_hot), 2.73 us (tt), 3.48 us (ss_cold) | CI run, sleep |
 | Re-enable 0.5 us after the header opens | VDDS 1e-4 vdd at the re-enable, the detector reset, VDDS 1.000 vdd at the next first gclk edge | CI run, wake: ss_cold |
 | XOR tree settling | 2.28 ns | CI run, xorsettle: ss_cold |
-| Sampling flop hold margin | 968 ps (ff_cold), 1,061 ps (ff_hot) | CI run, sffhold |
-| n-well forward bias VDDS - vnw, 1.08 and 1.32 V | settled 0.442 to 0.460 V at ss_cold, 0.403 V at the least from the first edge (3x well load), 0.493 V at most at ss_cold; 0.509 V at tt and 1.32 V on the start-up (not met) | CI run, nwbias |
+| Sampling flop hold margin | 948 ps (ff_cold), 1,028 ps (ff_hot) | CI run, sffhold |
+| n-well forward bias VDDS - vnw, 1.08 and 1.32 V | settled 0.442 to 0.460 V at ss_cold, 0.396 V at the least from the first edge (3x well load, seed 2: not met), 0.503 V at most at ss_cold and 1.32 V (seed 1: not met); 0.532 V at tt and 1.32 V on the start-up (not met) | CI run, nwbias |
 
 Active power by block, each through its own supply tap in falran_core (CI run, power: tt, seeds 1
-and 2; the sum is within 0.20% of the supply's):
+and 2; the sum is within 0.20% of the supply's; the tiles, the clock tree and the n-well generator as extracted from their layouts):
 
 | Block | Power (uW) | Budget ("Falran design", Budgets) |
 |---|---|---|
-| eight tiles (64 units) | 9.57, 9.39 | 13 |
-| falran_clktree (it charges the tiles' clock inputs) | 9.21, 9.21 | 4 |
-| falran_nwbias | 1.08, 0.95 | 1.0 (nominal: 0.990, nwbias bench) |
-| falran_xortree | 2.17, 2.05 | 4 |
-| falran_sff | 0.04, 0.04 | 0.5 |
-| falran_aon | 0.18, 0.18 | 0.3 |
-| falran_power (header loss, gate drive, detector) | 0.32, 0.31 | 0.2 |
-| whole macro | 22.5, 22.1 | 25 |
+| eight tiles (64 units) | 9.48, 9.57 | 13 |
+| falran_clktree (it charges the tiles' clock inputs) | 8.55, 8.56 | 4 |
+| falran_nwbias | 0.86, 1.03 | 1.0 (nominal: 0.982, nwbias bench) |
+| falran_xortree | 1.73, 1.78 | 4 |
+| falran_sff | 0.02, 0.04 | 0.5 |
+| falran_aon | 0.18, 0.17 | 0.3 |
+| falran_power (header loss, gate drive, detector) | 0.28, 0.29 | 0.2 |
+| whole macro | 21.1, 21.4 | 25 |
 
 The clock tree is twice as wide as its first cut, for a faster edge at the units that lowers the
 footers' weight in R (Design failures, "R grew when the tile was extracted"); with the tiles it
-takes 18.6 to 18.8 uW against the 17 uW of their two budget lines, within the 25 uW total. The lever
-for the 8.7 pJ per raw bit is that edge: the tiles' clock inputs and the tree that drives them.
+takes 18.0 to 18.1 uW against the 17 uW of their two budget lines, within the 25 uW total. The lever
+for the 8.4 to 8.6 pJ per raw bit is that edge: the tiles' clock inputs and the tree that drives them.
 
 Regeneration time constant tau of the extracted tile, worst of its eight positions and both signs
-(CI run, regen on the extracted tile with a clock-tree leaf and the n-well generator): 37.4 ps (tt),
-67.81 ps (ss_cold; 79.5 ps with VDDS 3.4% low, the power bench's droop, regen_droop), 23.5 ps
-(ff_cold), 30.8 ps (ff_hot), against 80 ps. The positions' systematic balance points are at most
-0.042 noise sigma (ss_cold) in the tile alone.
+(CI run, regen on the extracted tile clocked from a leaf of the extracted clock tree, its well from
+the extracted n-well generator): 37.3 ps (tt), 68.06 ps (ss_cold; 79.76 ps with VDDS 3.4% low, the
+power bench's droop, regen_droop), 23.3 ps (ff_cold), 30.9 ps (ff_hot), against 80 ps. The
+positions' systematic balance points are at most 0.054 noise sigma (ss_cold) in the tile alone.
 
-Area: the tile 1,118 um2 (105.7 by 10.6 um; eight for the macro, 8,945 um2 of tiles); the other
-blocks are not drawn yet. The health logic: cells 3,135 um2, core 7,846 um2.
+Area and wiring of the drawn blocks (the tile's configuration, CI run: DRC clean in the kit's deck,
+LVS matched, wiring as the sum of the extracted capacitances):
+
+| Block | Size | Area | Wiring | LVS |
+|---|---|---|---|---|
+| falran_tile (eight for the macro: 8,945 um2) | 105.7 x 10.6 um | 1,118 um2 | 136.1 fF | 160 devices, 12 ports |
+| falran_nwbias | 67.8 x 25.0 um | 1,696 um2 | 130.5 fF | 16 devices, 3 ports |
+| falran_clktree | 41.6 x 19.8 um | 821 um2 | 77.6 fF | 40 devices, 12 ports |
+
+The XOR tree, the flop and the VDD-domain blocks are not drawn yet. The health logic: cells 3,153
+um2, core 7,846 um2.
 
 Drawn diffusion on the tile's supply nets (layout/diffusion.py, `make test`): p+ on vdds in the vnw
 well 30.46 um2 (forward-biased in operation), n+ on vss 20.65 um2. The extraction that the benches
@@ -184,7 +193,8 @@ bits only (rtl/falran_health.sv):
 
 ## Entropy
 
-Every unit's imbalance is found by bisection on falran_core with its extracted tiles (less the XOR
+Every unit's imbalance is found by bisection on falran_core with its extracted tiles, n-well
+generator and clock tree (less the XOR
 tree and the flop, which follow the tiles and are replaced by their loads), at the real clock edge,
 over two fixed-seed mismatch instances, and split into a systematic part (the same bisection on the
 nominal core; per position, the mean over the eight tiles) and a random part. The noise at the
@@ -194,16 +204,19 @@ gives each one's min-entropy per raw bit. CI run, entropy bench:
 
 | Corner | Noise sigma (mV); tau estimate (ps) | R (seeds 1, 2) | Yield at 0.5 bit (%) | Median (bit) | Largest position offset (mV; over R) | Agreement (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.786; 34.8 | 14.2, 13.3 | 97.37, 97.99 | 0.988, 0.991 | 0.125; 0.011, 0.012 | 100, 100 |
-| ss_cold | 0.664; 65.7 | 18.8, 17.0 | 91.86, 93.99 | 0.957, 0.971 | 0.025; 0.002, 0.002 | 100, 100 |
-| ff_cold | 0.692; 22.0 | 16.4, 15.5 | 95.07, 96.05 | 0.976, 0.981 | 0.175; 0.015, 0.016 | 100, 100 |
-| ff_hot | 0.944, 0.928; 28.2 | 10.8, 10.6 | 99.33, 99.37 | 0.998, 0.998 | 0.125; 0.012, 0.013 | 100, 100 |
+| tt | 0.786; 34.8 | 12.6, 13.5 | 98.47, 97.89 | 0.994, 0.991 | 0.075; 0.008, 0.007 | 100, 100 |
+| ss_cold | 0.664; 65.8 | 15.7, 16.7 | 95.84, 94.38 | 0.980, 0.973 | 0.025; 0.002, 0.002 | 100, 100 |
+| ff_cold | 0.692; 22.0 | 14.8, 15.7 | 96.81, 95.90 | 0.986, 0.981 | 0.125; 0.012, 0.012 | 100, 100 |
+| ff_hot | 0.928; 28.2 | 10.4, 11.3 | 99.40, 99.17 | 0.998, 0.997 | 0.125; 0.013, 0.012 | 100, 100 |
 
-Besides: without the position offsets the yields move by at most 0.2 points; with sigma_r at the top
-of its 90% interval from 64 samples they are 86.98 and 90.02% at ss_cold (91.17 and 92.71% at
-ff_cold); with the noise of the transient S-curve (on the schematic unit, 0.73 and 0.76 times the
-.noise figure) in place of the .noise figure, 92.76 and 95.11% at tt. R exceeds the budget's 15 at
-ss_cold and ff_cold on both seeds (signoff/pending); the yield row holds at every corner. The noise
+Besides: without the position offsets the yields move by at most 0.1 points; with sigma_r at the top
+of its 90% interval from 64 samples they are 92.39 and 90.53% at ss_cold (93.72 and 92.24% at
+ff_cold); with the noise of the transient S-curve (on the schematic unit, 0.69 and 0.73 times the
+.noise figure; 0.69 is below the 0.7 that design-review D12 allows: signoff/pending) in place of
+the .noise figure, 94.07 and 93.74% at tt. R exceeds the budget's 15 at ss_cold on both seeds and
+at ff_cold on seed 2 (signoff/pending); the yield row holds at every corner. With the generator and
+tree extracted the netlist's order changes, and with it each seed's draws, so R's move against the
+previous run is partly the draw. The noise
 from the extracted unit is about 8% below the schematic unit's at tt (0.786 against 0.850 mV: its
 wiring adds capacitance), which raised R and lowered the yield against the landed figures: the more
 honest figure, not a better one.
@@ -280,22 +293,25 @@ point under ck4 and from there one wire of equal length to each branch. 41.6 um 
 ![Resolution time against imbalance](regen.png)
 
 Regeneration on the extracted tile: resolution time of position 0 against the imbalance from its
-balance point, both signs, at each corner (regen, signoff/falran_tile.toml); the slope is tau:
-37.0 ps at tt, 66.96 ps at ss_cold (limit 80 ps), 23.0 and 30.7 ps at ff_cold and ff_hot.
+balance point, both signs, at each corner (regen, signoff/falran_tile.toml, CI run; the tile
+clocked from the extracted clock tree, its well from the extracted generator); the slope is tau; the
+legend gives the worst position and sign: 37.3 ps at tt, 68.06 ps at ss_cold (limit 80 ps), 23.3 and
+30.9 ps at ff_cold and ff_hot.
 
 ![Unit offsets against the noise](offsets.png)
 
 Offsets of the 64 units of falran_core at tt, seed 1, tiles extracted (entropy, CI run), against the
-estimated noise sigma (0.786 mV, from the extracted unit): R = 14.2 (13.3 on seed 2).
+estimated noise sigma (0.786 mV, from the extracted unit): R = 12.6 (13.5 on seed 2).
 
 ![Min-entropy of the modelled macros](entropy.png)
 
 Min-entropy per raw bit of the 10,000 modelled macros at the worst corner and seed of the yield
-row (ss_cold, seed 1; entropy, CI run): 91.86% at 0.5 bit or more, median 0.957 bit.
+row (ss_cold, seed 2; entropy, CI run): 94.38% at 0.5 bit or more, median 0.973 bit.
 
 ![S-curve with seeded noise](scurve.png)
 
 One unit with seeded noise sources at tt (entropy's S-curve, seed 1, CI run): P(q = 1) of 500
 decisions at five imbalances, the probit fit and the curve of the .noise estimate: probit sigma
-0.617 mV against the .noise estimate's 0.850 mV on the same schematic unit, a ratio of 0.73 (0.727 and 0.758 on the two seeds), inside the 30% that design-review
-D12 allows.
+0.583 mV against the .noise estimate's 0.849 mV on the same schematic unit, a ratio of 0.687 (0.687
+and 0.726 on the two seeds): seed 1 is outside the 30% that design-review D12 allows
+(signoff/pending).

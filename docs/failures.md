@@ -378,6 +378,12 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
   `extracted` key on edited copies of the extraction, by hand). Attempt on the layout: the tracks
   of vbp and vg moved apart (their coupling 7.1 to 0.1 fF): 0.520 V, no better; the smaller layout
   stands. The kick's size was set on the schematic's nodes; it is to be set again on the drawn ones.
+  The clean-clone CI runs of 116eeb2 and b238fb4 (the same figures; generator drawn and extracted,
+  two seeds) against the one of 4835c4f: the largest bias 0.532 and 0.513 V at tt and 1.32 V (0.509 and 0.503), 0.503 V at ss_cold
+  and 1.32 V on seed 1 (0.493); vnw at the macro's first gclk edge (wake, ss_cold) 10.6 to 12.2 mV
+  from its value two edges later (5.4 to 7.2; the row asks at most 10); the smallest bias from the
+  first edge at 1.08 V with the 3x load 0.396 V on seed 2 (0.403; at least 0.40). The settled bias
+  moves by 1 mV at most. All four are open (signoff/pending); no attempt on the drawn cell yet.
 
 ### The vertical PNP at the tiles' well (D29; open)
 - Run: `signoff sim signoff/falran.toml nwbias --samples 0 --at pnp=1` at ff_hot and at ss_cold
@@ -562,3 +568,8 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
   took 4,961 s (82.7 minutes), 763 core-minutes (entropy 190, cycles 177, sleep 98, pwrup 61,
   nwbias 52, vddramp 49): within CI's two hours, still over the 60 minutes (signoff/pending, D20).
   The share table's estimate for the planted faults is about 120 core-minutes more.
+- With the generator and clock tree drawn and the six planted faults (CI run of b238fb4): 5,799 s
+  of sign-off (96.7 minutes), 892 core-minutes. cycles rose from 177 to 215 core-minutes, the whole
+  core with the extracted clock tree; the faults took 78 (the longer cross-coupled wire 45: its row
+  reruns regen at four corners, with more bisection steps on the widened bracket). Within CI's two
+  hours, over the 60 minutes (signoff/pending, D20).

@@ -44,7 +44,7 @@ configurations), whose figures are in the README's results table.
 | D17 | The clocked NAND latch carries its clock devices' mismatch | weight table, one 10 mV shift a device, before and after (Design failures, "Unit resized for tau and R"); R at every corner on both seeds (the imbalance bench, now the entropy bench; row imbalance_ratio at four corners) | footer weight 1.38 (first cut, tt) and 2.25 (chosen, tt) at a sigma(Vt) of 10.8 and 3.9 mV: its term falls from 14.9 to 8.8 mV; `signoff sim signoff/falran.toml imbalance --corner tt` (schematic tiles, then): R = 11.8 and 14.3 (was 21.5 and 26.8); on the extracted tiles, every corner: README table (CI run, entropy; 12.9 and 17.0 at tt) |
 | D18 | The worst corner of the entropy budget is unmeasured | entropy at tt, ss_cold, ff_cold and ff_hot on two seeds: sigma_offset (random parts), sigma_noise, R, every unit's offset, and the yield from them | README table (CI run) |
 | D19 | Power-down with the clock stopped is simulated at one corner only | the sleep deck with the clock stopped high and low at all four corners: d3_clock_stopped (idd_na, ff_hot) and d3_clock_stopped_rdy (rdy, every corner) | fast clear landed, rows at all four corners: see the section "Power-up and the bias over the supply" |
-| D20 | CI time grows past the plan | `make signoff` prints the wall time of both configurations, run side by side, and each bench's share (tools/shares.py) | CI run: 82.7 minutes for both (4,961 s, 763 core-minutes), within CI's two hours, over the 60 minutes; the planted faults would add about 120 core-minutes (signoff/pending, D20) |
+| D20 | CI time grows past the plan | `make signoff` prints the wall time of both configurations, run side by side, and each bench's share (tools/shares.py) | CI run: 96.7 minutes for both (5,799 s, 892 core-minutes, of them 78 for the six planted faults), within CI's two hours, over the 60 minutes (signoff/pending, D20; 82.7 minutes before the drawn generator and tree and the faults) |
 | D21 | Benches that do not read as decks | sffhold.sp and xorsettle.sp are short plain decks with a .control loop; their generators are gone (tools/ keeps gen_xortree.py, which writes the 63-cell tree, and gen_nominal_asym.py) | done; hand runs `signoff sim ... sffhold --corner ff_cold`: hold margin 837 ps (836 before), ff_hot 921 (924); xorsettle ss_cold 2.279 ns (2.279) |
 | D22 | tau judged on a tile that does not run as in the macro | regen powers vnw from falran_nwbias on the tile's VDDS (both configurations); regen_droop runs the extracted tile with VDDS 3.1% low, the droop the power bench measures (row tau_at_droop <= 80 ps, ss_cold); at 4% (the D25 budget) a hand run gave 81.9 ps; regen prints each position's balance point in mV and noise sigmas, row position_offsets <= 4.5 sigma on the extracted tile at every corner | hand runs, extracted tile: largest position offset 0.057 sigma (tt), 0.019 sigma (ss_cold); tau at the droop: README table (CI run) |
 | D23 | The bias window, the tau budget and the power budget may not meet | one table of matched width, footer area and bias with tau at ss_cold and power at tt, before the tile was drawn (Design failures, "Unit resized for tau and R") | chosen: matched 2 x 0.18 um, footers 2 x 0.5 um: tau 65.7 ps at 0.40 V and 63.0 ps at 0.45 V (hand-run estimate), 64.7 ps on the schematic tile in regen at 0.45 V; power at tt: README table |
@@ -95,19 +95,21 @@ is drawn, and the faults that each check of the project must catch.
 
 | ID | Finding | Test or run | Result today |
 |---|---|---|---|
-| D35 | The drawn tile's rows are measured but not signed off | falran_nwbias and falran_clktree drawn (layout/nwbias.py, layout/clktree.py), DRC-clean in the kit's deck and LVS-matched by signoff, listed with their layouts in both configurations: regen in the tile's configuration holds drawn cells only, and every macro bench runs the three drawn blocks as extracted | tile configuration: tau, position offsets and tau at the droop signed off (README, results) |
+| D35 | The drawn tile's rows are measured but not signed off | falran_nwbias and falran_clktree drawn (layout/nwbias.py, layout/clktree.py), DRC-clean in the kit's deck and LVS-matched by signoff, listed with their layouts in both configurations: regen in the tile's configuration holds drawn cells only, and every macro bench runs the three drawn blocks as extracted | the tile's configuration ends in SIGNOFF PASS: tau 68.06 ps at ss_cold, position offsets at most 0.054 sigma, tau at the droop 79.76 ps; every macro bench runs the three blocks extracted. What moved in the macro (the CI run against the one of 4835c4f): power 21.1 and 21.4 uW (22.5 and 22.1), hold margin 948 ps at ff_cold (968), R lower at tt, ss_cold and ff_cold on seed 1; the generator's start-up now misses vnw_first_edge (up to 12.2 mV), nwbias_min_edge_ss (0.396 V, seed 2) and nwbias_max at ss_cold and 1.32 V (0.503 V), and the S-curve's ratio on seed 1 (0.687): signoff/pending |
 | D44 | Drawing falran_core as one leaf hides the drawn tile, generator and tree | not built yet: falran_source (the VDDS domain) is the next drawn leaf; until then the macro lists the drawn tile, generator and tree as leaves (signoff/pending, D44) | open |
 
 Planted faults. Each is a `[[fault]]` of a configuration: a patch under tests/faults/ whose first
 lines say that it is a deliberate test bug, applied by signoff to a copy of the project (the tile's
 two rebuilt with `make layout`), which must turn the item named into a failing one. None is a
-switch in the product.
+switch in the product. Results: the faults check of the CI run, both configurations (six of six
+caught). Two benches were mended so that a fault gives a figure and not a stopped run (regen's
+bracket, pwrup's synchronisation search: Design failures), and the clamp row came with its fault.
 
 | Fault (patch) | What it breaks | Item that must fail | Result today |
 |---|---|---|---|
-| rct_cutoff_one_high | falran_rct alarms at a run of 42 equal bits, not 41 | spec:health_alarms (macro) | caught (README, results) |
-| apt_first_bit_uncounted | falran_apt leaves the window's first bit out of B | spec:health_alarms (macro) | caught (README, results) |
-| clamp_removed | falran_aon's clamp NAND no longer sees rdy: raw = sq | spec:d7_clamp (macro; cycles, raw at each rising clk edge with rdy low) | caught (README, results) |
-| por_clear_cut | falran_aon's two por gates tied to vss: no power-on clear | spec:pwrup_cleared_at_release (macro) | caught (README, results) |
-| nwell_on_vdds | the units' n-well on vdds, drawn and in the schematic: no forward bias | spec:tau_at_droop (tile, ss_cold) | caught (README, results) |
-| crosswire_position3 | position 3's n1 with a 100 um Metal3 detour over its half-unit | spec:position_offsets (tile) | caught (README, results) |
+| rct_cutoff_one_high | falran_rct alarms at a run of 42 equal bits, not 41 | spec:health_alarms (macro) | caught: 3 cases missed (at most 0) |
+| apt_first_bit_uncounted | falran_apt leaves the window's first bit out of B | spec:health_alarms (macro) | caught: 2 cases missed |
+| clamp_removed | falran_aon's clamp NAND no longer sees rdy: raw = sq | spec:d7_clamp (macro; cycles, raw at each rising clk edge with rdy low) | caught: raw high at 7 edges with rdy low (clamp_cases 7; 0 unclamped on the product) |
+| por_clear_cut | falran_aon's two por gates tied to vss: no power-on clear | spec:pwrup_cleared_at_release (macro) | caught: the flops at 1.0 vdd at the release (at most 0.1) in 8 of 16 runs, en high |
+| nwell_on_vdds | the units' n-well on vdds, drawn and in the schematic: no forward bias | spec:tau_at_droop (tile, ss_cold) | caught: 121.1 ps (at most 80) |
+| crosswire_position3 | position 3's n1 with a 100 um Metal3 detour over its half-unit | spec:position_offsets (tile) | caught: 23.6 to 32.4 sigma at the four corners (at most 4.5) |
