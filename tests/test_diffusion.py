@@ -18,6 +18,7 @@ missing file fails here.
 - The tile's extraction against its drawing: expected to fail, a listed miss (signoff/pending,
   extracted_dummy_junction): Magic lumps the supply nets' diffusion onto one shorted dummy.
 """
+import functools
 import re
 import subprocess
 from collections import defaultdict
@@ -34,6 +35,14 @@ DUMMY_W = {"n": 0.3, "p": 0.6}     # the dummies' widths (load2's size in layout
 TOLERANCE = 0.05
 SUPPLIES = {("vdds", "p"): "pdiff", ("vss", "n"): "ndiff"}
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+# The other drawn blocks and their ports: every port's drawn diffusion against the schematic's junctions.
+BLOCKS = {"falran_nwbias": ("vdds", "vnw", "vss"),
+          "falran_clktree": ("gclk", "ck0", "ck1", "ck2", "ck3", "ck4", "ck5", "ck6", "ck7", "cks",
+                             "vdds", "vss")}
+LAYER = {"p": "pdiff", "n": "ndiff"}
+# Drawn and not in the schematic: falran_nwbias's two shorted PMOS dummies at the ends of the
+# pull-up row (layout/nwbias.py), 0.3 um wide, both diffusions on vdds.
+EXTRA = {"falran_nwbias": {("vdds", "pdiff"): 2 * 2 * 0.3 * 0.34}}
 
 
 def number(text):
@@ -55,8 +64,9 @@ def junctions(text, prefix=""):
     return found
 
 
+@functools.lru_cache(maxsize=None)
 def drawn(gds=GDS):
-    """{(net, kind): area um2} from layout/diffusion.py on gds."""
+    """{(net, kind): area um2} from layout/diffusion.py on gds (one run a file for all the tests)."""
     if not gds.exists():
         pytest.fail(f"{gds} is missing: run make layout")
     run = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout/diffusion.py"), "-rd", f"gds={gds}"],
@@ -106,28 +116,28 @@ def test_extracted_supply_junctions_equal_the_drawn_diffusion():
     assert not misses, misses
 
 
-# The other drawn blocks: every labelled net's drawn diffusion against the schematic's junctions.
-BLOCKS = {"falran_nwbias": ("vdds", "vnw", "vss"),
-          "falran_clktree": ("gclk", "ck0", "ck1", "ck2", "ck3", "ck4", "ck5", "ck6", "ck7", "cks",
-                             "vdds", "vss")}
-LAYER = {"p": "pdiff", "n": "ndiff"}
-# Drawn and not in the schematic: falran_nwbias's two shorted PMOS dummies at the ends of the
-# pull-up row (layout/nwbias.py), 0.3 um wide, both diffusions on vdds.
-EXTRA = {"falran_nwbias": {("vdds", "pdiff"): 2 * 2 * 0.3 * 0.34}}
+
+def port_misses(what, cell, ports, want, got):
+    """(net, layer, got, want) of each port and diffusion kind where got differs from want by more
+    than TOLERANCE (of want, or of 0.01 um2 where want is nothing); want and got map (net, layer)."""
+    misses = []
+    for net in ports:
+        for layer in LAYER.values():
+            w, g = want.get((net, layer), 0.0), got.get((net, layer), 0.0)
+            print(f"{cell} {layer} on {net}: {what[1]} {g:.3f} um2, {what[0]} {w:.3f} um2")
+            if abs(g - w) > TOLERANCE * max(w, 0.01):
+                misses.append((net, layer, g, w))
+    return misses
 
 
 @pytest.mark.parametrize("cell", sorted(BLOCKS))
 def test_drawn_diffusion_of_each_port_equals_the_schematic(cell):
     counts = drawn(ROOT / f"build/gds/{cell}.gds")
     schematic = junctions((ROOT / f"cells/{cell}.spice").read_text())
-    misses = []
-    for net in BLOCKS[cell]:
-        for kind, layer in LAYER.items():
-            want = schematic.get((net, kind), 0.0) + EXTRA.get(cell, {}).get((net, layer), 0.0)
-            got = counts.get((net, layer), 0.0)
-            print(f"{cell} {layer} on {net}: drawn {got:.3f} um2, schematic and dummies {want:.3f} um2")
-            if abs(got - want) > TOLERANCE * max(want, 0.01):
-                misses.append((net, layer, got, want))
+    want = {(net, LAYER[kind]): area for (net, kind), area in schematic.items()}
+    for key, area in EXTRA.get(cell, {}).items():
+        want[key] = want.get(key, 0.0) + area
+    misses = port_misses(("schematic and dummies", "drawn"), cell, BLOCKS[cell], want, counts)
     assert not misses, misses
 
 
@@ -144,12 +154,6 @@ def test_extracted_junctions_of_each_port_equal_the_drawn_diffusion(cell):
     path = ROOT / f"build/extracted/{cell}.spice"
     if not path.exists():
         pytest.fail(f"{path} is missing: run make {path.relative_to(ROOT)}")
-    extracted = junctions(path.read_text())
-    misses = []
-    for net in EXTRACTION_PORTS[cell]:
-        for kind, layer in LAYER.items():
-            want, got = counts.get((net, layer), 0.0), extracted.get((net, kind), 0.0)
-            print(f"{cell} {kind}-junction on {net}: extracted {got:.3f} um2, drawn {want:.3f} um2")
-            if abs(got - want) > TOLERANCE * max(want, 0.01):
-                misses.append((net, layer, got, want))
+    extracted = {(net, LAYER[kind]): area for (net, kind), area in junctions(path.read_text()).items()}
+    misses = port_misses(("drawn", "extracted"), cell, EXTRACTION_PORTS[cell], counts, extracted)
     assert not misses, misses
