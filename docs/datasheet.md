@@ -52,7 +52,7 @@ Pins, as every bench drives and loads them (other levels, slopes and loads were 
 |---|---|---|---|
 | clk | rail to rail | 2.5 MHz, 50% duty (200 ns high and low), 200 ps edges | one always-on NOR input; 50 ohm from an ideal source |
 | en | rail to rail | any phase of clk; 200 ps edges; held low longer than T_pd for power-down with the clock stopped | falran_aon's gates |
-| raw, rdy | rail to rail | change after the rising clk edge; sampled together at the next rising edge | 5 fF each |
+| raw, rdy | rail to rail | rdy changes after the rising clk edge, raw after the falling clk edge (the flop's capture) and when rdy changes; both are sampled together at the next rising edge | 5 fF each |
 | vdd | 1.08 to 1.32 V | ramps from 0 of 1 us to 1 ms | inrush peak 0.79 mA (ss_cold) to 3.44 mA (ff_cold, 1.32 V) at wake-up |
 
 | Figure | Min | Typ (tt) | Max | Run |
@@ -78,7 +78,8 @@ Pins, as every bench drives and loads them (other levels, slopes and loads were 
   before the tiles' clocks (34.9 ps at ff_cold, 39.2 ps at ff_hot: CI run, sffhold).
 - Interface (the health logic samples raw and rdy together on the rising clk edge, with no
   synchroniser): at a rising edge where rdy is high, raw is the bit captured at the previous
-  falling edge. The sampling flop's power-up state is never shown.
+  falling edge. The sampling flop's power-up state is never sampled: it can appear on raw for the
+  half cycle from rdy's rise to the first capture.
 - Wake: en rises at any phase; the header turns on at once; the rail detector flags when VDDS has
   started (it trips near half the supply); rail_ok passes two flops and sets rail_good; the clock
   gate opens on the next low phase, so the first whole gclk pulse finds VDDS at 95% or more.

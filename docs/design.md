@@ -78,7 +78,8 @@ path NAND, buffer and six XOR levels (a margin of 100 ps at ff_cold and ff_hot).
   the second low phase after rail_good; gclk = clk AND run carries whole pulses only.
 - run_d is run registered on the rising clk edge; rdy = run_d and raw = sq AND run_d (the clamp).
   The interface: at a rising clk edge where rdy is high, raw is the bit captured at the falling edge
-  before; the flop's power-up state is never shown.
+  before. The sampling flop's power-up state is never sampled: it can appear on raw for the half
+  cycle from rdy's rise to the first capture.
 - hdr_on = en OR run OR run_d: the rail falls only after the last bit has been handed over. dis_on
   turns on only once the header's gate has been sensed off (break before make).
 - Timer: en held low longer than T_pd (three clock periods at the fastest corner, at most 10 us at

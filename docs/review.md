@@ -113,3 +113,9 @@ bracket, pwrup's synchronisation search: Design failures), and the clamp row cam
 | por_clear_cut | falran_aon's two por gates tied to vss: no power-on clear | spec:pwrup_cleared_at_release (macro) | caught: the flops at 1.0 vdd at the release (at most 0.1) in 8 of 16 runs, en high |
 | nwell_on_vdds | the units' n-well on vdds, drawn and in the schematic: no forward bias | spec:tau_at_droop (tile, ss_cold) | caught: 121.1 ps (at most 80) |
 | crosswire_position3 | position 3's n1 with a 100 um Metal3 detour over its half-unit | spec:position_offsets (tile) | caught: 23.6 to 32.4 sigma at the four corners (at most 4.5) |
+
+## Reading of the output pins' timing
+
+| ID | Finding | Test or run | Result today |
+|---|---|---|---|
+| P1 | raw was timed from the rising clk edge, and the flop's power-up state called never shown | none: the benches check raw at rising clk edges only | datasheet (pin timing, Interface) and design chapter (Modes, run_d) corrected; circuit unchanged |
