@@ -71,16 +71,21 @@ def main():
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     make_log = work / "make.log"
 
-    # Yosys and its ABC child now and then wait on each other for good at the ABC pass (seen twice
-    # under signoff on a loaded machine, with no output for ten minutes; the same flow ends in about
-    # 100 s). A run that has not ended in RUN_LIMIT_S is stopped, its folder wiped and the flow run
+    # Yosys keeps one ABC process and sends it each script as a line 'source <TMPDIR>/yosys-abc-
+    # XXXXXX/abc.script'. ABC reads it through readline, which, with no TERM set (a dumb terminal of
+    # 80 columns), redraws a longer line scrolled sideways; Yosys then waits for good although ABC
+    # has printed its end marker. Under signoff TMPDIR is about 50 characters long, and runs without
+    # TERM hung at the first ABC pass. COLUMNS is the width readline takes when its output is not a
+    # terminal: wide enough, the line is echoed whole.
+    # A run that has not ended in RUN_LIMIT_S is still stopped, its folder wiped and the flow run
     # again from the start, at most ATTEMPTS times; the figures come from the one run that ended.
     start = time.monotonic()
     for attempt in range(1, ATTEMPTS + 1):
         shutil.rmtree(work, ignore_errors=True)
         (work / "home").mkdir(parents=True)
         (work / "tmp").mkdir()
-        env = dict(os.environ, HOME=str(work / "home"), TMPDIR=str(work / "tmp"), NUM_CORES=str(THREADS))
+        env = dict(os.environ, HOME=str(work / "home"), TMPDIR=str(work / "tmp"), NUM_CORES=str(THREADS),
+                   COLUMNS="4096")
         with open(make_log, "w") as out:
             proc = subprocess.Popen(
                 ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",

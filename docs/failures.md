@@ -412,11 +412,21 @@ c3 as c2 with xpr 0.45u x 1u; c4, the cell, as c3 with the well capacitors split
 - Fix: P(one) = 1/2 - 1/2 prod(1 - 2 p_i), with known-answer tests; H_min and the yield are
   symmetric in p and did not change.
 
-### The health logic's flow hung in ABC (flow bench; worked round)
+### The health logic's flow hung in ABC (flow bench; fixed)
 - Seen: CI run: the flow bench stopped after 10 minutes in Yosys's ABC pass, both processes waiting
-  on each other with no CPU time; five other runs ended in 77 to 105 s.
-- Cause: not found. Fix: benches/flow.py stops a flow that has not ended in 7 minutes and runs it
-  again, three times at most (flow_attempts).
+  on each other with no CPU time; five other runs ended in 77 to 105 s. benches/flow.py then
+  stopped a flow that had not ended in 7 minutes and ran it again, three times at most
+  (flow_attempts). A later clean-clone .ci/run started with no TERM (env -i, empty HOME) hung in
+  all three attempts, and the spec rows of the flow gave no value.
+- Cause: Yosys sends its ABC process 'source <TMPDIR>/yosys-abc-XXXXXX/abc.script'; ABC reads it
+  through readline, which with no TERM takes a dumb terminal of 80 columns and redraws a longer
+  line scrolled sideways. Yosys then kept reading although ABC had printed its end marker (strace
+  of a hung run). Under signoff TMPDIR is about 50 characters long. Hand runs of the bench without
+  TERM: a 47-character work folder hung, a 17-character one ended; the 47-character one ended with
+  TERM=xterm or COLUMNS=1000.
+- Fix: benches/flow.py sets COLUMNS=4096 for the flow. `python3 benches/flow.py` by hand under
+  env -i (no TERM), with SIGNOFF_DIR set to signoff's own folder of the bench: one attempt, 56 s,
+  the same figures as a run with TERM set. The time limit and the three attempts stay as a guard.
 
 ## Entropy bench
 
